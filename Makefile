@@ -1,0 +1,69 @@
+# VANTH track-and-hold build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CELLS := vanth_follower vanth_switch vanth_bootstrap vanth_wellbuf vanth_clkgen vanth_bias
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+
+.PHONY: all netlist deps sim test pytest followers switches blocks clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM_DIR := build/signoff/vanth.sim.sfdr/spec/sfdr/tt
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+
+# sfdr bench at tt, with its spectrum
+sim: deps netlist
+	signoff sim signoff/vanth.toml sfdr --corner tt --samples 0
+	$(PYTHON) scripts/spectrum_png.py $(SIM_DIR)/wave.txt build/sfdr_tt.png
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+# Python tests, then every configuration whole, then what is still open
+test: pytest netlist
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+CORNERS := tt ss_cold ss_hot ff_hot
+
+# DC sweep of both followers at every corner
+followers: netlist
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/vanth.toml followers --corner $$corner || exit 1; \
+	done
+
+# On-resistance of every switch at both ends of the swing, every corner
+switches: netlist
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/vanth.toml switches --corner $$corner || exit 1; \
+	done
+
+# Clock phases and bias currents at every corner
+blocks: netlist
+	@for bench in clkgen bias; do \
+	  for corner in $(CORNERS); do \
+	    signoff sim signoff/vanth.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+# Give xschem a private HOME, because it fails where HOME has no .xschem folder.
+build/spice/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/spice $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/spice -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

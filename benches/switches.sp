@@ -1,0 +1,86 @@
+VANTH switches: on-resistance of every switch at both ends of the swing
+.option num_threads=1
+.param vicm=0.37 amp=0.25
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vhigh high 0 {vdd}
+xbias vbp vbn refa refb vdd vss vanth_bias
+
+* track at the low and the high end of the swing
+vinlow vinlow 0 {vicm-amp}
+vinhigh vinhigh 0 {vicm+amp}
+xfollowlow vinlow srclow vbp vdd vss vanth_follower
+xbootlow srclow gatelow reflow high vss vss high vdd vss vanth_bootstrap
+xswitchlow srclow outlow gatelow welllow vanth_switch
+xwelllow srclow welllow vbn high vss high vdd vss vanth_wellbuf
+xfollowhigh vinhigh srchigh vbp vdd vss vanth_follower
+xboothigh srchigh gatehigh refhigh high vss vss high vdd vss vanth_bootstrap
+xswitchhigh srchigh outhigh gatehigh wellhigh vanth_switch
+xwellhigh srchigh wellhigh vbn high vss high vdd vss vanth_wellbuf
+
+* Cb has no DC path in track, so boot_lo is forced to src less the hold copy's Vboot
+bforcelow xbootlow.boot_lo vss v = v(srclow) - v(vdd) + v(refhold)
+bforcehigh xboothigh.boot_lo vss v = v(srchigh) - v(vdd) + v(refhold)
+
+* hold, reference current from the bias cell
+vinhold vinhold 0 {vicm}
+xfollowhold vinhold srchold vbp vdd vss vanth_follower
+xboothold srchold gatehold refhold vss high high vss vdd vss vanth_bootstrap
+xswitchhold srchold outhold gatehold wellhold vanth_switch
+xwellhold srchold wellhold vbn vss high vss vdd vss vanth_wellbuf
+vrefa refa refhold 0
+rrefb refb vdd 10k
+
+* 10 uA test currents, on when v(test) is 1
+vtest test 0 0
+gs3low gatelow vss test 0 10u
+gs3high gatehigh vss test 0 10u
+gs7low xbootlow.boot_hi vss test 0 10u
+gs7high xboothigh.boot_hi vss test 0 10u
+gs1low welllow vss test 0 10u
+gs1high wellhigh vss test 0 10u
+gmainlow outlow vss test 0 10u
+gmainhigh outhigh vss test 0 10u
+gs4 gatehold vss test 0 10u
+gs6 xboothold.boot_hi vss test 0 10u
+gs5 vss xboothold.boot_lo test 0 10u
+gs2 wellhold vss test 0 10u
+
+.control
+dc vtest 0 1 1
+
+* resistance from the voltage step that 10 uA makes across each switch
+define ohms(a, b) abs((a[1] - b[1]) - (a[0] - b[0])) / 10u
+let r_s3_low = ohms(v(gatelow), v(xbootlow.boot_lo))
+let r_s3_high = ohms(v(gatehigh), v(xboothigh.boot_lo))
+let r_s7_low = ohms(v(xbootlow.boot_hi), v(srclow))
+let r_s7_high = ohms(v(xboothigh.boot_hi), v(srchigh))
+let r_s1_low = ohms(v(welllow), v(srclow))
+let r_s1_high = ohms(v(wellhigh), v(srchigh))
+let r_switch_low = ohms(v(outlow), v(srclow))
+let r_switch_high = ohms(v(outhigh), v(srchigh))
+let r_s4 = ohms(v(gatehold), v(vdd))
+let r_s6 = ohms(v(xboothold.boot_hi), v(vdd))
+let r_s5 = ohms(v(xboothold.boot_lo), v(refhold))
+let r_s2 = ohms(v(wellhold), v(vdd))
+let vboot = v(vdd)[0] - v(refhold)[0]
+let src_low = v(srclow)[0]
+let src_high = v(srchigh)[0]
+echo "vboot_v = $&vboot"
+echo "src_low_v = $&src_low"
+echo "src_high_v = $&src_high"
+echo "r_switch_low_ohm = $&r_switch_low"
+echo "r_switch_high_ohm = $&r_switch_high"
+echo "r_s3_low_ohm = $&r_s3_low"
+echo "r_s3_high_ohm = $&r_s3_high"
+echo "r_s7_low_ohm = $&r_s7_low"
+echo "r_s7_high_ohm = $&r_s7_high"
+echo "r_s1_low_ohm = $&r_s1_low"
+echo "r_s1_high_ohm = $&r_s1_high"
+echo "r_s4_ohm = $&r_s4"
+echo "r_s5_ohm = $&r_s5"
+echo "r_s6_ohm = $&r_s6"
+echo "r_s2_ohm = $&r_s2"
+.endc
+.end

@@ -1,0 +1,5 @@
+"""Command-line entry"""
+
+from measure.cli import main
+
+raise SystemExit(main())

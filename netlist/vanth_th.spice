@@ -1,0 +1,21 @@
+* VANTH track-and-hold
+.include netlist/vanth_half.spice
+
+.subckt vanth_th vinp vinn clk outp outn vdd vss
+xp vinp outp vbp vbn refa trk trk_b hld hld_b well_b vdd vss vanth_half
+xn vinn outn vbp vbn refb trk trk_b hld hld_b well_b vdd vss vanth_half
+xclk clk trk trk_b hld hld_b well_b vdd vss vanth_clkgen
+xbias vbp vbn refa refb vdd vss vanth_bias
+
+* estimated wire loads of the shared lines
+cwire_clk clk vss 20f
+cwire_trk trk vss 60f
+cwire_trk_b trk_b vss 60f
+cwire_hld hld vss 40f
+cwire_hld_b hld_b vss 60f
+cwire_well_b well_b vss 40f
+cwire_vbp vbp vss 50f
+cwire_vbn vbn vss 50f
+cwire_refa refa vss 30f
+cwire_refb refb vss 30f
+.ends vanth_th
