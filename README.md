@@ -31,7 +31,8 @@ In hold the gate and the well return to vdd.
 Every figure below comes from the schematic, with every block as
 transistors, junction areas on every device and the estimated wire loads of
 `netlist/`. Each was printed by `signoff sim signoff/vanth.toml BENCH
---corner CORNER` on the sources of this commit. The corners are tt (1.80 V,
+--corner CORNER` on the sources of this commit, and `signoff run` in CI gave
+the same worst figures. The corners are tt (1.80 V,
 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V,
 125 C). Rows that are still missed are listed in `signoff/pending`.
 
@@ -116,7 +117,10 @@ machine's cores, so they are upper figures.
 | stability (its transient) | 9 | 4 | 36 | 10 s |
 | total | | | 1373 | |
 
-A whole CI run (`.ci/run` on a clean clone) took CI_TIME on 8 cores.
+A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 111 s on
+8 cores, of which the spec check of `signoff run` took 98 s. It printed the
+same worst figures as the table above and ended SIGNOFF OPEN, with
+device_voltage and model_agreement open.
 
 ## Layout of the repository
 
