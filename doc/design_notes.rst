@@ -94,7 +94,9 @@ Gate floor read as a solver residue
 The stress bench reported vgate_min_v as -5e-19 V at tt, from the all-zero
 state at t = 0 before the supply ramps. The measurement now reports the lowest
 gate voltage to the transient's vntol of 1 uV, and a test keeps a real
-excursion of -3 uV negative.
+excursion of -3 uV negative. After the supply ramp (from 120 ns on) the lowest
+gate voltage in the stress bench's waveforms of the CI run was 67 mV at tt,
+66 mV at ss_cold, 70 mV at ss_hot and 77 mV at ff_hot (schematic).
 
 Device voltage at ff_hot
 ------------------------

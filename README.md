@@ -32,9 +32,9 @@ Every figure below comes from the schematic, with every block as
 transistors, junction areas on every device and the estimated wire loads of
 `netlist/`. Each was printed by `signoff sim signoff/vanth.toml BENCH
 --corner CORNER` on the sources of this commit, and `signoff run` in CI gave
-the same worst figures. The corners are tt (1.80 V,
-27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V,
-125 C). Rows that are still missed are listed in `signoff/pending`.
+the same worst figures. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V,
+-40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). Rows that are
+still missed are listed in `signoff/pending`.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,8 @@ is the third harmonic, folded to bin 29, and the second harmonic stays below
 -118 dBc. The third harmonic also sets SFDR at the other corners. At ff_hot
 it comes mainly from the input follower's output conductance (design notes).
 
-The lowest gate voltage is 0 V at t = 0, before the supply ramps. The
+The lowest gate voltage is 0 V at t = 0, before the supply ramps. After the
+ramp the gate stays at or above 66 mV at every corner. The
 largest terminal voltage at ff_hot is on S3 and S4, whose shared node (the
 switch's gate) is lifted 0.11 V above vdd while it floats at the start of
 track. The design notes give the mechanism and the attempts made so far.
