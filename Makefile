@@ -2,18 +2,31 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := vanth_follower vanth_switch vanth_bootstrap vanth_wellbuf vanth_clkgen vanth_bias
+CELLS := vanth_follower vanth_switch vanth_bootstrap vanth_wellbuf vanth_core vanth_clkgen vanth_bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist deps sim test pytest followers switches blocks clean
+.PHONY: all netlist layout layout-png deps sim test pytest followers switches blocks clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/vanth.sim.sfdr/spec/sfdr/tt
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+# Drawn core, written by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/vanth_core.gds
+
+build/layout/vanth_core.gds: layout/vanth_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vanth_core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Picture of the drawn core for the documents
+layout-png: build/layout/vanth_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/vanth_core_layout.png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
@@ -61,7 +74,7 @@ blocks: netlist
 build/spice/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/spice $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o $(CURDIR)/build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 

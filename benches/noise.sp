@@ -14,17 +14,17 @@ vclk clk_src 0 dc {vdd} pulse(0 {vdd} 5n 0.1n 0.1n 21.9n 50n)
 * Cb has no DC path in track, so a noiseless 1 MOhm ties boot_lo to boot_hi less the
 * Vboot that the transient measured. A larger value lets the gate node's junction
 * leakage at 125 C lift the gate and open the switch. Across Cb it sets a 16 kHz pole.
-bholdp holdp vss v = v(xdut.xp.xboot.boot_hi) - vboot_p
-rholdp holdp xdut.xp.xboot.boot_lo 1meg noisy=0
-bholdn holdn vss v = v(xdut.xn.xboot.boot_hi) - vboot_n
-rholdn holdn xdut.xn.xboot.boot_lo 1meg noisy=0
+bholdp holdp vss v = v(xdut.xp.boot_hi) - vboot_p
+rholdp holdp xdut.xp.boot_lo 1meg noisy=0
+bholdn holdn vss v = v(xdut.xn.boot_hi) - vboot_n
+rholdn holdn xdut.xn.boot_lo 1meg noisy=0
 
 .control
 * measure Vboot late in the tenth track window
 tran 20p 472n 0 0.2n
-let vboot_wave_p = v(xdut.xp.xboot.boot_hi) - v(xdut.xp.xboot.boot_lo)
+let vboot_wave_p = v(xdut.xp.boot_hi) - v(xdut.xp.boot_lo)
 meas tran vboot_meas_p find vboot_wave_p at=470n
-let vboot_wave_n = v(xdut.xn.xboot.boot_hi) - v(xdut.xn.xboot.boot_lo)
+let vboot_wave_n = v(xdut.xn.boot_hi) - v(xdut.xn.boot_lo)
 meas tran vboot_meas_n find vboot_wave_n at=470n
 echo "vboot_p_v = $&vboot_meas_p"
 echo "vboot_n_v = $&vboot_meas_n"

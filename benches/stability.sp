@@ -1,50 +1,85 @@
 VANTH stability: loop gain of the well buffer at its own load, in track
 .option num_threads=1 reltol=1e-4
-.param source_noise=0
-.include benches/frame.spice
-.param vboot_p=0.65 vboot_n=0.65
+.include netlist/vanth_half.spice
+.param vicm=0.37 amp=0.25
+.param vboot=0.65
 .csparam level_low={vicm-amp} level_middle={vicm} level_high={vicm+amp}
 
 vdd vdd 0 {vdd}
+vss vss 0 0
 vsp vsp 0 dc {vicm}
-vsn vsn 0 dc {vicm}
 
 * The DC value holds track for the operating point, the pulse charges Cb in the transient.
 vclk clk_src 0 dc {vdd} pulse(0 {vdd} 5n 0.1n 0.1n 21.9n 50n)
+rclk clk_src clk 50
+
+* shared blocks and their wire loads as in the top level
+xclk clk trk trk_b hld hld_b well_b vdd vss vanth_clkgen
+xbias vbp vbn refa refb vdd vss vanth_bias
+cwire_clk clk vss 20f
+cwire_trk trk vss 60f
+cwire_trk_b trk_b vss 60f
+cwire_hld hld vss 40f
+cwire_hld_b hld_b vss 60f
+cwire_well_b well_b vss 40f
+cwire_vbp vbp vss 50f
+cwire_vbn vbn vss 50f
+cwire_refa refa vss 30f
+cwire_refb refb vss 30f
+
+* negative half as in the top level, at the common mode
+vsn vsn 0 dc {vicm}
+rsrcn vsn vinn 1k
+cpadn vinn vss 2p
+xn vinn outn vbp vbn refb trk trk_b hld hld_b well_b vdd vss vanth_half
+cadcn outn vss 0.1p
+
+* One half is built here rather than taken from vanth_half, because the loop must
+* open between the core's buf and sense ports. The probe carries the real well load.
+rsrc vsp vin 1k
+cpad vin vss 2p
+xfollow vin src vbp vdd vss vanth_follower
+xcore src out gate well boot_hi boot_lo buf sense vbn refa trk trk_b hld hld_b well_b vdd vss vanth_core
+vprobe buf sense dc 0 ac 0
+cadc out vss 0.1p
+cwire_vin vin vss 15f
+cwire_src src vss 20f
+cwire_out out vss 15f
+cwire_ref refa vss 10f
+
+* estimated loads inside the core, as in vanth_half until the core is extracted
+cwire_gate gate vss 20f
+cwire_well well vss 100f
+cwire_boot_hi boot_hi vss 100f
+cwire_core_out out vss 10f
+cwire_src_out src out 0.5f
 
 * Cb has no DC path in track, so a 1 MOhm ties boot_lo to boot_hi less the Vboot
 * that the transient measured. A larger value lets the gate node's junction leakage
 * at 125 C lift the gate and open the switch.
-bholdp holdp vss v = v(xdut.xp.xboot.boot_hi) - vboot_p
-rholdp holdp xdut.xp.xboot.boot_lo 1meg
-bholdn holdn vss v = v(xdut.xn.xboot.boot_hi) - vboot_n
-rholdn holdn xdut.xn.xboot.boot_lo 1meg
+bhold hold vss v = v(boot_hi) - vboot
+rhold hold boot_lo 1meg
 
 .control
 * measure Vboot late in the tenth track window
-save v(xdut.xp.xboot.boot_hi) v(xdut.xp.xboot.boot_lo) v(xdut.xn.xboot.boot_hi) v(xdut.xn.xboot.boot_lo)
+save v(boot_hi) v(boot_lo) v(buf) v(sense)
 tran 20p 472n 0 0.2n
-let vboot_wave_p = v(xdut.xp.xboot.boot_hi) - v(xdut.xp.xboot.boot_lo)
-meas tran vboot_meas_p find vboot_wave_p at=470n
-let vboot_wave_n = v(xdut.xn.xboot.boot_hi) - v(xdut.xn.xboot.boot_lo)
-meas tran vboot_meas_n find vboot_wave_n at=470n
-alterparam vboot_p = $&vboot_meas_p
-alterparam vboot_n = $&vboot_meas_n
+let vboot_wave = v(boot_hi) - v(boot_lo)
+meas tran vboot_meas find vboot_wave at=470n
+alterparam vboot = $&vboot_meas
 reset
 
 * check the switch's drive at the operating point
 op
-let drive_p = v(xdut.xp.src) - v(xdut.xp.gate)
-let drive_n = v(xdut.xn.src) - v(xdut.xn.gate)
-echo "operating point: switch vsg $&drive_p V and $&drive_n V"
+let drive = v(src) - v(gate)
+echo "operating point: switch vsg $&drive V"
 
-* open the loop of the positive half at its probe, at both ends and the middle of the swing
-alter @v.xdut.xp.xwell.vprobe[acmag] = 1
-save v(xdut.xp.xwell.buf) v(xdut.xp.xwell.sense)
+* open the loop at both ends and the middle of the swing
+alter @vprobe[acmag] = 1
 
 alter vsp dc = $&level_low
 ac dec 40 1k 100g
-let loop = -v(xdut.xp.xwell.buf) / v(xdut.xp.xwell.sense)
+let loop = -v(buf) / v(sense)
 let loop_db = db(loop)
 let loop_deg = cph(loop) * 180 / pi
 meas ac crossover when loop_db = 0 fall=1
@@ -55,7 +90,7 @@ echo "low end: dc gain $&dc_gain dB, crossover $&crossover Hz, margin $&pm deg"
 
 alter vsp dc = $&level_middle
 ac dec 40 1k 100g
-let loop = -v(xdut.xp.xwell.buf) / v(xdut.xp.xwell.sense)
+let loop = -v(buf) / v(sense)
 let loop_db = db(loop)
 let loop_deg = cph(loop) * 180 / pi
 meas ac crossover when loop_db = 0 fall=1
@@ -66,7 +101,7 @@ echo "middle: dc gain $&dc_gain dB, crossover $&crossover Hz, margin $&pm deg"
 
 alter vsp dc = $&level_high
 ac dec 40 1k 100g
-let loop = -v(xdut.xp.xwell.buf) / v(xdut.xp.xwell.sense)
+let loop = -v(buf) / v(sense)
 let loop_db = db(loop)
 let loop_deg = cph(loop) * 180 / pi
 meas ac crossover when loop_db = 0 fall=1

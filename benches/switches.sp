@@ -11,24 +11,24 @@ xbias vbp vbn refa refb vdd vss vanth_bias
 vinlow vinlow 0 {vicm-amp}
 vinhigh vinhigh 0 {vicm+amp}
 xfollowlow vinlow srclow vbp vdd vss vanth_follower
-xbootlow srclow gatelow reflow high vss vss high vdd vss vanth_bootstrap
+xbootlow srclow gatelow reflow high vss vss high vdd vss boot_hi_low boot_lo_low vanth_bootstrap
 xswitchlow srclow outlow gatelow welllow vanth_switch
-xwelllow srclow welllow vbn high vss high vdd vss vanth_wellbuf
+xwelllow srclow welllow vbn high vss high vdd vss buf_low buf_low vanth_wellbuf
 xfollowhigh vinhigh srchigh vbp vdd vss vanth_follower
-xboothigh srchigh gatehigh refhigh high vss vss high vdd vss vanth_bootstrap
+xboothigh srchigh gatehigh refhigh high vss vss high vdd vss boot_hi_high boot_lo_high vanth_bootstrap
 xswitchhigh srchigh outhigh gatehigh wellhigh vanth_switch
-xwellhigh srchigh wellhigh vbn high vss high vdd vss vanth_wellbuf
+xwellhigh srchigh wellhigh vbn high vss high vdd vss buf_high buf_high vanth_wellbuf
 
 * Cb has no DC path in track, so boot_lo is forced to src less the hold copy's Vboot
-bforcelow xbootlow.boot_lo vss v = v(srclow) - v(vdd) + v(refhold)
-bforcehigh xboothigh.boot_lo vss v = v(srchigh) - v(vdd) + v(refhold)
+bforcelow boot_lo_low vss v = v(srclow) - v(vdd) + v(refhold)
+bforcehigh boot_lo_high vss v = v(srchigh) - v(vdd) + v(refhold)
 
 * hold, reference current from the bias cell
 vinhold vinhold 0 {vicm}
 xfollowhold vinhold srchold vbp vdd vss vanth_follower
-xboothold srchold gatehold refhold vss high high vss vdd vss vanth_bootstrap
+xboothold srchold gatehold refhold vss high high vss vdd vss boot_hi_hold boot_lo_hold vanth_bootstrap
 xswitchhold srchold outhold gatehold wellhold vanth_switch
-xwellhold srchold wellhold vbn vss high vss vdd vss vanth_wellbuf
+xwellhold srchold wellhold vbn vss high vss vdd vss buf_hold buf_hold vanth_wellbuf
 vrefa refa refhold 0
 rrefb refb vdd 10k
 
@@ -36,15 +36,15 @@ rrefb refb vdd 10k
 vtest test 0 0
 gs3low gatelow vss test 0 10u
 gs3high gatehigh vss test 0 10u
-gs7low xbootlow.boot_hi vss test 0 10u
-gs7high xboothigh.boot_hi vss test 0 10u
+gs7low boot_hi_low vss test 0 10u
+gs7high boot_hi_high vss test 0 10u
 gs1low welllow vss test 0 10u
 gs1high wellhigh vss test 0 10u
 gmainlow outlow vss test 0 10u
 gmainhigh outhigh vss test 0 10u
 gs4 gatehold vss test 0 10u
-gs6 xboothold.boot_hi vss test 0 10u
-gs5 vss xboothold.boot_lo test 0 10u
+gs6 boot_hi_hold vss test 0 10u
+gs5 vss boot_lo_hold test 0 10u
 gs2 wellhold vss test 0 10u
 
 .control
@@ -52,17 +52,17 @@ dc vtest 0 1 1
 
 * resistance from the voltage step that 10 uA makes across each switch
 define ohms(a, b) abs((a[1] - b[1]) - (a[0] - b[0])) / 10u
-let r_s3_low = ohms(v(gatelow), v(xbootlow.boot_lo))
-let r_s3_high = ohms(v(gatehigh), v(xboothigh.boot_lo))
-let r_s7_low = ohms(v(xbootlow.boot_hi), v(srclow))
-let r_s7_high = ohms(v(xboothigh.boot_hi), v(srchigh))
+let r_s3_low = ohms(v(gatelow), v(boot_lo_low))
+let r_s3_high = ohms(v(gatehigh), v(boot_lo_high))
+let r_s7_low = ohms(v(boot_hi_low), v(srclow))
+let r_s7_high = ohms(v(boot_hi_high), v(srchigh))
 let r_s1_low = ohms(v(welllow), v(srclow))
 let r_s1_high = ohms(v(wellhigh), v(srchigh))
 let r_switch_low = ohms(v(outlow), v(srclow))
 let r_switch_high = ohms(v(outhigh), v(srchigh))
 let r_s4 = ohms(v(gatehold), v(vdd))
-let r_s6 = ohms(v(xboothold.boot_hi), v(vdd))
-let r_s5 = ohms(v(xboothold.boot_lo), v(refhold))
+let r_s6 = ohms(v(boot_hi_hold), v(vdd))
+let r_s5 = ohms(v(boot_lo_hold), v(refhold))
 let r_s2 = ohms(v(wellhold), v(vdd))
 let vboot = v(vdd)[0] - v(refhold)[0]
 let src_low = v(srclow)[0]

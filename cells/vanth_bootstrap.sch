@@ -14,6 +14,8 @@ C {devices/ipin.sym} -260 -50 0 0 {name=p6 lab=hld}
 C {devices/ipin.sym} -260 -20 0 0 {name=p7 lab=hld_b}
 C {devices/iopin.sym} -260 10 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -260 40 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} -260 70 0 0 {name=p10 lab=boot_hi}
+C {devices/iopin.sym} -260 100 0 0 {name=p11 lab=boot_lo}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cb model=cap_mim_m3_1 W=70.5 L=70.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=lCbt lab=boot_lo}
 C {devices/lab_pin.sym} 0 30 0 0 {name=lCbm lab=boot_hi}

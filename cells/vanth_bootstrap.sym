@@ -38,5 +38,11 @@ T {hld} -75 35 0 0 0.2 0.2 {}
 T {hld_b} -75 55 0 0 0.2 0.2 {}
 T {vdd} 5 -95 0 0 0.2 0.2 {}
 T {vss} 5 80 0 0 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=boot_hi dir=inout}
+T {boot_hi} 75 15 0 1 0.2 0.2 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=boot_lo dir=inout}
+T {boot_lo} 75 55 0 1 0.2 0.2 {}
 T {@symname} -75 -125 0 0 0.25 0.25 {}
 T {@name} -75 105 0 0 0.2 0.2 {}

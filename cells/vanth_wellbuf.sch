@@ -13,6 +13,8 @@ C {devices/ipin.sym} -260 -80 0 0 {name=p5 lab=trk_b}
 C {devices/ipin.sym} -260 -50 0 0 {name=p6 lab=well_b}
 C {devices/iopin.sym} -260 -20 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -260 10 0 0 {name=p8 lab=vss}
+C {devices/opin.sym} -220 40 0 0 {name=p9 lab=buf}
+C {devices/ipin.sym} -260 70 0 0 {name=p10 lab=sense}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 W=10
 L=0.5
@@ -113,11 +115,9 @@ C {devices/lab_pin.sym} 120 230 0 1 {name=lM5s lab=vss}
 C {devices/lab_pin.sym} 120 200 0 1 {name=lM5b lab=vss}
 T {Tail: six times the 4 um bias diode,
 150 uA, slews 0.4 pF at 0.4 V/ns.} 40 245 0 0 0.15 0.15 {}
-C {devices/vsource.sym} 400 -100 0 0 {name=VPROBE value=0}
-C {devices/lab_pin.sym} 400 -130 0 0 {name=lVPROBEp lab=buf}
-C {devices/lab_pin.sym} 400 -70 0 0 {name=lVPROBEm lab=sense}
-T {0 V loop probe: the stability bench
-gives it an AC value to open the loop.} 340 -55 0 0 0.15 0.15 {}
+T {buf and sense are separate ports, joined
+one level up, so the stability bench can
+open the loop between them.} 340 -55 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M6N
 W=4
 L=0.15

@@ -35,5 +35,11 @@ T {vdd} 75 -34 0 1 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vss dir=inout}
 T {vss} 75 -4 0 1 0.2 0.2 {}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=buf dir=out}
+T {buf} 75 26 0 1 0.2 0.2 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=sense dir=in}
+T {sense} 75 56 0 1 0.2 0.2 {}
 T {@symname} -75 -100 0 0 0.25 0.25 {}
 T {@name} -75 85 0 0 0.2 0.2 {}

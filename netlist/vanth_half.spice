@@ -1,20 +1,20 @@
 * VANTH half
 .subckt vanth_half vin out vbp vbn ref trk trk_b hld hld_b well_b vdd vss
 xfollow vin src vbp vdd vss vanth_follower
-xswitch src out gate well vanth_switch
-xboot src gate ref trk trk_b hld hld_b vdd vss vanth_bootstrap
-xwell src well vbn trk trk_b well_b vdd vss vanth_wellbuf
 
-* hold capacitor, capm on out
-xhold out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+* buf and sense join here, so the well buffer's loop closes outside the drawn core
+xcore src out gate well boot_hi boot_lo wbuf wbuf vbn ref trk trk_b hld hld_b well_b vdd vss vanth_core
 
-* estimated wire loads until the core is drawn
+* estimated loads of the wires to undrawn blocks
 cwire_vin vin vss 15f
-cwire_src src vss 40f
+cwire_src src vss 20f
+cwire_out out vss 15f
+cwire_ref ref vss 10f
+
+* estimated loads inside the core, until its extracted netlist replaces the schematic
 cwire_gate gate vss 20f
 cwire_well well vss 100f
-cwire_out out vss 25f
-cwire_ref ref vss 10f
-cwire_boot_hi xboot.boot_hi vss 100f
+cwire_boot_hi boot_hi vss 100f
+cwire_core_out out vss 10f
 cwire_src_out src out 0.5f
 .ends vanth_half
