@@ -1,12 +1,15 @@
 # VANTH track-and-hold build
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
+# signoff runs the post scripts as python3, so the venv comes first on PATH
+export PATH := $(VENV)/bin:$(PATH)
 CELLS := vanth_follower vanth_switch vanth_bootstrap vanth_wellbuf vanth_core vanth_clkgen vanth_bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist layout layout-png deps sim test pytest followers switches blocks clean
+.PHONY: all netlist layout layout-png deps sim test pytest followers switches blocks crossings overdrive clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/vanth.sim.sfdr/spec/sfdr/tt
@@ -28,8 +31,13 @@ build/layout/vanth_core.gds: layout/vanth_core.tcl
 layout-png: build/layout/vanth_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/vanth_core_layout.png
 
-deps:
+# Python packages in a venv of the project's own, because the system python3 refuses pip
+deps: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	@touch $@
 
 # sfdr bench at tt, with its spectrum
 sim: deps netlist
@@ -48,7 +56,7 @@ test: pytest netlist
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-CORNERS := tt ss_cold ss_hot ff_hot
+CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
 # DC sweep of both followers at every corner
 followers: netlist
@@ -59,7 +67,7 @@ followers: netlist
 # On-resistance of every switch at both ends of the swing, every corner
 switches: netlist
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/vanth.toml switches --corner $$corner || exit 1; \
+	  signoff sim signoff/vanth.toml switches --corner $$corner --schematic || exit 1; \
 	done
 
 # Clock phases and bias currents at every corner
@@ -68,6 +76,22 @@ blocks: netlist
 	  for corner in $(CORNERS); do \
 	    signoff sim signoff/vanth.toml $$bench --corner $$corner || exit 1; \
 	  done; \
+	done
+
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ff_low_hot ss_high_hot sf fs ss_passives_low ff_passives_high
+crossings: netlist layout deps
+	@for corner in $(CROSSINGS); do \
+	  for bench in followers clkgen bias stability settle stress; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	  signoff sim benches/crossings.toml switches --corner $$corner --schematic || exit 1; \
+	done
+
+# Stress with the pins driven to the rails, outside the input range
+overdrive: netlist layout deps
+	@for corner in ff_hot ss_high_hot; do \
+	  signoff sim benches/crossings.toml overdrive --corner $$corner || exit 1; \
 	done
 
 # Give xschem a private HOME, because it fails where HOME has no .xschem folder.
