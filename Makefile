@@ -24,6 +24,7 @@ layout: build/layout/vanth_core.gds
 
 build/layout/vanth_core.gds: layout/vanth_core.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vanth_core.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
@@ -40,7 +41,7 @@ $(VENV)/.installed:
 	@touch $@
 
 # sfdr bench at tt, with its spectrum
-sim: deps netlist
+sim: deps netlist layout
 	signoff sim signoff/vanth.toml sfdr --corner tt --samples 0
 	$(PYTHON) scripts/spectrum_png.py $(SIM_DIR)/wave.txt build/sfdr_tt.png
 
@@ -48,7 +49,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Python tests, then every configuration whole, then what is still open
-test: pytest netlist
+test: pytest netlist layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

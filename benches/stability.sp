@@ -47,12 +47,6 @@ cwire_src src vss 20f
 cwire_out out vss 15f
 cwire_ref refa vss 10f
 
-* estimated loads inside the core, as in vanth_half until the core is extracted
-cwire_gate gate vss 20f
-cwire_well well vss 100f
-cwire_boot_hi boot_hi vss 100f
-cwire_core_out out vss 10f
-cwire_src_out src out 0.5f
 
 * Cb has no DC path in track, so a 1 MOhm ties boot_lo to boot_hi less the Vboot
 * that the transient measured. A larger value lets the gate node's junction leakage

@@ -10,11 +10,4 @@ cwire_vin vin vss 15f
 cwire_src src vss 20f
 cwire_out out vss 15f
 cwire_ref ref vss 10f
-
-* estimated loads inside the core, until its extracted netlist replaces the schematic
-cwire_gate gate vss 20f
-cwire_well well vss 100f
-cwire_boot_hi boot_hi vss 100f
-cwire_core_out out vss 10f
-cwire_src_out src out 0.5f
 .ends vanth_half
