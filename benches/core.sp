@@ -45,8 +45,8 @@ irefp refp vss {iref}
 irefn refn vss {iref}
 
 * place both cores, buf and sense joined as in vanth_half
-xp srcp outp gatep wellp boot_hip boot_lop wbufp wbufp vbn refp trk trk_b hld hld_b well_b vdd vss vanth_core
-xn srcn outn gaten welln boot_hin boot_lon wbufn wbufn vbn refn trk trk_b hld hld_b well_b vdd vss vanth_core
+xp srcp outp outn gatep wellp boot_hip boot_lop wbufp wbufp vbn refp trk trk_b hld hld_b well_b vdd vss vanth_core
+xn srcn outn outp gaten welln boot_hin boot_lon wbufn wbufn vbn refn trk trk_b hld hld_b well_b vdd vss vanth_core
 
 * load each output with the ADC input
 cadcp outp vss 0.1p

@@ -189,3 +189,40 @@ the swing.
 Every switch conducts at both ends of the swing at every corner. Vboot at the
 hold copy was 0.65 V at tt, 0.81 V at ss_cold, 0.57 V at ss_hot and 0.47 V at
 ff_hot.
+
+Loop probe inside the well buffer
+---------------------------------
+
+The stability bench opened the well buffer's loop at a 0 V source inside
+vanth_wellbuf. A drawn cell cannot hold an ideal source, and with the feedback
+wire closed inside the drawn core the extracted netlist would have no break at
+all. The buffer's output (buf) and its feedback input (sense) are now separate
+ports of vanth_core, which vanth_half joins on one net. The stability bench
+builds the positive half itself from vanth_follower and vanth_core and puts
+its probe between the two ports, with the switch's well and S1 as the load.
+It gave 94.6 deg at tt on the schematic and 93.0 deg with the extracted core.
+
+Estimated loads inside the core removed too early
+-------------------------------------------------
+
+When the switch, bootstrap and well buffer were first gathered into
+vanth_core, the estimated loads inside it (gate, well, boot_hi, out and the
+src-to-out coupling) were dropped before the layout existed. The stress bench
+at tt then gave 2.024 V across a device and 0.224 V of forward bias
+(schematic), against 1.905 V and 0.160 V with the estimates. Without the
+100 fF on boot_hi, Cb's plates are pulled down by S3 and S7 while they float
+(see the entry on the floating bootstrap capacitor). The estimates stayed in
+the half until the extracted netlist replaced them. The extracted core gives
+boot_hi 81 fF to the substrate from Cb's met3 plate, and the stress bench at
+tt gave 1.920 V and 0.146 V (extracted).
+
+MIM plates in the extracted netlist
+-----------------------------------
+
+Magic's extraction adds the overlap of met3 and met4 across each MIM as a
+parasitic in parallel with the MIM device: 427 fF on Cb, 226 fF on CREF and
+about 85 fF on the hold capacitor, about 4 % of each. These come from the
+kit's extraction rules and are left in the extracted netlist, so every bench
+on the extracted core sees capacitors about 4 % larger than drawn. Most of
+the 1086 fF of wiring capacitance that signoff reports for vanth_core is this
+overlap.

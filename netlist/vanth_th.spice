@@ -2,8 +2,8 @@
 .include netlist/vanth_half.spice
 
 .subckt vanth_th vinp vinn clk outp outn vdd vss
-xp vinp outp vbp vbn refa trk trk_b hld hld_b well_b vdd vss vanth_half
-xn vinn outn vbp vbn refb trk trk_b hld hld_b well_b vdd vss vanth_half
+xp vinp outp outn vbp vbn refa trk trk_b hld hld_b well_b vdd vss vanth_half
+xn vinn outn outp vbp vbn refb trk trk_b hld hld_b well_b vdd vss vanth_half
 xclk clk trk trk_b hld hld_b well_b vdd vss vanth_clkgen
 xbias vbp vbn refa refb vdd vss vanth_bias
 
