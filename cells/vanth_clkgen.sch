@@ -88,11 +88,11 @@ C {devices/lab_pin.sym} 240 -20 0 0 {name=l13 lab=clk_b}
 C {devices/lab_pin.sym} 280 -50 0 1 {name=l14 lab=clk_buf}
 C {devices/lab_pin.sym} 280 10 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 280 -20 0 1 {name=l16 lab=vss}
-T {Second stage drives the
-hold-side NOR.} 230 30 0 0 0.18 0.18 {}
+T {Second stage drives the hold
+NOR and the track NAND.} 230 30 0 0 0.18 0.18 {}
 T {Non-overlap latch} 0 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5
-W=4
+W=7
 L=0.15
 nf=1
 mult=1
@@ -105,9 +105,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 200 0 0 {name=l17 lab=clk_b}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l17 lab=clk_buf}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=trk_nor_mid}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=trk_en_b}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=M6
 W=4
@@ -123,12 +123,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 280 0 0 {name=l21 lab=hld}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l22 lab=trk_nor_mid}
-C {devices/lab_pin.sym} 20 310 0 1 {name=l23 lab=trk_en}
+C {devices/lab_pin.sym} -20 280 0 0 {name=l21 lab=hld_b}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 20 310 0 1 {name=l23 lab=trk_en_b}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=M7
-W=1
+W=8
 L=0.15
 nf=1
 mult=1
@@ -141,12 +141,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 360 0 0 {name=l25 lab=clk_b}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l26 lab=trk_en}
-C {devices/lab_pin.sym} 20 390 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} -20 360 0 0 {name=l25 lab=hld_b}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l26 lab=trk_en_b}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l27 lab=trk_nand_mid}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 360 0 0 {name=M8
-W=1
+W=8
 L=0.15
 nf=1
 mult=1
@@ -159,13 +159,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 100 360 0 0 {name=l29 lab=hld}
-C {devices/lab_pin.sym} 140 330 0 1 {name=l30 lab=trk_en}
+C {devices/lab_pin.sym} 100 360 0 0 {name=l29 lab=clk_buf}
+C {devices/lab_pin.sym} 140 330 0 1 {name=l30 lab=trk_nand_mid}
 C {devices/lab_pin.sym} 140 390 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 140 360 0 1 {name=l32 lab=vss}
-T {trk_en waits for hld to fall. The fed-back
-output sits next to the output node because
-it always switches last.} -30 410 0 0 0.18 0.18 {}
+T {trk_en_b waits for hld_b to rise. M6 has S4's
+device type, length, source and gate, so trk
+starts only as S4 turns off. hld_b switches
+last, so its NMOS sits next to the output.} -30 410 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M9
 W=4
 L=0.15
@@ -242,44 +243,6 @@ T {hld_en waits for trk to fall. The feedback is
 taken from the loaded outputs, so the gap
 covers the drivers at their real load.} 370 410 0 0 0.18 0.18 {}
 T {Track phase drivers} 0 520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M13
-W=7
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l49 lab=trk_en}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l50 lab=vdd}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=trk_en_b}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=M14
-W=3
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 680 0 0 {name=l53 lab=trk_en}
-C {devices/lab_pin.sym} 20 650 0 1 {name=l54 lab=trk_en_b}
-C {devices/lab_pin.sym} 20 710 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 20 680 0 1 {name=l56 lab=vss}
-T {Sharp common edge for
-both trk branches.} -30 730 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=M15
 W=6
 L=0.15
@@ -317,8 +280,7 @@ C {devices/lab_pin.sym} 280 650 0 1 {name=l62 lab=trk_pre}
 C {devices/lab_pin.sym} 280 710 0 1 {name=l63 lab=trk_en_b}
 C {devices/lab_pin.sym} 280 680 0 1 {name=l64 lab=vss}
 T {Always-on pass gate stands in for the
-missing inversion, so trk and trk_b
-switch within about 20 ps.} 230 730 0 0 0.18 0.18 {}
+missing inversion.} 230 730 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 600 0 0 {name=M17
 W=16
 L=0.15
@@ -358,7 +320,7 @@ C {devices/lab_pin.sym} 580 680 0 1 {name=l72 lab=vss}
 T {trk driver, 0.25 pF.
 P/N near 2.7 for equal edges.} 530 730 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 820 0 0 {name=M19
-W=7
+W=12
 L=0.15
 nf=1
 mult=1
@@ -376,7 +338,7 @@ C {devices/lab_pin.sym} 280 790 0 1 {name=l74 lab=vdd}
 C {devices/lab_pin.sym} 280 850 0 1 {name=l75 lab=trk_b_pre}
 C {devices/lab_pin.sym} 280 820 0 1 {name=l76 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 260 900 0 0 {name=M20
-W=2.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -393,8 +355,8 @@ C {devices/lab_pin.sym} 240 900 0 0 {name=l77 lab=trk_en_b}
 C {devices/lab_pin.sym} 280 870 0 1 {name=l78 lab=trk_b_pre}
 C {devices/lab_pin.sym} 280 930 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 280 900 0 1 {name=l80 lab=vss}
-T {Pre-driver sized against
-the pass gate path.} 230 950 0 0 0.18 0.18 {}
+T {Pre-driver for the wider
+trk_b driver.} 230 950 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 820 0 0 {name=M21
 W=16
 L=0.15
@@ -414,7 +376,7 @@ C {devices/lab_pin.sym} 580 790 0 1 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 580 850 0 1 {name=l83 lab=trk_b}
 C {devices/lab_pin.sym} 580 820 0 1 {name=l84 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 560 900 0 0 {name=M22
-W=6
+W=10
 L=0.15
 nf=2
 mult=1
@@ -431,8 +393,12 @@ C {devices/lab_pin.sym} 540 900 0 0 {name=l85 lab=trk_b_pre}
 C {devices/lab_pin.sym} 580 870 0 1 {name=l86 lab=trk_b}
 C {devices/lab_pin.sym} 580 930 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 580 900 0 1 {name=l88 lab=vss}
-T {trk_b driver, a copy of
-the trk driver.} 530 950 0 0 0.18 0.18 {}
+T {trk_b driver. The NMOS is wider than in the
+trk driver, so trk_b falls 30 to 60 ps before
+trk rises. S7 then pulls the bootstrap down
+first, and S3 conducts before the trk edge
+can lift the floating gate. At the end of
+track trk_b still rises with trk.} 530 950 0 0 0.18 0.18 {}
 T {Hold phase drivers} 1000 520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=M23
 W=7
@@ -586,9 +552,9 @@ C {devices/lab_pin.sym} 1280 900 0 1 {name=l120 lab=vss}
 T {Taper of about 3.5 into
 the hld_b driver.} 1230 950 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 820 0 0 {name=M31
-W=20
+W=4
 L=0.15
-nf=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -624,10 +590,29 @@ C {devices/lab_pin.sym} 1580 900 0 1 {name=l128 lab=vss}
 T {hld_b driver. Its fall opens the sampling
 switch, so the NMOS is 28 um for a fall
 under 100 ps into 0.35 pF at every corner.
-The PMOS is weak on purpose: a slow rise lets
-the channel charge of S4 and S6 leave through
-vdd. A 70 ps rise lifted the floating gate
-0.13 V above vdd at ff_hot.} 1530 950 0 0 0.18 0.18 {}
+The rise is slow, so the charge of S4 and S6
+leaves through vdd while they still conduct.
+M31N lifts hld_b to about vdd - Vt, then the
+4 um PMOS slowly turns S4 and S6 off. A 200 ps
+rise lifted the floating gate 0.11 V at ff_hot.} 1530 950 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 820 0 0 {name=M31N
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 820 0 0 {name=l193 lab=hld_en_b}
+C {devices/lab_pin.sym} 1820 790 0 1 {name=l194 lab=vdd}
+C {devices/lab_pin.sym} 1820 850 0 1 {name=l195 lab=hld_b}
+C {devices/lab_pin.sym} 1820 820 0 1 {name=l196 lab=vss}
 T {Well return delay} 0 1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1160 0 0 {name=M33
 W=0.42
@@ -923,7 +908,7 @@ C {devices/lab_pin.sym} 1580 1290 0 1 {name=l190 lab=well_mid}
 C {devices/lab_pin.sym} 1580 1350 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 1580 1320 0 1 {name=l192 lab=vss}
 T {well_b falls only once the delayed hld is high,
-and rises with trk, once S4 is off. Rising with
+and rises with trk, as S4 turns off. Rising with
 hld let the well float while S4 turned off, and
 the gate then rose 0.13 V above vdd at ff_hot.
 The early input sits at the bottom of the stack,
