@@ -45,9 +45,9 @@ C {devices/lab_pin.sym} 20 140 0 1 {name=l7 lab=vss}
 T {Reference diode, 25 uA. L = 1 um so the mirrors
 keep their ratio at 1.0 to 1.2 V drain.} 70 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2
-W=4
+W=16
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -62,11 +62,15 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l8 lab=vbn}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l11 lab=vss}
-T {Copy of M1, 25 uA into the PMOS diode.} 70 280 0 0 0.2 0.2 {}
+T {Four fingers of M1, 100 uA into the PMOS diode.
+At 25 uA vbp was still 0.2 V high when the first
+track began after the supply ramp, the followers
+could not refill the empty hold capacitors, and
+the gate went 9 mV below ground at ff_cold.} 70 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 460 0 0 {name=M3
-W=10
+W=40
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,8 +85,8 @@ C {devices/lab_pin.sym} -20 460 0 0 {name=l12 lab=vbp}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l15 lab=vdd}
-T {PMOS diode, 25 uA. Followers use L = 0.5 W = 400 nf = 40
-(40 times this, 1 mA each).} 70 440 0 0 0.2 0.2 {}
+T {PMOS diode, 100 uA. Followers use L = 0.5 W = 400 nf = 40
+(10 times this, 1 mA each).} 70 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=M4
 W=32
 L=1
