@@ -28,8 +28,8 @@ With S4 at W = 20 um the floating gate node rose to 1.95 V at tt when S4 turned
 off at the end of hold (early sizing run). In hold the switch is off, so the
 gate node holds only about 0.15 pF, and the channel charge and overlap of a
 20 um PMOS lift it by 0.15 V. S4 is now 10 um. The peak fell to 1.87 V at tt in
-the early sizing run, whose hld_b rose in 0.3 ns. The same mechanism still
-sets the device_voltage row at ff_hot (see below).
+the early sizing run, whose hld_b rose in 0.3 ns. The same mechanism later
+set the device_voltage row at every 1.89 V corner (see below).
 
 Floating bootstrap capacitor during non-overlap
 -----------------------------------------------
@@ -98,7 +98,7 @@ excursion of -3 uV negative. After the supply ramp (from 120 ns on) the lowest
 gate voltage in the stress bench's waveforms of the CI run was 67 mV at tt,
 66 mV at ss_cold, 70 mV at ss_hot and 77 mV at ff_hot (schematic).
 
-Device voltage at ff_hot
+Device voltage at 1.89 V
 ------------------------
 
 The stress bench gave 2.024 V at ff_hot against the 1.98 V row, across S3
@@ -113,9 +113,248 @@ boot_hi by about 0.1 V, and the edge of trk adds about 0.03 V.
    while S4 and S6 turn off. This needed the fixes of the next entry. The
    stress bench gave 2.003 V at ff_hot, and 1.905 V at tt.
 
-The row is still missed at ff_hot and stays in the pending list. A third
-attempt has to cut the charge that reaches the floating gate, for example with
-a half-size dummy device on the gate node driven by the opposite phase.
+With ff_cold and the crossing at ss, 1.89 V, 125 C (ss189_hot below, a corner
+added in a configuration under build/cfg) the stress bench gave 2.003 V at
+ff_hot, 2.003 V at ff_cold and 1.996 V at ss189_hot. At ff_cold the largest
+voltage was across M10 of the clock generator. Its source node (hld_nor_mid)
+floats once clk_buf turns M9 off and was lifted 0.11 V above vdd, while the
+gate node reached 1.995 V. In run 4l below, about 50 mV of the gate's lift at
+ff_cold came from the first volt of the hld_b edge, while S4 still conducted,
+and about 25 mV from the trk edge, before S3 conducted.
+
+3. The hld_b driver's PMOS (M31) went from 20 um to 4 um and nothing else
+   changed. The gate node and boot_hi stayed below 1.96 V at every 1.89 V
+   corner, and the stress bench gave 1.987 V at ff_hot and 1.989 V at
+   ss189_hot, both on M10, and 2.003 V at ff_cold. hld_b then took 1.5 ns to
+   rise at ss_cold, and trk rose 1.2 ns before hld_b reached 90 % (clkgen
+   bench). S4 still conducted when S3 closed and tied vdd to boot_lo, so this
+   was not kept.
+4. The track side of the non-overlap latch became a NAND of clk_buf and hld_b,
+   which drives trk_en_b itself, in place of the NOR of clk_b and hld and its
+   inverter. Its PMOS on clk_buf (M5) is 7 um. Its PMOS on hld_b (M6, 4 um) has
+   the device type, length, source and gate of S4, so trk rises only as S4
+   turns off. An NMOS follower (M31N) lifts hld_b quickly to about vdd - Vt,
+   and M31 takes it the rest of the way slowly. The table gives the sweep, with
+   the rising non-overlap of the clkgen bench at ss_cold (at most 600 ps) and
+   the stress bench at ff_cold. Rows without a stress figure were not run
+   further.
+5. trk_b now falls 30 to 60 ps before trk rises. M19 went from 7 um to 12 um,
+   M22 from 6 um to 10 um, and M20 from 2.5 um to 4 um so that trk_b still
+   rises with trk at the end of track. S7 then pulls boot_hi and boot_lo down
+   first, and S3 conducts early in the trk edge. The lead alone, with the old
+   latch and a 20 um M31, gave 2.003 V at ff_cold (M10), and with the NAND but
+   a 20 um M31 it gave 1.987 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - M31
+     - M31N
+     - NAND NMOS
+     - trk_b lead
+     - non-overlap, ss_cold
+     - stress, ff_cold
+   * - 4a
+     - 2 um
+     - nfet_01v8, 12 um
+     - 4 um
+     - no
+     - 912 ps
+     -
+   * - 4b
+     - 4 um
+     - nfet_01v8, 12 um
+     - 4 um
+     - no
+     - 693 ps
+     - 1.976 V
+   * - 4c
+     - 6 um
+     - none
+     - 4 um
+     - no
+     - 893 ps
+     -
+   * - 4d
+     - 8 um
+     - none
+     - 4 um
+     - no
+     - 730 ps
+     -
+   * - 4e (M6 2 um)
+     - 6 um
+     - none
+     - 4 um
+     - no
+     - 886 ps
+     -
+   * - 4f
+     - 4 um
+     - nfet_01v8, 4 um
+     - 4 um
+     - no
+     - 827 ps
+     -
+   * - 4g
+     - 4 um
+     - lvt, 4 um
+     - 4 um
+     - no
+     - 741 ps
+     - 1.974 V
+   * - 4h
+     - 3 um
+     - lvt, 8 um
+     - 4 um
+     - no
+     - 696 ps
+     -
+   * - 4i
+     - 2 um
+     - lvt, 4 um
+     - 4 um
+     - no
+     - 959 ps
+     -
+   * - 4j
+     - 4 um
+     - lvt, 4 um
+     - 8 um
+     - no
+     - 621 ps
+     -
+   * - 4k
+     - 6 um
+     - lvt, 4 um
+     - 8 um
+     - no
+     - 528 ps
+     - 1.980 V
+   * - 4l
+     - 4 um
+     - lvt, 8 um
+     - 8 um
+     - no
+     - 513 ps
+     - 1.980 V
+   * - 5a
+     - 6 um
+     - lvt, 4 um
+     - 8 um
+     - yes
+     - 542 ps
+     - 1.961 V
+   * - 5b
+     - 6 um
+     - lvt, 3 um
+     - 8 um
+     - no
+     - 563 ps
+     - 1.978 V
+   * - 5c
+     - 6 um
+     - lvt, 3 um
+     - 8 um
+     - yes
+     - 577 ps
+     - 1.959 V
+   * - 5d
+     - 4 um
+     - lvt, 8 um
+     - 8 um
+     - yes
+     - 530 ps
+     - 1.961 V
+   * - 5e
+     - 20 um
+     - none
+     - 8 um
+     - yes
+     - 383 ps
+     - 1.987 V
+   * - 5f (old latch)
+     - 20 um
+     - none
+     -
+     - yes
+     - 399 ps
+     - 2.003 V
+
+M31N is nfet_01v8_lvt (lvt in the table) or nfet_01v8, at L = 0.15 um. With
+the bias change of the gate floor entry, four more runs gave 639 ps and
+1.957 V (M31 4 um, M31N 4 um, NAND NMOS 8 um), 571 ps and 1.958 V (M31N 6 um),
+541 ps and 1.970 V (M31 5 um, M31N 4 um, NAND NMOS 12 um) and 521 ps and
+1.978 V (M31N 6 um, NAND NMOS 12 um). With 12 um in the NAND, hld_b, which
+only the 4 um PMOS holds in track, rose 80 to 90 mV above vdd at the end of
+track as trk_en_b rose under the wider NMOS.
+
+The design keeps run 5d with the bias change. Runs 4l and 5e show that the
+slow rise and the trk_b lead are needed together. The gate node now peaks 51 to
+71 mV above vdd at the 1.89 V corners and boot_hi 51 to 59 mV, against 105 to
+113 mV and 94 to 113 mV before. The largest voltage is left in the clock
+generator at ff_hot and ss189_hot, and on S3 at ff_cold, where the gate at
+1.95 V meets a 12 mV undershoot of trk. The stress bench gave these figures
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vmax_v
+     - where
+     - vgate_min_v
+     - vfwd_v
+     - boot_error_pct
+   * - tt
+     - 1.868 V
+     - clock generator (clk_b)
+     - 0 V
+     - 0.160 V
+     - 0.069 %
+   * - ss_cold
+     - 1.800 V
+     - clock generator (clk_b)
+     - 0 V
+     - 0.184 V
+     - 0.049 %
+   * - ss_hot
+     - 1.780 V
+     - clock generator (clk_b)
+     - 0 V
+     - 0.113 V
+     - 0.163 %
+   * - ff_hot
+     - 1.954 V
+     - clock generator (delay6)
+     - 0 V
+     - 0.068 V
+     - 0.128 %
+   * - ff_cold
+     - 1.961 V
+     - S3, drain to gate
+     - 0 V
+     - 0.179 V
+     - 0.020 %
+   * - ss189_hot
+     - 1.957 V
+     - clock generator (clk_b)
+     - 0 V
+     - 0.115 V
+     - 0.129 %
+
+hld_b now rises in 0.72 ns at ff_hot and 1.15 ns at ss_cold (10 to 90 %) and
+still falls in 65 ps. The rising non-overlap grew from 250 ps to 276 ps at
+ff_hot and from 389 ps to 531 ps at ss_cold, and the falling one moved by
+5 ps (243 ps at ff_hot, 392 ps at ss_cold, clkgen bench). S4 is close to its
+threshold when S3 closes, and Vboot in hold did not move (0.688 V at ff_cold,
+stress bench). The shorter track window cost nothing in
+the settle bench (0.171 mV at ff_hot, was 0.175 mV). The sfdr bench at ss_cold
+fell from 86.0 dBc to 81.7 dBc. The clock change alone gave 82.5 dBc and the
+bias change alone 85.9 dBc. At ss_cold the core's third harmonic partly
+cancels the follower's, so the new start of track most likely moved that
+balance.
 
 Coupling in the well_b delay chain
 ----------------------------------
@@ -127,6 +366,32 @@ chain's minimum inverters then coupled each fast input edge into the next
 node, 0.19 V past the rails (2.08 V at ff_hot), so every delay node now
 carries an NMOS and a PMOS gate load (W = 1 um, L = 0.5 um). well_b falls 0.51
 to 0.89 ns after hld_b (clkgen bench, ff_hot to ss_cold).
+
+Gate floor at ff_cold
+---------------------
+
+The stress bench gave -9.4 mV at ff_cold against the gate_floor row. The
+lowest point was not at a sampling instant but at 108.9 ns, in the first track
+phase after the supply ramp. Cb first charges in the hold phase that ends at
+105 ns, so the hold capacitors were still empty (out at 0.02 V) when that track
+phase began. The switch pulled src from 0.72 V to 0.49 V, Cb then held 0.50 V,
+and the gate followed src to -9 mV. The followers could not hold src, because
+vbp was still 0.85 V against its settled 0.64 V. The 25 uA of M2 in the bias
+cell slewed vbp against the gates of both followers' current sources
+(W = 400 um each). After the start-up the lowest gate voltage was 66 mV at
+ff_cold, at the sampling instant, so S3's injection at the largest Vboot did
+not set the row.
+
+The vbp branch now carries 100 uA (M2 at W = 16 um, M3 at W = 40 um), with the
+same mirror ratio, so vbp has settled by the end of the ramp. In the first
+track src stays above 0.80 V and the gate above 0.30 V at ff_cold. The change
+alone gave 0 V at ff_cold (the reading at t = 0, before the ramp), and 250 uA
+in the branch gave the same lowest gate voltages as 100 uA. After the ramp the
+lowest gate voltage is now 64 mV at ff_cold, 66 mV at tt and ss189_hot, 67 mV
+at ss_cold, 70 mV at ss_hot and 76 mV at ff_hot (stress bench waveforms,
+schematic). The common mode stays at 0.37 V, and the followers bench still
+gives the top of src at 1.391 V at ss_cold. The extra 75 uA raises the power at
+tt from 4.58 mW to 4.72 mW (function bench).
 
 Output valid time
 -----------------

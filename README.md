@@ -39,19 +39,19 @@ still missed are listed in `signoff/pending`.
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | held gain | function | 0.8 to 1.0 V/V | 0.944 | 0.947 | 0.944 | 0.938 |
-| SFDR at 9.6875 MHz | sfdr | at least 64 dBc | 76.5 | 86.0 | 71.9 | 69.2 |
-| SFDR, 10 mismatch samples | sfdr | at least 64 dBc | 76.1 (worst) | | | |
-| THD at 1.5625 MHz | thd | at most -68 dB | -82.6 | | | |
-| settling after a full-scale step | settle | at most 0.25 mV | 0.105 | 0.114 | 0.093 | 0.175 |
-| largest terminal voltage | stress | at most 1.98 V | 1.905 | 1.814 | 1.806 | 2.003 (missed) |
-| largest forward bias | stress | at most 0.3 V | 0.160 | 0.184 | 0.113 | 0.113 |
+| SFDR at 9.6875 MHz | sfdr | at least 64 dBc | 77.4 | 81.7 | 73.7 | 70.0 |
+| SFDR, 10 mismatch samples | sfdr | at least 64 dBc | 77.2 (worst) | | | |
+| THD at 1.5625 MHz | thd | at most -68 dB | -83.0 | | | |
+| settling after a full-scale step | settle | at most 0.25 mV | 0.099 | 0.107 | 0.087 | 0.171 |
+| largest terminal voltage | stress | at most 1.98 V | 1.868 | 1.800 | 1.780 | 1.954 |
+| largest forward bias | stress | at most 0.3 V | 0.160 | 0.184 | 0.113 | 0.068 |
 | lowest gate voltage | stress | at least 0 V | 0 | 0 | 0 | 0 |
-| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.070 | 0.057 | 0.164 | 0.128 |
+| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.069 | 0.049 | 0.163 | 0.128 |
 | sampled noise (estimate from .noise) | noise | at most 110 uV rms | 69.9 | 54.8 | 75.6 | 68.8 |
-| power | function | at most 12.5 mW | 4.58 | 3.42 | 3.48 | 5.94 |
-| well buffer phase margin | stability | at least 60 deg | 97.0 | 111.2 | 98.5 | 93.1 |
-| held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.020 | 0.023 | 0.022 | 0.024 |
-| phase chain to a settled well | function | at most 4.5 ns | 3.39 | 3.97 | 4.20 | 2.92 |
+| power | function | at most 12.5 mW | 4.72 | 3.55 | 3.60 | 6.10 |
+| well buffer phase margin | stability | at least 60 deg | 97.1 | 111.2 | 98.7 | 93.2 |
+| held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.020 | 0.023 | 0.021 | 0.024 |
+| phase chain to a settled well | function | at most 4.5 ns | 3.36 | 3.94 | 4.15 | 2.88 |
 
 ![Held-sample spectrum of the sfdr bench at tt](doc/sfdr_tt.png)
 
@@ -61,10 +61,11 @@ is the third harmonic, folded to bin 29, and the second harmonic stays below
 it comes mainly from the input follower's output conductance (design notes).
 
 The lowest gate voltage is 0 V at t = 0, before the supply ramps. After the
-ramp the gate stays at or above 66 mV at every corner. The
-largest terminal voltage at ff_hot is on S3 and S4, whose shared node (the
-switch's gate) is lifted 0.11 V above vdd while it floats at the start of
-track. The design notes give the mechanism and the attempts made so far.
+ramp the gate stays at or above 64 mV at every corner, ff_cold included. The
+stress bench also gives 1.961 V at ff_cold and 1.957 V at ss 1.89 V 125 C
+for the largest terminal voltage. At the 1.89 V corners the switch's gate
+still rises 51 to 71 mV above vdd while it floats at the start of track. The
+design notes give the mechanism and the attempts made.
 
 ## Use
 
