@@ -9,9 +9,9 @@ VANTH core: both sampling cores at 9.6875 MHz, 64-sample coherent record
 
 * Delay each phase edge after clk_src, 50 % to 50 %, as the clkgen bench gives them
 * at tt (signoff sim signoff/vanth.toml clkgen --corner tt, edges read to 0.1 ps).
-.param trk_rise=650p trk_fall=399p trk_b_fall=663p trk_b_rise=398p
-.param hld_fall=348p hld_rise=698p hld_b_rise=408p hld_b_fall=670p
-.param well_b_rise=887p well_b_fall=1320p
+.param trk_rise=736p trk_fall=379p trk_b_fall=693p trk_b_rise=367p
+.param hld_fall=386p hld_rise=683p hld_b_rise=467p hld_b_fall=643p
+.param well_b_rise=893p well_b_fall=1288p
 
 * Take the bias currents from the bias bench at tt (ibias_ua, irefa_ua).
 .param ibias=25.04u iref=202.57u

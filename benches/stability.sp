@@ -2,7 +2,7 @@ VANTH stability: loop gain of the well buffer at its own load, in track
 .option num_threads=1 reltol=1e-4
 .include netlist/vanth_half.spice
 .param vicm=0.37 amp=0.25
-.param vboot=0.65
+.param vboot=0 rhold=1e12
 .csparam level_low={vicm-amp} level_middle={vicm} level_high={vicm+amp}
 
 vdd vdd 0 {vdd}
@@ -50,17 +50,28 @@ cwire_ref refa vss 10f
 
 * Cb has no DC path in track, so a 1 MOhm ties boot_lo to boot_hi less the Vboot
 * that the transient measured. A larger value lets the gate node's junction leakage
-* at 125 C lift the gate and open the switch.
+* at 125 C lift the gate and open the switch. In the transient the tie is open and
+* Vboot is 0, so a misnamed boot_lo would sit at boot_hi and fail the probe check.
 bhold hold vss v = v(boot_hi) - vboot
-rhold hold boot_lo 1meg
+rhold hold boot_lo {rhold}
 
 .control
 * measure Vboot late in the tenth track window
-save v(boot_hi) v(boot_lo) v(buf) v(sense)
+save v(boot_hi) v(boot_lo) v(buf) v(sense) v(refa) v(vdd)
 tran 20p 472n 0 0.2n
 let vboot_wave = v(boot_hi) - v(boot_lo)
 meas tran vboot_meas find vboot_wave at=470n
+
+* Check that the probes reach the core, because a misnamed node is silently made
+* anew. Late in the ninth hold boot_hi sits at vdd and boot_lo at its reference.
+meas tran check_vdd find v(vdd) at=450n
+meas tran check_hi find v(boot_hi) at=450n
+meas tran check_lo find v(boot_lo) at=450n
+meas tran check_ref find v(refa) at=450n
+let probe_error = max(abs(check_hi - check_vdd), abs(check_lo - check_ref))
+echo "probe check: $&probe_error V off in hold"
 alterparam vboot = $&vboot_meas
+alterparam rhold = 1meg
 reset
 
 * check the switch's drive at the operating point
@@ -112,6 +123,10 @@ end
 if ac3.pm < pm_deg
   let pm_deg = ac3.pm
 end
-echo "pm_deg = $&pm_deg"
+if tran1.probe_error < 0.05
+  echo "pm_deg = $&pm_deg"
+else
+  echo "probes do not reach the core, so pm_deg is not reported"
+end
 .endc
 .end
