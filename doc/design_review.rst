@@ -6,7 +6,11 @@ was worked through by hand from the specification and the plan, and each fix
 was folded into the plan before the first circuit. The last column names the
 bench or make target that now covers the case, and the configuration is
 ``signoff/vanth.toml`` unless stated. Finding 11 came later, from a second
-reading of the plan and the specification with no simulation.
+reading of the plan and the specification with no simulation. Findings 12 to
+19 came from a review of the first circuit, whose stress, sfdr and settle
+benches were run at three crossings of the specification's ranges, and from a
+reading of the layout, model and fault plan. Finding 20 came from the first
+run on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +83,9 @@ reading of the plan and the specification with no simulation.
      - moderate
      - The datasheet limits each pin to vss through vdd. Overdrive runs are
        made outside CI.
-     - not run yet (``overdrive_runs`` in ``signoff/pending``)
+     - ``make overdrive`` (``overdrive`` bench of ``benches/crossings.toml``
+       at ff_hot and ss_high_hot, extracted core), recorded in the design
+       notes
    * - 9
      - "Valid 1 ns after clk falls" was false, because the well return moves
        the held value for about 1 ns at ss_cold.
@@ -95,8 +101,9 @@ reading of the plan and the specification with no simulation.
      - moderate
      - Each drawn cell gets its layout key, and a configuration of kind analog
        judges DRC, LVS and extraction.
-     - not built yet (``drawn_core`` and ``analog_configuration`` in
-       ``signoff/pending``)
+     - ``signoff run signoff/vanth_core.toml`` (DRC, LVS, extraction and
+       core_sfdr at five corners), and ``signoff run signoff/vanth.toml``,
+       whose every row runs on the extracted core in both halves
    * - 11
      - The switch, bootstrap and well buffer would be drawn, extracted and
        checked as separate cells, so the wires between them (src beside out
@@ -107,4 +114,81 @@ reading of the plan and the specification with no simulation.
        and extraction run on that parent, whose netlist serves both halves.
        Estimated loads stay only on wires to undrawn blocks. Until then the
        half carries an estimated src-to-out coupling of 0.5 fF.
-     - not built yet (``drawn_core_parent`` in ``signoff/pending``)
+     - ``layout/vanth_core.tcl`` draws vanth_core as one cell, checked by
+       ``signoff run signoff/vanth_core.toml``. Its extracted netlist serves
+       both halves in ``signoff run signoff/vanth.toml``
+   * - 12
+     - Device voltage at every 1.89 V corner: 2.003 V at ff 1.89 V 125 C and
+       at ff 1.89 V -40 C, 1.996 V at ss 1.89 V 125 C, as S4 and S6 turn off
+       and lift the floating gate node and boot_hi about 0.11 V over vdd.
+     - serious
+     - The track latch waits for a copy of S4 to turn off, hld_b rises in two
+       steps so that S4 and S6 drain their charge to vdd, and trk_b leads trk.
+       The falling edge of hld_b is unchanged (design notes, device voltage
+       at 1.89 V).
+     - ``stress`` bench ``vmax_v`` at all five corners, and at ss_high_hot in
+       ``make crossings``
+   * - 13
+     - The gate went below ground at fast and cold (-9.4 mV at
+       ff 1.89 V -40 C), and no corner in CI covered it.
+     - serious
+     - ff_cold is a fifth corner. The dip came in the first track after the
+       supply ramp, not from S3 at the sampling instant, and the bias's vbp
+       branch now settles in time (design notes, gate floor at ff_cold).
+     - ``stress`` bench ``vgate_min_v`` at all five corners
+   * - 14
+     - The well buffer's loop probe, a 0 V source inside the cell, cannot be
+       drawn, and a loop closed inside the drawn core leaves no break in the
+       extracted netlist.
+     - serious
+     - buf and sense are separate ports of vanth_core, joined in the half.
+       The stability bench builds the half and probes between the two ports.
+     - ``stability`` bench at all five corners on the extracted core
+   * - 15
+     - Benches lose inner nodes once the core is extracted, because signoff
+       renames inner nets only for instances written in the deck itself.
+     - moderate
+     - gate, well, boot_hi and boot_lo are ports of vanth_core, labelled in
+       its top cell. The noise and stability benches check that their Vboot
+       tie reaches the core, and report no figure when it does not.
+     - ``function``, ``stress``, ``noise`` and ``stability`` benches on the
+       extracted core
+   * - 16
+     - A circuit fault planted inside the drawn core moves no figure, because
+       every bench simulates the netlist extracted from the unchanged layout.
+     - serious
+     - The circuit fault swaps hld and hld_b on the half's core instance, in
+       hand-written SPICE. The layout fault drops the via that ties the
+       switch's well ring to the well net.
+     - ``faults`` check of both configurations (function_typical, and lvs of
+       vanth_core)
+   * - 17
+     - The model cannot agree within 3 dB if the follower's and the core's
+       third harmonics add only in magnitude, because they partly cancel.
+     - serious
+     - The core's third harmonic is fitted as a phasor and the comparison runs
+       with the model's noise off.
+     - not built yet (``model`` in ``signoff/pending``)
+   * - 18
+     - The planned model fault (a wider follower current source) moves the
+       follower's third harmonic by about 3 dB and cannot fail its row.
+     - moderate
+     - The slip must cross the model's SFDR row with margin at tt, such as the
+       follower's n-well tied to vdd.
+     - not built yet (``model`` in ``signoff/pending``)
+   * - 19
+     - CI installed Python packages into whichever python3 came first on
+       PATH, and the system Python refuses pip.
+     - moderate
+     - The packages go into a venv under build/, and every test and post
+       script runs from it.
+     - ``.ci/run`` with an empty HOME and a minimal PATH
+   * - 20
+     - The switch's source and drain stripes couple src to out by 9.9 fF in
+       the extracted core, so the held output follows the input in hold by
+       0.39 mV at 1.25 MHz, against 0.12 mV.
+     - serious
+     - A drawn metal comb from each half's src to the other half's output
+       matches that coupling, so it cancels in the differential output.
+     - ``function`` bench ``valid_error_mv`` at all five corners on the
+       extracted core

@@ -199,6 +199,37 @@ via 89.5 40.0 1 3
 vwire m4 89.5 33.3 40.2 0.4
 pin out m4 89.5 36.0
 
+# Draw the src-to-xout comb right of the switch
+# The level above ties xout to the other half's output, where the comb's
+# coupling cancels the switch's own src-to-out feedthrough in the differential
+# output. Trim comb_length until the extracted src-xout capacitance equals
+# src-out. The comb sits high, out of the hold capacitor's extraction halo,
+# and its outer fingers are src to keep xout away from the well.
+set comb_x 96.5
+set comb_y 42.85
+set comb_pairs 10
+set comb_length 4.22
+set comb_top [expr {$comb_y + 0.58 + $comb_length}]
+set comb_right [expr {$comb_x + (2 * $comb_pairs + 1) * 0.28 - 0.14}]
+
+# Run src along the bottom and xout along the top
+hwire m2 [expr {$comb_y + 0.15}] $comb_x $comb_right
+hwire m2 [expr {$comb_top + 0.15}] [expr {$comb_x + 0.28}] [expr {$comb_right - 0.28}]
+pin xout m2 [expr {($comb_x + $comb_right) / 2.0}] [expr {$comb_top + 0.15}]
+
+# Interleave minimum-width fingers, src outermost
+for {set k 0} {$k <= 2 * $comb_pairs} {incr k} {
+    set x [expr {$comb_x + 0.07 + $k * 0.28}]
+    if {$k % 2 == 0} {
+        vwire m2 $x $comb_y [expr {$comb_top - 0.14}] 0.14
+    } else {
+        vwire m2 $x [expr {$comb_y + 0.44}] $comb_top 0.14
+    }
+}
+
+# Feed src to the comb's first finger
+hwire m2 43.0 [expr {[stripe xsw 10] + 0.16}] [expr {$comb_x + 0.14}] 0.4
+
 # Place the bootstrap's NMOS row
 set y 53.5
 mos s5n sky130_fd_pr__nfet_01v8_lvt 5 0.15 2 80.5 $y
