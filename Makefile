@@ -9,7 +9,7 @@ CELLS := vanth_follower vanth_switch vanth_bootstrap vanth_wellbuf vanth_core va
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist layout layout-png deps sim test pytest followers switches blocks crossings overdrive clean
+.PHONY: all netlist layout layout-png deps sim test pytest followers switches blocks crossings overdrive tolerance clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/vanth.sim.sfdr/spec/sfdr/tt
@@ -68,7 +68,7 @@ followers: netlist
 # On-resistance of every switch at both ends of the swing, every corner
 switches: netlist
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/vanth.toml switches --corner $$corner --schematic || exit 1; \
+	  signoff sim signoff/vanth.toml switches --corner $$corner || exit 1; \
 	done
 
 # Clock phases and bias currents at every corner
@@ -83,10 +83,9 @@ blocks: netlist
 CROSSINGS := ff_low_hot ss_high_hot sf fs ss_passives_low ff_passives_high
 crossings: netlist layout deps
 	@for corner in $(CROSSINGS); do \
-	  for bench in followers clkgen bias stability settle stress; do \
+	  for bench in followers switches clkgen bias stability settle stress; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
-	  signoff sim benches/crossings.toml switches --corner $$corner --schematic || exit 1; \
 	done
 
 # Stress with the pins driven to the rails, outside the input range
@@ -94,6 +93,16 @@ overdrive: netlist layout deps
 	@for corner in ff_hot ss_high_hot; do \
 	  signoff sim benches/crossings.toml overdrive --corner $$corner || exit 1; \
 	done
+
+# sfdr at tt against a copy with reltol and the maximum step halved
+tolerance: netlist layout deps
+	@mkdir -p build/tolerance
+	sed -e 's/reltol=1e-4/reltol=5e-5/' -e 's/^tran 20p 3.41u 0 0.2n$$/tran 20p 3.41u 0 0.1n/' \
+	  benches/sfdr.sp > build/tolerance/sfdr.sp
+	@grep -q 'reltol=5e-5' build/tolerance/sfdr.sp && grep -q '^tran 20p 3.41u 0 0.1n$$' build/tolerance/sfdr.sp \
+	  || { echo "benches/sfdr.sp no longer has the tolerances that make tolerance halves"; exit 1; }
+	signoff sim signoff/vanth.toml sfdr --corner tt --samples 0
+	signoff sim benches/crossings.toml sfdr_tight --corner tt --samples 0
 
 # Give xschem a private HOME, because it fails where HOME has no .xschem folder.
 build/spice/%.spice: cells/%.sch cells/%.sym

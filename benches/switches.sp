@@ -11,13 +11,9 @@ xbias vbp vbn refa refb vdd vss vanth_bias
 vinlow vinlow 0 {vicm-amp}
 vinhigh vinhigh 0 {vicm+amp}
 xfollowlow vinlow srclow vbp vdd vss vanth_follower
-xbootlow srclow gatelow reflow high vss vss high vdd vss boot_hi_low boot_lo_low vanth_bootstrap
-xswitchlow srclow outlow gatelow welllow vanth_switch
-xwelllow srclow welllow vbn high vss high vdd vss buf_low buf_low vanth_wellbuf
+xcorelow srclow outlow xoutlow gatelow welllow boot_hi_low boot_lo_low buf_low buf_low vbn reflow high vss vss high high vdd vss vanth_core
 xfollowhigh vinhigh srchigh vbp vdd vss vanth_follower
-xboothigh srchigh gatehigh refhigh high vss vss high vdd vss boot_hi_high boot_lo_high vanth_bootstrap
-xswitchhigh srchigh outhigh gatehigh wellhigh vanth_switch
-xwellhigh srchigh wellhigh vbn high vss high vdd vss buf_high buf_high vanth_wellbuf
+xcorehigh srchigh outhigh xouthigh gatehigh wellhigh boot_hi_high boot_lo_high buf_high buf_high vbn refhigh high vss vss high high vdd vss vanth_core
 
 * Cb has no DC path in track, so boot_lo is forced to src less the hold copy's Vboot
 bforcelow boot_lo_low vss v = v(srclow) - v(vdd) + v(refhold)
@@ -26,9 +22,7 @@ bforcehigh boot_lo_high vss v = v(srchigh) - v(vdd) + v(refhold)
 * hold, reference current from the bias cell
 vinhold vinhold 0 {vicm}
 xfollowhold vinhold srchold vbp vdd vss vanth_follower
-xboothold srchold gatehold refhold vss high high vss vdd vss boot_hi_hold boot_lo_hold vanth_bootstrap
-xswitchhold srchold outhold gatehold wellhold vanth_switch
-xwellhold srchold wellhold vbn vss high vss vdd vss buf_hold buf_hold vanth_wellbuf
+xcorehold srchold outhold xouthold gatehold wellhold boot_hi_hold boot_lo_hold buf_hold buf_hold vbn refhold vss high high vss vss vdd vss vanth_core
 vrefa refa refhold 0
 rrefb refb vdd 10k
 

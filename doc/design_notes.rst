@@ -406,16 +406,17 @@ Results of the block sweeps
 ---------------------------
 
 ``make followers`` gave a static third-order term of -80.8 dBc at tt,
--75.9 dBc at ss_cold, -77.0 dBc at ss_hot and -68.4 dBc at ff_hot, with the
-top of src at 1.39 V at ss_cold. The plan's budget is -80 dBc. In a copy of the
-ff_hot deck, an ideal current source gave -69.3 dBc, a current source at
-L = 1 um gave -68.7 dBc, and the follower at L = 0.8 um (W = 448 um) gave
--73.5 dBc, so the follower's own output conductance dominates at 125 C. It
-sets the sfdr bench's third harmonic at ff_hot (69.2 dBc) and is listed in the
-pending list until it is closed.
+-75.8 dBc at ss_cold, -77.0 dBc at ss_hot, -68.4 dBc at ff_hot and -83.0 dBc
+at ff_cold, with the top of src at 1.39 V at ss_cold. The plan's budget is
+-80 dBc. In a copy of the ff_hot deck, an ideal current source gave
+-69.3 dBc, a current source at L = 1 um gave -68.7 dBc, and the follower at
+L = 0.8 um (W = 448 um) gave -73.5 dBc, so the follower's own output
+conductance dominates at 125 C. It sets the sfdr bench's third harmonic at
+ff_hot (69.8 dBc with the extracted core) and is listed in the pending list
+until it is closed.
 
-``make switches`` gave these on-resistances (ohm) at the bottom and the top of
-the swing.
+``make switches`` on the extracted core gave these on-resistances (ohm) at the
+bottom and the top of the swing.
 
 .. list-table::
    :header-rows: 1
@@ -425,35 +426,41 @@ the swing.
      - ss_cold
      - ss_hot
      - ff_hot
+     - ff_cold
    * - sampling switch
-     - 322 / 316
-     - 309 / 304
-     - 440 / 431
-     - 340 / 337
+     - 287 / 284
+     - 303 / 275
+     - 412 / 501
+     - 336 / 329
+     - 230 / 295
    * - S3
-     - 95 / 165
-     - 92 / 215
-     - 134 / 271
-     - 126 / 187
+     - 110 / 147
+     - 98 / 225
+     - 139 / 311
+     - 122 / 151
+     - 47 / 84
    * - S7
-     - 179 / 739
-     - 1070 / 627
-     - 265 / 1025
-     - 130 / 281
+     - 166 / 692
+     - 1085 / 581
+     - 254 / 982
+     - 117 / 268
+     - 100 / 502
    * - S1 with the OTA
-     - 1854 / 2171
-     - 3074 / 2062
-     - 3040 / 3002
-     - 2580 / 1785
+     - 1779 / 1987
+     - 2996 / 1885
+     - 3002 / 3117
+     - 2530 / 1741
+     - 1298 / 1568
    * - S4, S5, S6, S2 (hold)
-     - 379, 782, 379, 1993
-     - 427, 1149, 427, 2305
-     - 440, 1016, 439, 2307
-     - 342, 610, 336, 1656
+     - 333, 739, 333, 1742
+     - 380, 1157, 382, 2050
+     - 387, 974, 393, 2055
+     - 290, 562, 292, 1430
+     - 286, 493, 280, 1470
 
 Every switch conducts at both ends of the swing at every corner. Vboot at the
-hold copy was 0.65 V at tt, 0.81 V at ss_cold, 0.57 V at ss_hot and 0.47 V at
-ff_hot.
+hold copy was 0.65 V at tt, 0.81 V at ss_cold, 0.57 V at ss_hot, 0.47 V at
+ff_hot and 0.69 V at ff_cold.
 
 Loop probe inside the well buffer
 ---------------------------------
@@ -491,3 +498,159 @@ kit's extraction rules and are left in the extracted netlist, so every bench
 on the extracted core sees capacitors about 4 % larger than drawn. Most of
 the 1086 fF of wiring capacitance that signoff reports for vanth_core is this
 overlap.
+
+Hold-mode feedthrough in the extracted core
+-------------------------------------------
+
+The first run of the function bench on the extracted core gave 0.33 to
+0.41 mV for the held value at t_valid against the end of hold, at every
+corner, against the 0.12 mV row. The extracted switch couples src to out by
+9.9 fF, mostly between its interleaved source and drain stripes, where the
+half had carried an estimate of 0.5 fF. In hold src keeps following the input,
+so the held output moves with it. The schematic with 10 fF from src to out
+gave 0.39 mV at tt, which confirmed the cause. The coupling grows with the
+switch's width, not its finger count, so it cannot be drawn away. Each core
+now has a port xout for the other half's output and a metal comb from src to
+xout of the same extracted value (9.92 fF against 9.92 fF), so the two
+feedthroughs cancel in the differential output. The function bench then gave
+at most 0.0022 mV at every corner (extracted).
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Each block's shortest bench ran once at six crossings, with the extracted core
+(``make crossings``, ``benches/crossings.toml``): ff 1.71 V 125 C
+(ff_low_hot), ss 1.89 V 125 C (ss_high_hot), sf and fs at 1.8 V 27 C, ss
+1.71 V 125 C with resistors and capacitors low (ss_passives_low), and ff
+1.89 V -40 C with resistors and capacitors high (ff_passives_high). Every
+figure met the specification's rows and the plan's block limits, so no case
+was added as a row. The followers' static third-order term is a budget of the
+plan, not a row, and misses -80 dBc at four of the six.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_low_hot
+     - ss_high_hot
+     - sf
+     - fs
+     - ss_passives_low
+     - ff_passives_high
+   * - followers hd3_static_dbc
+     - -68.0
+     - -78.3
+     - -78.6
+     - -77.1
+     - -75.3
+     - -84.6
+   * - followers src_top_v
+     - 1.03
+     - 1.18
+     - 1.36
+     - 1.11
+     - 1.19
+     - 1.24
+   * - clkgen non-overlap (ps)
+     - 276 to 327
+     - 324 to 378
+     - 317 to 331
+     - 293 to 374
+     - 377 to 471
+     - 240 to 244
+   * - bias follower current (mA)
+     - 0.93
+     - 0.87
+     - 0.91
+     - 0.89
+     - 0.93
+     - 0.86
+   * - stability pm_deg
+     - 91.6
+     - 92.9
+     - 93.3
+     - 93.7
+     - 97.2
+     - 88.6
+   * - settle error_mv
+     - 0.173
+     - 0.082
+     - 0.080
+     - 0.096
+     - 0.124
+     - 0.080
+   * - stress vmax_v
+     - 1.767
+     - 1.957
+     - 1.880
+     - 1.870
+     - 1.780
+     - 1.969
+   * - stress vfwd_v
+     - 0.070
+     - 0.097
+     - 0.198
+     - 0.103
+     - 0.148
+     - 0.118
+   * - stress vgate_min_v
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - stress boot_error_pct
+     - 0.149
+     - 0.120
+     - 0.025
+     - 0.098
+     - 0.107
+     - 0.041
+
+The switches bench also ran at each crossing, and every switch conducted at
+both ends of the swing. Its first run there failed to start, because the
+bench still placed the bootstrap, switch and well buffer as separate cells,
+which signoff no longer provides once vanth_core is the listed cell. The bench
+now places vanth_core, and the figures above and in the block sweeps come
+from it.
+
+Overdrive
+---------
+
+The stress bench ran with vinp driven through its 1 kOhm to 0 V and vinn to
+vdd for 20 cycles, then the other way round (``make overdrive``, extracted
+core). Both runs miss the rows, as finding 8 of the design review expected,
+so the pins are limited to the full-scale swing around the input common
+mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vmax_v
+     - vfwd_v
+     - vgate_min_v
+   * - ff_hot
+     - 2.011 (S5's PMOS, hld_b to boot_lo)
+     - 0.360 (switch source to well)
+     - -0.051
+   * - ss 1.89 V 125 C
+     - 2.018 (S5's PMOS, hld_b to boot_lo)
+     - 0.124
+     - -0.065
+
+With a pin at 0 V the follower's output sits near its Vsg, so the gate
+(src less Vboot) goes below ground at the sampling instant and S5's PMOS sees
+hld_b against a negative boot_lo. The forward bias at ff_hot came when the
+pins swapped, as src stepped faster than the well buffer followed.
+
+Tolerance check
+---------------
+
+The sfdr bench at tt with the extracted core gave 78.352 dBc, and a copy with
+reltol 5e-5 and the maximum step 0.1 ns gave 78.447 dBc, a change of 0.10 dB
+against the 0.5 dB allowed (the two runs of ``make tolerance``). An earlier
+check on the schematic, before the clock generator's changes, gave 76.447 and
+76.368 dBc (0.08 dB), and the core bench moved by 0.08 dB at tt and 0.005 dB
+at ff_cold under the same change (schematic).

@@ -24,7 +24,7 @@ def main():
     parser.add_argument("--fs", type=float, default=20e6)
     parser.add_argument("--samples", type=int, default=64)
     parser.add_argument("--skip", type=int, default=4)
-    parser.add_argument("--title", default="sfdr bench, tt, schematic")
+    parser.add_argument("--title", default="sfdr bench, tt, extracted core")
     args = parser.parse_args()
 
     # Take the held record

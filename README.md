@@ -17,60 +17,100 @@ In hold the gate and the well return to vdd.
                 pad                         ├─► vanth_bootstrap  │      (MIM)
                                             │   (Cb 10 pF, S3-S7,│
                                             │    reference diode)│
-                                            └─► vanth_wellbuf ───┘
-                                                (OTA follower, S1, S2)
-
+                                            ├─► vanth_wellbuf ───┘
+                                            │   (OTA follower, S1, S2)
+                                            └─► comb ─────────────────────────► outn
+                                                (cancels the switch's src-to-out coupling)
   vinn ── the same half ──────────────────────────────────────────────────► outn
 
   clk ──► vanth_clkgen ──► trk trk_b hld hld_b well_b   (both halves)
           vanth_bias   ──► vbp vbn refa refb            (both halves)
 ```
 
+The switch, bootstrap, well buffer, hold capacitor and comb of one half form
+the drawn core, vanth_core. Its layout is drawn by `layout/vanth_core.tcl`
+with the kit's device generators, and its extracted netlist serves both
+halves in every whole-circuit bench.
+
+![Layout of vanth_core](doc/vanth_core_layout.png)
+
+The core is 112.7 um by 127.7 um. The OTA's input pair and mirror are
+interdigitated with dummies at the ends, the switch's ten fingers alternate
+source and drain in the switch's own n-well, and a p-tap ring to vss surrounds
+the core. The switch's source and drain stripes couple src to out by 9.9 fF,
+which in hold would move the held output with the input. A metal comb of the
+same extracted value from src to the other half's output (port xout) cancels
+that in the differential output.
+
 ## Results
 
-Every figure below comes from the schematic, with every block as
-transistors, junction areas on every device and the estimated wire loads of
-`netlist/`. Each was printed by `signoff sim signoff/vanth.toml BENCH
---corner CORNER` on the sources of this commit, and `signoff run` in CI gave
-the same worst figures. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V,
--40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). Rows that are
-still missed are listed in `signoff/pending`.
+Every figure below was printed by `signoff run signoff/vanth.toml` on the
+sources of this commit, with vanth_core extracted from its layout (capacitance
+only) in both halves. The follower, the clock generator and the bias are not
+drawn, so they run as schematics with junction areas on every device and the
+estimated loads of their wires in `netlist/`. signoff therefore labels each
+row "met on the schematic". The corners are tt (1.80 V, 27 C), ss_cold
+(1.71 V, -40 C), ss_hot (1.71 V, 125 C), ff_hot (1.89 V, 125 C) and ff_cold
+(1.89 V, -40 C). Slow corners take high resistance and capacitance, fast ones
+low. Rows that are still open are listed in `signoff/pending`.
 
-| row | bench | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| held gain | function | 0.8 to 1.0 V/V | 0.944 | 0.947 | 0.944 | 0.938 |
-| SFDR at 9.6875 MHz | sfdr | at least 64 dBc | 77.4 | 81.7 | 73.7 | 70.0 |
-| SFDR, 10 mismatch samples | sfdr | at least 64 dBc | 77.2 (worst) | | | |
-| THD at 1.5625 MHz | thd | at most -68 dB | -83.0 | | | |
-| settling after a full-scale step | settle | at most 0.25 mV | 0.099 | 0.107 | 0.087 | 0.171 |
-| largest terminal voltage | stress | at most 1.98 V | 1.868 | 1.800 | 1.780 | 1.954 |
-| largest forward bias | stress | at most 0.3 V | 0.160 | 0.184 | 0.113 | 0.068 |
-| lowest gate voltage | stress | at least 0 V | 0 | 0 | 0 | 0 |
-| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.069 | 0.049 | 0.163 | 0.128 |
-| sampled noise (estimate from .noise) | noise | at most 110 uV rms | 69.9 | 54.8 | 75.6 | 68.8 |
-| power | function | at most 12.5 mW | 4.72 | 3.55 | 3.60 | 6.10 |
-| well buffer phase margin | stability | at least 60 deg | 97.1 | 111.2 | 98.7 | 93.2 |
-| held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.020 | 0.023 | 0.021 | 0.024 |
-| phase chain to a settled well | function | at most 4.5 ns | 3.36 | 3.94 | 4.15 | 2.88 |
+| row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| held gain | function | 0.8 to 1.0 V/V | 0.943 | 0.946 | 0.943 | 0.937 | 0.943 |
+| SFDR at 9.6875 MHz | sfdr | at least 64 dBc | 78.4 | 82.4 | 74.2 | 69.8 | 81.1 |
+| SFDR, 10 mismatch samples | sfdr | at least 64 dBc | 78.1 (worst) | | | | |
+| THD at 1.5625 MHz | thd | at most -68 dB | -83.5 | | | | |
+| settling after a full-scale step | settle | at most 0.25 mV | 0.101 | 0.105 | 0.079 | 0.173 | 0.093 |
+| largest terminal voltage | stress | at most 1.98 V | 1.871 | 1.800 | 1.780 | 1.953 | 1.969 |
+| largest forward bias | stress | at most 0.3 V | 0.144 | 0.257 | 0.130 | 0.063 | 0.136 |
+| lowest gate voltage | stress | at least 0 V | 0 | 0 | 0 | 0 | 0 |
+| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.065 | 0.046 | 0.154 | 0.121 | 0.019 |
+| sampled noise (estimate from .noise) | noise | at most 110 uV rms | | | 74.4 | | |
+| power | function | at most 12.5 mW | 4.73 | 3.55 | 3.60 | 6.11 | 6.24 |
+| well buffer phase margin | stability | at least 60 deg | 93.0 | 100.9 | 95.2 | 89.3 | 89.9 |
+| held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.0005 | 0.0007 | 0.0005 | 0.0022 | 0.0002 |
+| phase chain to a settled well | function | at most 4.5 ns | 2.37 | 2.81 | 3.04 | 2.01 | 1.87 |
+
+Power is a row at tt alone, and noise at ss_hot alone. The figures at the
+other corners come from the same run, which prints them there too. The drawn
+core alone is judged by `signoff run signoff/vanth_core.toml`: DRC in
+KLayout's and Magic's rules, LVS, extraction, and core_sfdr from the core
+bench (both cores driven through the follower's output resistance at
+9.6875 MHz, with the clock generator's phase timing and the bias currents at
+tt from ideal sources).
+
+| row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| core SFDR at 9.6875 MHz (extracted) | core | at least 64 dBc | 81.9 | 74.8 | 79.8 | 87.5 | 82.8 |
 
 ![Held-sample spectrum of the sfdr bench at tt](doc/sfdr_tt.png)
 
-The spectrum above is the sfdr bench at tt on the schematic. The largest spur
-is the third harmonic, folded to bin 29, and the second harmonic stays below
--118 dBc. The third harmonic also sets SFDR at the other corners. At ff_hot
-it comes mainly from the input follower's output conductance (design notes).
+The spectrum above is the sfdr bench at tt with the extracted core. The
+largest spur is the third harmonic, folded to bin 29. The third harmonic also
+sets SFDR at the other corners. At ff_hot it comes mainly from the input
+follower's output conductance (design notes), so the stretch row of 72 dBc is
+missed there.
 
 The lowest gate voltage is 0 V at t = 0, before the supply ramps. After the
-ramp the gate stays at or above 64 mV at every corner, ff_cold included. The
-stress bench also gives 1.961 V at ff_cold and 1.957 V at ss 1.89 V 125 C
-for the largest terminal voltage. At the 1.89 V corners the switch's gate
-still rises 51 to 71 mV above vdd while it floats at the start of track. The
-design notes give the mechanism and the attempts made.
+ramp the gate stays at or above 57 mV at every corner. At the 1.89 V corners
+the switch's gate still rises above vdd while it floats at the start of track,
+and the largest terminal voltage (1.969 V at ff_cold) is on S3's drain to its
+body. The design notes give the mechanism and the attempts made.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the
+project. Its first lines say that it is a deliberate test bug.
+
+| fault | slip | caught by |
+|---|---|---|
+| `half_hold_phases_swapped.patch` | hld and hld_b swapped on the half's core instance | function_typical in `signoff/vanth.toml` |
+| `core_well_via_missing.patch` | the via from the switch's well ring to the well net left out of the layout | lvs in `signoff/vanth_core.toml` |
 
 ## Use
 
-Build the netlists, run the sfdr bench at tt and plot its spectrum to
-`build/sfdr_tt.png`:
+Build the netlists and the layout, run the sfdr bench at tt and plot its
+spectrum to `build/sfdr_tt.png`:
 
 ```
 make sim
@@ -83,21 +123,36 @@ then print what is still open:
 make test
 ```
 
-Both targets install the Python packages that they need. `make followers`
-(DC sweep of both followers), `make switches` (on-resistance of every switch
-at both ends of the swing) and `make blocks` (clock phases and bias currents)
-run block benches at the four corners. Their last results are in the design
-notes.
+Both targets install the Python packages that they need into `build/venv`.
+The other targets are these.
+
+| target | what it does |
+|---|---|
+| `make netlist` | leaf-cell schematics to SPICE in `build/spice/` |
+| `make layout` | the drawn core's GDS in `build/layout/` from `layout/vanth_core.tcl` |
+| `make layout-png` | the layout picture `doc/vanth_core_layout.png` |
+| `make followers` | DC sweep of both followers at the five corners |
+| `make switches` | on-resistance of every switch at both ends of the swing, five corners, schematic |
+| `make blocks` | clock phases and bias currents at the five corners |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`benches/crossings.toml`) |
+| `make overdrive` | the stress bench with the pins driven to the rails, at ff_hot and at ss 1.89 V 125 C |
+| `make tolerance` | the sfdr bench at tt against a copy with reltol and the maximum step halved |
+
+The block targets, the crossings, the overdrive runs and the tolerance check
+are not part of CI.
+Their last results are in the design notes.
 
 ## Tools
 
 | tool | use |
 |---|---|
 | xschem | leaf-cell schematics to SPICE (`make netlist`) |
+| Magic | the drawn core's layout from the kit's device generators (`make layout`), and extraction inside signoff |
+| netgen, KLayout | LVS and DRC inside signoff, and the layout picture |
 | ngspice 45 | every bench |
-| signoff | the project's sign-off: it runs the benches at every corner and judges each row |
-| Python 3.11 with numpy, scipy, matplotlib, pytest | the measurement package `measure/`, its tests and the plots |
-| SKY130 PDK (`$PDK_ROOT/sky130A`) | device models and xschem symbols |
+| signoff | the project's sign-off: it runs the benches at every corner, judges each row, and checks the drawn core's DRC, LVS and extraction |
+| Python 3 with numpy, scipy, matplotlib, pytest | the measurement package `measure/`, its tests and the plots, installed in `build/venv` |
+| SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols and Magic's technology |
 
 signoff ends with one verdict line. Only SIGNOFF PASS is signed off. While
 rows are listed in `signoff/pending` the verdict is SIGNOFF OPEN.
@@ -128,11 +183,12 @@ device_voltage and model_agreement open.
 
 | folder | contents |
 |---|---|
-| `cells/` | the six leaf cells, xschem schematics and symbols |
+| `cells/` | the six leaf cells and the drawn core's schematic, xschem schematics and symbols |
+| `layout/` | the Magic script that draws vanth_core |
 | `netlist/` | the half and the top level, hand-written SPICE with estimated wire loads |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, and the crossings configuration |
 | `measure/` | held-sample measurement (coherent FFT, settling, stress) |
 | `scripts/` | plots |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of `measure/`, with their inputs in `tests/cases/` |
-| `doc/` | design review and design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests of `measure/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design notes and the layout picture |
