@@ -400,7 +400,10 @@ The function bench times the phase chain from clk falling until both wells
 are within 5 mV of their value at the end of hold. With the well_b delay above
 it is longest at ss_hot (4.20 ns), not at ss_cold (3.97 ns), so t_valid is
 4.5 ns. The held value at t_valid is within 0.025 mV of the sample at every
-corner (project rows output_valid and phase_chain).
+corner (project rows output_valid and phase_chain, schematic). With the
+extracted core the chain is shorter, at most 3.04 ns at ss_hot, because the
+drawn well net carries 32 fF against the 100 fF estimate. t_valid stays at
+4.5 ns.
 
 Results of the block sweeps
 ---------------------------

@@ -160,24 +160,27 @@ rows are listed in `signoff/pending` the verdict is SIGNOFF OPEN.
 ## Simulation cost
 
 One whole-circuit clock cycle is 50 ns. The run times are those of one
-`signoff sim` run at tt on one ngspice thread, with other runs sharing the
-machine's cores, so they are upper figures.
+`signoff sim` run at tt on one ngspice thread with the extracted core, while
+the eight benches ran at once on 8 cores, so they are upper figures.
 
 | bench | cycles a run | runs in CI | cycles in CI | run time at tt |
 |---|---|---|---|---|
-| function | 21 | 4 | 84 | 17 s |
-| sfdr | 68 | 4 + 10 mismatch | 952 | 25 s |
-| thd | 68 | 1 | 68 | 29 s |
-| settle | 11 | 4 | 44 | 14 s |
-| stress | 45 | 4 | 180 | 30 s |
-| noise (its transient) | 9 | 1 | 9 | 9 s |
-| stability (its transient) | 9 | 4 | 36 | 10 s |
-| total | | | 1373 | |
+| function | 21 | 5, and 1 for the planted phase swap | 126 | 19 s |
+| sfdr | 68 | 5 + 10 mismatch | 1020 | 51 s |
+| thd | 68 | 1 | 68 | 48 s |
+| settle | 11 | 5 | 55 | 19 s |
+| stress | 45 | 5 | 225 | 38 s |
+| noise (its transient) | 9 | 1 | 9 | 10 s |
+| stability (its transient) | 9 | 5 | 45 | 10 s |
+| core (two cores alone) | 68 | 5 | 340 | 24 s |
+| total | | | 1888 | |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 111 s on
-8 cores, of which the spec check of `signoff run` took 98 s. It printed the
-same worst figures as the table above and ended SIGNOFF OPEN, with
-device_voltage and model_agreement open.
+A whole CI run (`.ci/run` on a clean clone of this commit's parent, with an
+empty HOME and `PATH=/usr/local/bin:/usr/bin:/bin`) took 232 s on 8 cores.
+The spec check of `signoff run signoff/vanth.toml` took 160 s of it and ended
+SIGNOFF OPEN, with model_agreement open, and `signoff run
+signoff/vanth_core.toml` ended SIGNOFF PASS. It printed the same figures as
+the tables above.
 
 ## Layout of the repository
 
