@@ -30,6 +30,7 @@ build/layout/vanth_core.gds: layout/vanth_core.tcl
 
 # Picture of the drawn core for the documents
 layout-png: build/layout/vanth_core.gds
+	@test -n "$(PYTHON_EXE)" || { echo "layout-png needs PYTHON_EXE, a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/vanth_core_layout.png
 
 # Python packages in a venv of the project's own, because the system python3 refuses pip
@@ -66,7 +67,7 @@ followers: netlist
 	done
 
 # On-resistance of every switch at both ends of the swing, every corner
-switches: netlist
+switches: netlist layout
 	@for corner in $(CORNERS); do \
 	  signoff sim signoff/vanth.toml switches --corner $$corner || exit 1; \
 	done

@@ -47,7 +47,6 @@ cwire_src src vss 20f
 cwire_out out vss 15f
 cwire_ref refa vss 10f
 
-
 * Cb has no DC path in track, so a 1 MOhm ties boot_lo to boot_hi less the Vboot
 * that the transient measured. A larger value lets the gate node's junction leakage
 * at 125 C lift the gate and open the switch. In the transient the tie is open and
