@@ -9,7 +9,7 @@ CELLS := vanth_follower vanth_switch vanth_bootstrap vanth_wellbuf vanth_core va
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist layout layout-png deps sim test pytest followers switches blocks crossings overdrive tolerance clean
+.PHONY: all netlist layout layout-png deps sim test pytest model-check followers switches blocks crossings overdrive tolerance sweep settle-png clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/vanth.sim.sfdr/spec/sfdr/tt
@@ -49,8 +49,14 @@ sim: deps netlist layout
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Python tests, then every configuration whole, then what is still open
-test: pytest netlist layout
+# Self-checking testbench of the real-number model
+model-check:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/vanth_th_tb.vvp model/vanth_th.sv model/vanth_th_tb.sv
+	vvp -n build/model/vanth_th_tb.vvp
+
+# Python and model tests, then every configuration whole, then what is still open
+test: pytest model-check netlist layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -112,6 +118,31 @@ build/spice/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o $(CURDIR)/build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# SFDR against input frequency at tt: the model's sweep, and the sfdr bench at three tones
+sweep: netlist layout deps
+	signoff sim signoff/vanth.toml model --corner tt --samples 0
+	@test -s build/signoff/vanth.sim.model/spec/model/tt/sweep.csv \
+	  || { echo "the model bench left no build/signoff/vanth.sim.model/spec/model/tt/sweep.csv"; exit 1; }
+	signoff sim benches/sweep.toml sfdr --corner tt --samples 0
+	signoff sim benches/sweep.toml sfdr_tone --corner tt --samples 0 --at tone=2.8125e6,6.5625e6
+	@mkdir -p build/sweep
+	@echo "freq_hz,sfdr_dbc,run" > build/sweep/transistor.csv
+	@for run in build/signoff/sweep.sim.sfdr/spec/sfdr/tt build/signoff/sweep.sim.sfdr_tone/spec/sfdr_tone/tt_tone_*; do \
+	  tone=$$(sed -n 's/^\.param tone=//p' $$run/run.sp | tail -n 1); \
+	  sfdr=$$(sed -n 's/^sfdr_dbc = //p' $$run/post.log); \
+	  test -n "$$tone" && test -n "$$sfdr" || { echo "no tone in $$run/run.sp or no sfdr_dbc in $$run/post.log"; exit 1; }; \
+	  echo "$$tone,$$sfdr,$$run" >> build/sweep/transistor.csv; \
+	done
+	@test $$(wc -l < build/sweep/transistor.csv) -eq 4 \
+	  || { echo "build/sweep/transistor.csv does not hold the three tones"; exit 1; }
+	$(PYTHON) scripts/sweep_png.py doc/sfdr_sweep.png \
+	  --model tt=build/signoff/vanth.sim.model/spec/model/tt/sweep.csv --transistor build/sweep/transistor.csv
+
+# Settling of the settle bench at tt, for the documents
+settle-png: netlist layout deps
+	signoff sim signoff/vanth.toml settle --corner tt --samples 0
+	$(PYTHON) scripts/settle_png.py build/signoff/vanth.sim.settle/spec/settle/tt/wave.txt doc/settle_tt.png
 
 clean:
 	rm -rf build

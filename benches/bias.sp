@@ -20,10 +20,10 @@ XMtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=24 nf=6
 Vtail tail 0 1.0
 
 * bootstrap reference diodes
-XMdioa refa refa sup_a sup_a sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-XMdiob refb refb sup_b sup_b sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+XMdioa refa refa sup_a sup_a sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6
++ ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0
+XMdiob refb refb sup_b sup_b sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6
++ ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0
 
 .control
 save v(vdd) v(refa) v(refb) v(vbn) v(vbp) i(Vdd) i(Vfollow) i(Vtail) i(Vrefa) i(Vrefb) @r.xbias.xr1.rbody[i]

@@ -14,7 +14,7 @@ VANTH core: both sampling cores at 9.6875 MHz, 64-sample coherent record
 .param well_b_rise=893p well_b_fall=1288p
 
 * Take the bias currents from the bias bench at tt (ibias_ua, irefa_ua).
-.param ibias=25.04u iref=202.57u
+.param ibias=25.04u iref=204.56u
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,12 +1,13 @@
 VANTH sfdr: 9.6875 MHz full-scale tone, 64-sample coherent record
 .option num_threads=1 reltol=1e-4
 .param source_noise=1
+.param tone=9.6875e6
 .include benches/frame.spice
 
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 5n 0.1n 0.1n 21.9n 50n)
-vsp vsp 0 sin({vicm} {amp} 9.6875e6)
-vsn vsn 0 sin({vicm} {-amp} 9.6875e6)
+vsp vsp 0 sin({vicm} {amp} {tone})
+vsn vsn 0 sin({vicm} {-amp} {tone})
 
 .save v(clk_src) v(outp) v(outn)
 .control

@@ -11,7 +11,7 @@ L = 0.5 um: at 0.35 um DIBL against the src swing gave
 W = 280 um keeps Vsg at 0.80 V at ss_cold, so src tops
 out at 1.40 V. Input capacitance near 0.1 pF.
 10 um fingers, as in the bootstrap reference diode.} 60 -170 0 0 0.2 0.2 {}
-T {1 mA from a 40:1 copy of the bias diode (W = 10 um, L = 0.5 um).
+T {0.9 mA at tt from a 10:1 copy of the bias cell's PMOS diode (W = 40 um, 100 uA).
 L = 0.5 um for output resistance against the src swing.
 W = 400 um holds Vdsat near 0.1 V, so it stays saturated
 with src at 1.45 V and vdd at 1.71 V.} 60 -330 0 0 0.2 0.2 {}

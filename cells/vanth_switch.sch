@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Sampling switch} -300 -250 0 0 0.5 0.5 {}
-T {LVT at L = 0.35 um for overdrive: Vsg is Vboot (0.6 to 0.8 V) against |Vth| of 0.43 to 0.68 V.
-W = 80 um gives Ron near 350 ohm at ss_hot, so tau2 stays near 1 ns with 2 pF.
+T {LVT at L = 0.35 um for overdrive: Vsg is Vboot (0.47 to 0.81 V) against |Vth| of 0.43 to 0.68 V.
+W = 80 um gives Ron of 410 to 500 ohm at ss_hot, so tau2 stays near 1 ns with 2 pF.
 Wider lets the bootstrap memory (W^2 / Cb) eat the settling budget.
 Ten 8 um fingers keep the gate RC well under 10 ps.
 Well brought out as its own port for the back-gate buffer.} 60 -60 0 0 0.2 0.2 {}

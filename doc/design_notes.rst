@@ -40,13 +40,13 @@ pair down by 0.25 V, and boot_lo reached -0.17 V (early sizing run, tt). The
 met3 plate of a 10 pF MIM has about 0.1 pF to the substrate, which is now an
 estimated load on boot_hi. boot_lo then stayed above -0.05 V at every corner.
 
-Gate floor with the common mode at 0.35 V
+Gate floor with the common mode at 0.33 V
 -----------------------------------------
 
 With the input common mode at 0.33 V the gate node dipped to 5 mV at tt when
 S3 opened at the sampling instant (early sizing run). S3's channel charge
 pulls the gate down for the few hundred picoseconds before S4 lifts it. The
-common mode is now 0.37 V, which keeps the top of src at 1.42 V at ss_cold.
+common mode is now 0.37 V, which kept the top of src at 1.42 V at ss_cold in that run (the followers bench now gives 1.39 V there, schematic).
 
 Bootstrap reference too slow to refill Cb
 -----------------------------------------
@@ -55,7 +55,7 @@ The settle bench gave 0.314 mV at ff_hot against the 0.25 mV row with 100 uA
 in each reference diode (W = 20 um). The same deck with the reference nodes
 held by an ideal source gave 0.120 mV, and a 30 ns track window made the error
 larger (0.439 mV), so the reference's recovery was the memory, not the
-tracking. In hold the diode refills Cb and CREF (15 pF) through its own 1/gm,
+tracking. In hold the diode refills Cb and CREF (15 pF together) through its own 1/gm,
 about 15 ns against a 28 ns hold, so each sample's Vboot kept part of the
 previous one. Each reference now carries 200 uA into W = 60 um, which also
 puts it at the follower's current density. The settle bench then gave
@@ -657,3 +657,105 @@ against the 0.5 dB allowed (the two runs of ``make tolerance``). An earlier
 check on the schematic, before the clock generator's changes, gave 76.447 and
 76.368 dBc (0.08 dB), and the core bench moved by 0.08 dB at tt and 0.005 dB
 at ff_cold under the same change (schematic).
+
+Bias bench's reference diodes
+-----------------------------
+
+The bias bench loaded refa and refb with a pfet_01v8_lvt of W = 10 um at
+L = 0.35 um, an early size of the reference diode. It printed a reference drop
+of 0.822 V at tt against the 0.653 V that the switches bench gives for Vboot.
+The bench now loads them with the bootstrap's own diode (W = 60 um,
+L = 0.5 um, six fingers). It then gave irefa_ua = 204.56 against 202.57 and a
+drop of 0.654 V (``signoff sim signoff/vanth.toml bias --corner tt``,
+schematic). The core bench takes its reference current from this figure, so
+its iref is now 204.56 uA.
+
+Model: the core's term against a linear follower
+------------------------------------------------
+
+The model adds the follower's static third harmonic to the core's as
+phasors. With the core's term taken from a copy of the core bench (both cores
+driven through the follower's 137.5 Ohm, with vanth_clkgen and vanth_bias at
+tt in place of the ideal phases), the sum came to -75.2 dBc at 9.6875 MHz,
+while the sfdr bench gives 78.35 dBc at tt (extracted core). Three one-off
+runs at tt located the difference. Their decks were copies of committed decks
+with the change named, and they are not part of the project.
+
+* The same core deck with src driven by the follower's fitted cubic through
+  137.5 Ohm gave 75.38 dBc, so the phasor sum is right for that circuit.
+* The sfdr bench with 1 Ohm in place of each 1 kOhm gave 78.42 dBc, so the
+  source network is not the cause.
+* The follower alone, its pin driven directly and src loaded with a linear
+  2.1 pF, gave a third harmonic within 0.15 dB of its DC sweep at 9.6875 MHz.
+  Its own dynamic term is -104 dBc.
+
+The follower is therefore static when its load is linear, and the difference
+comes from the follower carrying the core's nonlinear load current, which a
+linear resistor does not reproduce. The model bench now takes the core's term
+from both halves at 4.6875 and 7.8125 MHz with the pins driven directly
+(``benches/model/half_tone.sp``), less the follower's static term at the same
+pin amplitude. 9.6875 MHz is left out of the fit, so model_agreement compares
+the model with the transistors at a tone that the fit did not see.
+
+The three recorded attempts at model_agreement (tt, extracted core, sfdr bench
+78.35 dBc at 9.6875 MHz, 83.07 dBc at 2.8125 MHz and 79.98 dBc at
+6.5625 MHz) were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - model at 9.6875 MHz
+     - 2.8125 MHz
+     - 6.5625 MHz
+   * - 1
+     - core term from the core deck at 9.6875 and 4.6875 MHz as an in-phase
+       term (mean of the real parts) and a slope term, linear pedestal
+     - 76.85 dBc (1.50 dB)
+     - 78.0 dBc
+     - 77.5 dBc
+   * - 2
+     - static in-phase term from the pedestal's cubic (held against tracked at
+       five DC levels), slope and second-derivative terms from the core deck
+     - 75.48 dBc (2.87 dB)
+     - 82.03 dBc
+     - 78.51 dBc
+   * - 3
+     - as 2, with the slope and second-derivative terms from both halves at
+       4.6875 and 7.8125 MHz less the follower's static term
+     - 77.65 dBc (0.70 dB)
+     - 82.53 dBc
+     - 80.09 dBc
+
+Attempt 1 met the row by chance. Its in-phase term came from the 9.6875 MHz
+real part, and it was 5 dB pessimistic at 2.8125 MHz. The pedestal's static
+cubic (P3 = +0.00158 /V^2) cancels about a quarter of the follower's
+(-0.0055 /V^2 on the pin), which is why the sfdr bench gives 83.07 dBc at
+2.8125 MHz against the follower's -80.8 dBc alone. Attempt 1 was
+the model bench's first run, and attempt 2 a refit of that run's block
+simulations with the fit changed.
+Attempt 3 is kept, and its figures are from the model bench itself
+(``signoff sim signoff/vanth.toml model --corner tt``), which logs the model at
+2.8125 and 6.5625 MHz too.
+
+Model fault: the follower's well tied to vdd
+--------------------------------------------
+
+The plan's example of a circuit fault that moves a model figure was the input
+follower's n-well tied to vdd instead of its source. In a copy of the project
+with that change the model bench gave model.sfdr_dbc = 74.41 dBc and the
+transistors 74.30 dBc (``signoff sim signoff/vanth.toml model --corner tt``),
+against 77.65 and 78.35 dBc without it. The row needs 64 dBc, so the slip is
+not caught. The body effect lowers the follower's gain from 0.950 to 0.836 and
+adds a second-order term that cancels in the differential output, while the
+third-order term grows only from -80.8 to -76.7 dBc.
+
+The planted fault is a slip of one digit in the width of the follower's
+current source (4000 um for 400 um,
+``tests/faults/follower_source_width_slip.patch``). It lifts the follower's
+level at the common mode from 1.00 V to 1.45 V at tt, the current source leaves
+saturation near the top of the swing, and the follower's DC sweep gives a third
+harmonic of -37.8 dBc. The model bench then gave model.sfdr_dbc = 40.34 dBc and
+the transistors 39.26 dBc, against 77.65 and 78.35 dBc without it (same run).
+model_sfdr fails with 24 dB to spare.

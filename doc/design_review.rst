@@ -10,7 +10,8 @@ reading of the plan and the specification with no simulation. Findings 12 to
 19 came from a review of the first circuit, whose stress, sfdr and settle
 benches were run at three crossings of the specification's ranges, and from a
 reading of the layout, model and fault plan. Finding 20 came from the first
-run on the extracted core.
+run on the extracted core, and findings 21 and 22 from the first runs of the
+model bench.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +193,21 @@ run on the extracted core.
        matches that coupling, so it cancels in the differential output.
      - ``function`` bench ``valid_error_mv`` at all five corners on the
        extracted core
+   * - 21
+     - The core's third harmonic from a core bench that drives src through a
+       linear resistor, added to the follower's static term as a phasor, gives
+       -75.2 dBc at 9.6875 MHz and tt, against 78.35 dBc from the sfdr bench.
+       The follower is static with a linear load, but not with the core's
+       nonlinear load current.
+     - serious
+     - The model bench takes the core's term from both halves at 4.6875 and
+       7.8125 MHz less the follower's static term, and the pedestal's static
+       cubic from held against tracked values at five DC levels.
+     - ``model`` bench ``sfdr_error_db`` at tt, at a tone outside the fit
+   * - 22
+     - The follower's n-well tied to vdd moves the model's SFDR only from 77.7
+       to 74.4 dBc at tt, so the planned model fault cannot fail model_sfdr.
+     - moderate
+     - The planted fault is a slip of one digit in the width of the follower's
+       current source, which gives 40.3 dBc.
+     - ``model_sfdr`` with ``tests/faults/follower_source_width_slip.patch``

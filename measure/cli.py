@@ -162,6 +162,11 @@ def run_settle(args, log):
     return {"error_mv": max(errors), "error_up_mv": errors[0], "error_down_mv": errors[1]}
 
 
+def run_model(args, log):
+    from measure import model
+    return model.run(_run_dir(args), Path.cwd(), log, sweep=not args.no_sweep)
+
+
 def run_stress(args, log):
     folder = _run_dir(args)
     if len(args.boot_cycles) != 2 or min(args.boot_cycles) < 1:
@@ -249,11 +254,15 @@ def build_parser():
     stress.add_argument("--gate-nodes", type=_names, required=True, help="flat names, a,b")
     stress.add_argument("--boot", type=_pairs, required=True, help="flat pairs, hi1:lo1,hi2:lo2")
     stress.add_argument("--boot-cycles", type=_integers, default=[10, 40])
+
+    model = kinds.add_parser("model", parents=[common],
+                             help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sweep_sfdr_dbc")
+    model.add_argument("--no-sweep", action="store_true", help="leave out the 1024-sample sweep")
     return parser
 
 
 RUNNERS = {"sfdr": run_sfdr, "thd": run_thd, "function": run_function,
-           "settle": run_settle, "stress": run_stress}
+           "settle": run_settle, "stress": run_stress, "model": run_model}
 
 
 VOLTAGE_RESOLUTION = 1e-6

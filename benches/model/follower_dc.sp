@@ -1,0 +1,20 @@
+VANTH model fit: DC sweep of one input follower
+.option num_threads=1
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+xbias vbp vbn refa refb vdd vss vanth_bias
+xfollow vin src vbp vdd vss vanth_follower
+
+* pin at the common mode plus the sweep
+vx x 0 0
+bvin vin vss v = {vicm} + v(x)
+
+.control
+dc vx -0.3 0.3 0.002
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+wrdata follower_dc.txt v(src)
+.endc
+.end

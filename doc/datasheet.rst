@@ -1,0 +1,444 @@
+VANTH differential track-and-hold
+=================================
+
+Design
+------
+
+VANTH is the differential track-and-hold in front of a 12-bit ADC at
+20 MS/s, in SKY130 at 1.8 V. It takes 1 Vpp differential through the
+off-chip 1 kOhm per side and holds each sample on 2 pF per side for the ADC.
+
+Each half buffers its pin with a PMOS source follower (pfet_01v8_lvt,
+W = 280 um, L = 0.5 um) whose n-well is tied to its own source and whose drain
+is at vss. A pfet_01v8 current source (W = 400 um, L = 0.5 um) mirrored from
+the bias cell feeds it 0.90 mA at tt (bias bench, schematic). The follower's
+output (src) drives the sampling switch, a pfet_01v8_lvt of W = 80 um and
+L = 0.35 um in its own n-well, and the switch's drain is the held output on a
+2 pF MIM capacitor to vss.
+
+A switched-capacitor bootstrap drives the switch's gate. In hold, S6 ties the
+top plate of Cb (10 pF MIM) to vdd, S5 ties its bottom plate to the reference
+node, and S4 holds the gate at vdd, so the switch is off. The reference node
+sits one VSG below vdd on a diode-connected pfet_01v8_lvt (W = 60 um,
+L = 0.5 um) that carries 200 uA, about the follower's current density, so Cb
+charges to a Vboot that tracks the follower's VSG. In track, S7 ties the top
+plate to src and S3 ties the bottom plate to the gate, so the gate sits Vboot
+below src and the switch's gate drive does not move with the signal.
+
+A five-transistor OTA in unity gain follows src, and S1 connects its output to
+the switch's n-well in track, so the well moves with the source. In hold the
+well returns to vdd through S2, which turns on only after the gate has reached
+vdd, because the well's step couples into the held node through the drain
+junction.
+
+One clock generator serves both halves. It buffers clk and makes
+non-overlapping phases: trk and trk_b (S3, S7, S1), hld and hld_b (S4, S5, S6)
+and well_b (S2). One bias cell, a res_high_po reference of 25 uA with no
+self-biased loop, gives vbp for the follower current sources, vbn for the OTA
+tails and a 200 uA sink for each half's reference diode.
+
+The switch, bootstrap, well buffer and hold capacitor of one half are drawn as
+one cell, vanth_core (112.7 um by 127.7 um). Its source and drain stripes
+couple src to the held output by 9.9 fF, so each core also carries a drawn
+metal comb of the same value from src to the other half's output, which
+cancels the hold-mode feedthrough in the differential output. The follower,
+the clock generator and the bias cell are not drawn.
+
+Ports
+-----
+
+.. csv-table::
+   :header: "port", "direction", "description"
+   :widths: 12, 10, 60
+
+   "vinp, vinn", "input", "differential input pins, after the off-chip 1 kOhm per side"
+   "clk", "input", "sampling clock, high to track, low to hold, CMOS levels"
+   "outp, outn", "output", "held differential output, valid from t_valid after clk falls until clk rises"
+   "vdd", "supply", "1.71 to 1.89 V"
+   "vss", "supply", "ground"
+
+The held sample is v(outp) - v(outn). Its common mode follows the follower's
+output level, about 1.0 V at tt, and moves with the corner. Offset and
+pedestal are not trimmed.
+
+Timing
+------
+
+The switch opens 0.5 to 0.8 ns after clk falls, when hld_b pulls the gate to
+vdd through S4 (clkgen bench, table below). The held output is valid from
+t_valid = 4.5 ns after clk falls until clk rises, a window of 23.5 ns. Your
+ADC should take its sample inside that window. Every whole-circuit bench
+reads the held sample 1 ns before clk rises.
+
+t_valid is set by the phase chain, because the well's return to vdd moves the
+held node through the switch's drain junction. The chain runs from clk
+falling through the clock generator's delay and non-overlap, the gate's rise,
+the delay of well_b, and the well's rise until it is within 5 mV of its final
+value. The table gives the chain at each corner. The first three columns are
+the clkgen bench (``signoff sim signoff/vanth.toml clkgen --corner C``,
+schematic), timed from the 50 % point of the bench clock's falling edge. The
+last column is the function bench in ``signoff run signoff/vanth.toml``, with
+the extracted core.
+
+.. csv-table::
+   :header: "corner", "hld_b falls", "well_b falls", "non-overlap (ps)", "well within 5 mV"
+   :widths: 12, 14, 14, 18, 18
+
+   "tt", "0.64 ns", "1.29 ns", "303 to 350", "2.37 ns"
+   "ss_cold", "0.81 ns", "1.69 ns", "392 to 531", "2.81 ns"
+   "ss_hot", "0.80 ns", "1.71 ns", "377 to 471", "3.04 ns"
+   "ff_hot", "0.55 ns", "1.06 ns", "243 to 276", "2.01 ns"
+   "ff_cold", "0.51 ns", "0.99 ns", "240 to 244", "1.87 ns"
+
+With the schematic of the core and its estimated wire loads the function
+bench gave 4.20 ns at ss_hot, which set t_valid at 4.5 ns (design notes,
+output valid time). The extracted well net carries 32 fF against the 100 fF
+estimate, so the chain is shorter with the extracted core. The held value at
+t_valid is within 0.0022 mV of the value 1 ns before clk rises at every corner
+(output_valid row, ``signoff run signoff/vanth.toml``, extracted core).
+
+Operating conditions
+--------------------
+
+.. csv-table::
+   :header: "condition", "value"
+   :widths: 25, 60
+
+   "supply", "1.71 to 1.89 V, 1.80 V typical"
+   "temperature", "-40 to 125 C"
+   "clock", "20 MHz, 22 ns high (track) and 28 ns low (hold), CMOS levels"
+   "source impedance", "1 kOhm per side, with a 2 pF pad on each pin"
+   "output load", "0.1 pF per output (the ADC's input)"
+   "input common mode", "0.37 V"
+   "input range", "1 Vpp differential full scale, each pin 0.5 Vpp around the common mode (0.12 to 0.62 V)"
+
+The benches drive clk from 0 V to vdd with 100 ps edges through 50 Ohm. The
+pad load is a linear 2 pF capacitor in every bench, with no ESD structure and
+no junction, so any distortion that a real pad adds against the 1 kOhm is not
+in the figures below.
+
+Keep each pin within the full-scale swing around the common mode. The overdrive
+runs break the specification's rows. They drive vinp through its 1 kOhm to vss
+and vinn to vdd for 20 cycles, then the other way round, and judge the
+waveforms as the stress bench does (``make overdrive``, extracted core). With a
+pin at vss the follower's output sits near its VSG, so the bootstrapped gate
+goes below ground. The runs gave these figures.
+
+.. csv-table::
+   :header: "corner", "largest terminal voltage", "largest forward bias", "lowest gate"
+   :widths: 16, 30, 30, 14
+
+   "ff_hot", "2.011 V (S5's PMOS, hld_b to boot_lo)", "0.360 V (switch source to well)", "-51 mV"
+   "ss, 1.89 V, 125 C", "2.018 V (S5's PMOS, hld_b to boot_lo)", "0.124 V", "-65 mV"
+
+No run lies between full scale and the rails, so treat the full-scale swing as
+the limit.
+
+Swing, common mode and bootstrap voltage
+----------------------------------------
+
+The follower shifts each pin up by its VSG, and the bootstrap places the gate
+Vboot below the follower's output. Three measured figures therefore fix the
+common mode: the top of src against vdd, Vboot, and the lowest gate voltage.
+The table gives them at the five corners with the pins at 0.12 V and 0.62 V
+(common mode 0.37 V).
+
+* src top and its headroom to vdd come from the followers bench
+  (``signoff sim signoff/vanth.toml followers --corner C``, schematic follower
+  and bias).
+* src at the bottom, Vboot and the switch's on-resistance come from the
+  switches bench (``signoff sim signoff/vanth.toml switches --corner C``,
+  extracted core). Vboot is vdd less the reference node in hold.
+* The lowest gate voltage after the supply ramp is read from the waveforms of
+  the stress bench (``signoff sim signoff/vanth.toml stress --corner C``,
+  extracted core), from 120 ns on.
+
+.. csv-table::
+   :header: "corner", "vdd", "src, bottom / top", "VSG, bottom / top", "headroom", "Vboot", "Vboot - VSG", "lowest gate"
+   :widths: 10, 7, 16, 16, 10, 9, 11, 11
+
+   "tt", "1.80", "0.762 / 1.237", "0.642 / 0.617", "0.563", "0.653", "0.011", "59.0 mV"
+   "ss_cold", "1.71", "0.914 / 1.391", "0.794 / 0.771", "0.319", "0.808", "0.014", "57.7 mV"
+   "ss_hot", "1.71", "0.680 / 1.155", "0.560 / 0.535", "0.555", "0.570", "0.010", "62.7 mV"
+   "ff_hot", "1.89", "0.585 / 1.056", "0.465 / 0.436", "0.834", "0.472", "0.007", "71.3 mV"
+   "ff_cold", "1.89", "0.798 / 1.273", "0.678 / 0.653", "0.617", "0.688", "0.010", "57.4 mV"
+
+Voltages are in volts unless marked. Vboot - VSG is taken at the bottom of the
+swing. The follower's gain is 0.942 to 0.954 over the swing, so src spans about
+0.47 to 0.48 V for a 0.5 V swing at the pin. The switch's on-resistance is
+230 to 501 Ohm over the swing and the corners, and every switch of the
+bootstrap and the well conducts at both ends of the swing at every corner.
+
+**Top of the swing.** The specification keeps src at least 0.2 V below
+1.71 V, so at most 1.51 V. It is highest at ss_cold, where VSG is largest and
+vdd lowest, at 1.391 V. Raising the common mode moves src up one for one, and
+the follower's current source runs out of headroom as the top nears vdd. The
+followers bench at ss_cold gave these figures against the common mode
+(``--at vicm=0.37,0.43,0.49``).
+
+.. csv-table::
+   :header: "common mode", "src top", "headroom", "static third-order term"
+   :widths: 16, 14, 14, 24
+
+   "0.37 V", "1.391 V", "0.319 V", "-75.8 dBc"
+   "0.43 V", "1.448 V", "0.262 V", "-71.1 dBc"
+   "0.49 V", "1.505 V", "0.205 V", "-64.0 dBc"
+
+At 0.49 V the top reaches the specification's bound. The sfdr bench at
+ss_cold (``signoff sim signoff/vanth.toml sfdr --corner ss_cold --at
+vicm=0.43``, extracted core) gave 74.7 dBc at 0.43 V against 82.4 dBc at
+0.37 V, so the common mode must stay well below 0.49 V for linearity at
+ss_cold.
+
+**Bottom of the swing.** The gate must never go below ground. In track it
+sits at src less Vboot, which is about 0.11 V at the bottom of the swing at
+every corner, because Vboot exceeds the follower's VSG by only 7 to 14 mV. The
+lowest gate after the supply ramp is lower, 57 to 71 mV, and comes at the
+sampling instant with the pin at the bottom of the swing, when S3's channel
+charge pulls the gate down before S4 lifts it. It is lowest at ff_cold and
+ss_cold. The stress bench with the common mode at 0.33 V (``--at vicm=0.33``,
+extracted core) gave 17.1 mV at ff_cold and 16.5 mV at ss_cold, so the gate
+falls one for one with the common mode and would reach ground near 0.31 V.
+That point was not run.
+
+**Result.** The common mode must lie between about 0.31 V (gate floor at
+ff_cold and ss_cold) and 0.49 V (the specification's top of src at ss_cold).
+It is 0.37 V, which leaves 57 mV above the gate floor and 0.12 V below the top
+bound, and keeps the follower's static third-order term at ss_cold at
+-75.8 dBc. Vboot is not set on its own. It follows the follower's VSG through
+the reference diode, from 0.47 V at ff_hot to 0.81 V at ss_cold, and that
+tracking is what lets one common mode satisfy both bounds at every corner.
+
+Performance
+-----------
+
+Every whole-circuit figure below was printed by ``signoff run
+signoff/vanth.toml``, with the drawn core extracted (capacitance only) in both
+halves. The follower, the clock generator and the bias cell run as schematics
+with junction areas and estimated wire loads, so signoff labels these rows
+"met on the schematic". core_sfdr was printed by ``signoff run
+signoff/vanth_core.toml``, which also passes DRC, LVS and extraction of the
+core. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
+(1.71 V, 125 C), ff_hot (1.89 V, 125 C) and ff_cold (1.89 V, -40 C).
+
+.. csv-table::
+   :header: "row", "limit", "worst figure", "corner", "netlist", "run"
+   :widths: 18, 16, 16, 12, 14, 24
+
+   "function_typical", "0.8 to 1.0 V/V", "0.943", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
+   "function", "0.8 to 1.0 V/V", "0.937 to 0.946", "ff_hot, ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr", "at least 64 dBc", "69.8 dBc", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr_mismatch", "at least 64 dBc", "78.1 dBc", "tt, worst of 10 samples", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr_stretch", "at least 72 dBc", "69.8 dBc, missed", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "thd", "at most -68 dB", "-83.5 dB", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
+   "settling", "at most 0.25 mV", "0.173 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "device_voltage", "at most 1.98 V", "1.969 V", "ff_cold", "extracted core", "``signoff run signoff/vanth.toml``"
+   "junction_forward", "at most 0.3 V", "0.257 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
+   "gate_floor", "at least 0 V", "0 V", "every corner", "extracted core", "``signoff run signoff/vanth.toml``"
+   "bootstrap_startup", "at most 2 %", "0.154 %", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "noise", "at most 110 uV rms", "74.4 uV rms (estimate)", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "power", "at most 12.5 mW", "4.73 mW", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
+   "well_buffer_stability", "at least 60 deg", "89.3 deg", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "output_valid", "at most 0.12 mV", "0.0022 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "phase_chain", "at most 4.5 ns", "3.04 ns", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "model_agreement", "at most 3 dB", "0.70 dB", "tt", "model against extracted core", "``signoff run signoff/vanth.toml``"
+   "model_sweep (stretch)", "at least 66 dBc", "77.47 dBc", "tt, 9.98 MHz", "model", "``signoff run signoff/vanth.toml``"
+   "model_sfdr", "at least 64 dBc", "77.65 dBc", "tt", "model", "``signoff run signoff/vanth.toml``"
+   "core_sfdr", "at least 64 dBc", "74.8 dBc", "ss_cold", "extracted core", "``signoff run signoff/vanth_core.toml``"
+
+SFDR and THD use a 64-sample coherent record at 20 MS/s with a full-scale
+tone at 9.6875 MHz and 1.5625 MHz. THD, power and the mismatch run are rows at
+tt alone, and noise at ss_hot alone. The gate_floor figure of 0 V is the
+all-zero state at t = 0, before the supply ramps. After the ramp the gate
+stays at or above 57 mV at every corner (previous section). The largest
+terminal voltage at ff_cold is on S3, from the gate node to its body.
+
+The stretch row of 72 dBc is missed at ff_hot with 69.8 dBc. The third
+harmonic sets SFDR at every corner, and at ff_hot it comes mainly from the
+input follower's own output conductance at 125 C. A DC sweep of both followers
+gives a static third-order term of -68.4 dBc there. The stretch row gates
+nothing, and the case stays on the pending list.
+
+The figures at every corner are these.
+
+.. csv-table::
+   :header: "figure", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
+   :widths: 26, 10, 10, 10, 10, 10
+
+   "SFDR at 9.6875 MHz (dBc)", "78.4", "82.4", "74.2", "69.8", "81.1"
+   "core SFDR at 9.6875 MHz (dBc)", "81.9", "74.8", "79.8", "87.6", "83.0"
+   "settling error (mV)", "0.101", "0.105", "0.079", "0.173", "0.093"
+   "largest terminal voltage (V)", "1.871", "1.800", "1.780", "1.953", "1.969"
+   "largest forward bias (V)", "0.144", "0.257", "0.130", "0.063", "0.136"
+   "power (mW)", "4.73", "3.55", "3.60", "6.11", "6.24"
+   "well buffer phase margin (deg)", "93.0", "100.9", "95.2", "89.3", "89.9"
+
+The core bench drives both cores from the bench through the follower's output
+resistance, with the clock generator's phase timing and the bias currents at
+tt from ideal sources, so core_sfdr judges the drawn core alone.
+
+Typical curves
+--------------
+
+.. image:: sfdr_tt.png
+
+The held-sample spectrum of the sfdr bench at tt, with the extracted core, as
+``make sim`` plots it. The largest spur is the third harmonic, folded to
+bin 29.
+
+.. image:: settle_tt.png
+
+The held output after the full-scale steps of the settle bench at tt, with
+the extracted core (``make settle-png``). The error is taken against the
+settled held value, so while the switch tracks it includes the pedestal of
+about 3.7 mV (-0.8 % of the step), and it is 0.101 mV at the sample.
+
+.. image:: sfdr_sweep.png
+
+SFDR against input frequency at tt (``make sweep``): the model's
+1024-sample sweep, and the sfdr bench with the extracted core at 2.8125,
+6.5625 and 9.6875 MHz.
+
+.. image:: vanth_core_layout.png
+
+The layout of vanth_core (``make layout-png``).
+
+Noise
+-----
+
+The sampled noise is 74.4 uV rms differential at ss_hot, against the
+specification's 110 uV rms. This figure is an estimate. It comes from .noise
+at the track operating point of the noise bench (extracted core, 1 kHz to
+10 GHz, source resistors noiseless), because ngspice has no periodic noise
+analysis and its devices are silent in transient. The kT/C noise of 2 pF per
+side alone is 74 uV rms differential at 125 C, so the follower and the well
+buffer add little in this estimate. No other corner was estimated, and every
+transient figure on this page is noiseless.
+
+Model
+-----
+
+``model/vanth_th.sv`` is a real-number SystemVerilog model of VANTH for your
+system simulations. Its ports are those of the IP, with vinp, vinn, outp and
+outn as ``real`` and clk as ``logic``. Each half follows these equations, with
+u the pin's excursion from VCM, s the follower's output, y the tracked value
+and w = y - A0.
+
+.. code-block:: text
+
+   s      = A0 + A1 u + A2 u^2 + A3 u^3          follower, static
+   dy/dt  = (s - y) / TAU                         tracking, clk high
+   e      = w^2 (P3 w + Q3 w' + R3 w'')           core's third-order terms
+   held   = y + e + PED_OFFSET + PED_GAIN (y + e - A0) + n
+
+The held value is taken when clk falls and stays on the output until clk
+rises. While clk is high the output is y + e. n is a Gaussian draw per held
+sample with NOISE_RMS / sqrt(2) on each half, from the seed SEED. The model
+takes w' from the pole and w'' from the follower's last two values, so drive
+the pins at a regular step of 50 ps or less. Compile it with ``iverilog
+-g2012``. ``make model-check`` runs its self-checking testbench: with the
+nonlinear terms and noise off the held samples equal the pins at the falling
+edges, a known A3, Q3 and R3 each give their textbook third harmonic within
+0.05 dB, and an infinite coefficient is caught as a non-finite output.
+
+The model bench (``signoff sim signoff/vanth.toml model --corner tt``) fits
+every parameter from its own block simulations at the corner, with the
+extracted core. The figures below are from that run.
+
+.. csv-table::
+   :header: "parameter", "value at tt", "fitted from"
+   :widths: 16, 16, 60
+
+   "VCM", "0.37 V", "the bench frame's common mode"
+   "A0, A1", "0.9994 V, 0.9499", "DC sweep of one follower, projected on a full-scale sine"
+   "A2, A3", "0.00133 /V, -0.00554 /V^2", "the same sweep (third harmonic -80.8 dBc)"
+   "TAU", "1.113 ns", "Elmore delay of a 5 mV step on both pins, in track"
+   "PED_OFFSET, PED_GAIN", "19.3 mV, -0.795 %", "held against tracked values at five DC levels"
+   "P3", "+0.00158 /V^2", "the cubic of held against tracked values at the same levels"
+   "Q3, R3", "5.59e-11 s/V^2, 1.11e-18 s^2/V^2", "both halves at 4.6875 and 7.8125 MHz, less the follower's static term"
+   "NOISE_RMS", "68.7 uV", "the noise bench at tt (an estimate from .noise)"
+
+The pedestal's static cubic (P3) has the opposite sign to the follower's, so
+at low frequency the held samples are more linear than the follower alone.
+The core's terms grow with frequency and set the third harmonic at the top of
+the band. The model keeps the sum as a phasor, so the two partly cancel as
+they do in the transistors. The core's terms are fitted with the follower
+driving the core, because a linear resistor in its place gave a third harmonic
+3 dB worse than the whole circuit at 9.6875 MHz (design notes).
+
+.. csv-table::
+   :header: "row", "limit", "figure", "run"
+   :widths: 20, 18, 30, 30
+
+   "model_agreement", "at most 3 dB", "0.70 dB (model 77.65 dBc, transistors 78.35 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
+   "model_sfdr", "at least 64 dBc", "77.65 dBc", "model bench, tt"
+   "model_sweep (stretch)", "at least 66 dBc", "77.47 dBc at 9.98 MHz", "model bench, tt, 1024-sample records from 0.49 to 9.98 MHz"
+
+9.6875 MHz lies outside the fit, so model_agreement is a prediction. The sfdr
+bench at two more tones checks the model across the band (``make sweep``,
+extracted core at tt). The model bench logs the model's own figure at those
+tones on the same 64-sample record.
+
+.. csv-table::
+   :header: "tone", "transistors (sfdr bench)", "model (64 samples)", "difference"
+   :widths: 16, 24, 24, 16
+
+   "2.8125 MHz", "83.07 dBc", "82.53 dBc", "-0.54 dB"
+   "6.5625 MHz", "79.98 dBc", "80.09 dBc", "+0.11 dB"
+   "9.6875 MHz", "78.35 dBc", "77.65 dBc", "-0.70 dB"
+
+The model covers the third harmonic, the tracking pole, the pedestal and
+white noise per sample. It does not cover the fifth and higher harmonics, the
+second harmonic of mismatch (A2 cancels exactly between the halves), the
+bootstrap's memory from one sample to the next, the settling of the held
+value after clk falls (the model's output is valid at once, the IP's after
+t_valid), or the sampling instant's delay of 0.5 to 0.8 ns after clk falls.
+CI fits the model at tt alone, so its parameters at other corners were not
+run.
+
+Departures from the 5 V form of the technique
+---------------------------------------------
+
+The bootstrapped PMOS switch with a buffered back gate and a source-follower
+input buffer follows the thesis on harmonic distortion in switched-capacitor
+sampling circuits, which describes it at 5 V in 0.6 um CMOS. VANTH departs from
+that form as listed below.
+
+.. csv-table::
+   :header: "item", "thesis", "VANTH"
+   :widths: 16, 38, 46
+
+   "supply and load", "5 V, 4 pF load (section 1.3, performance objectives)", "1.8 V SKY130, 2 pF MIM hold capacitor and 0.1 pF ADC input per side"
+   "common mode", "1.5 V at the buffer's input, switch input 2.5 to 3.5 V (sections 2.6.1, source follower buffer, and 3.1, bootstrap circuit limitations)", "0.37 V at the pins, src 0.59 to 1.39 V over the corners, set by the gate floor and the top of src"
+   "bootstrap voltage", "a fixed 2.5 V from a resistor divider (section 4.1, constant voltage source for the switch)", "VSG of a reference diode at the follower's current density, 0.47 to 0.81 V, so it tracks the follower over the corners"
+   "gate floor", "the gate is never driven below ground (section 3.1, bootstrap circuit limitations)", "kept, and held as the gate_floor row"
+   "bootstrap switches", "S5, S6 and S7 are PMOS, S3 NMOS, S4 PMOS (section 4.1, constant voltage source for the switch)", "S5 and S7 are transmission gates, because the reference node (about 0.9 V at ss_cold) and src reach the middle of the supply. Cb is 10 pF in both."
+   "switch device", "a PMOS of 800/0.6 (section 4.1, constant voltage source for the switch)", "pfet_01v8_lvt, 80 um at L = 0.35 um in ten fingers, for overdrive with Vboot below 0.81 V"
+   "switch well", "a differential pair with a mirror load buffers the source onto the well, which returns to the supply when the switch is off (sections 2.2, bootstrapped switch, 3.2, switch buffer limitations, and 4.2, switch back gate buffer)", "the same scheme, with S1 a transmission gate and S2 a weak 2 um PMOS that turns on only after the gate has reached vdd"
+   "dummy switch", "a dummy PMOS driven in antiphase cancels part of the switch's charge (section 4.3, dummy switch)", "none. A drawn comb from src to the other half's output cancels the switch's src-to-out coupling in the differential output."
+   "buffer's back gate", "driven by a second PMOS follower, shifted above the source (section 4.4.1, source follower back gate buffer)", "tied to its own source in its own n-well"
+   "buffer's drain", "buffered by a cascoded follower or an amplifier (sections 2.6.1, source follower buffer, and 4.4.2, source follower drain buffer)", "at vss, not buffered. Its output conductance sets the third harmonic at ff_hot."
+   "buffer device", "a PMOS of 800/0.6 at 4 mA (section 4.4, source follower buffer)", "pfet_01v8_lvt, 280 um at L = 0.5 um, about 0.9 mA. At L = 0.35 um an early sizing run gave -62 dBc at ff_hot from drain-induced barrier lowering (design notes)."
+   "current source", "impedance-enhanced with amplifiers (sections 3.3 and 4.5, impedance enhanced current source)", "a plain pfet_01v8, 400 um at L = 0.5 um"
+   "pad", "pad model with ESD protection and capacitor compensation (sections 3.4, ESD protection and pad model, and 3.5, capacitor compensation)", "a linear 2 pF in every bench, with no ESD structure"
+
+What was not run
+----------------
+
+* No periodic noise analysis exists in ngspice. Noise is an estimate from
+  .noise at ss_hot alone, and the transient benches are noiseless.
+* Mismatch ran only at tt, with 10 fixed-seed samples of the sfdr bench.
+* THD ran only at tt, and power is a row at tt alone.
+* The follower, the clock generator and the bias cell are not drawn. They run
+  as schematics with junction areas and estimated wire loads, and no DRC, LVS
+  or extraction applies to them.
+* The core's extraction is capacitance only. Wire resistance is not extracted.
+* The pad is a linear 2 pF. No ESD structure or pad junction was simulated.
+* The crossings of the specification's ranges, the overdrive runs, the
+  tolerance check and the block sweeps (followers, switches, clkgen, bias) run
+  outside CI. Their last results are in the design notes.
+* No run lies between full scale and the rails, and none lies at a common mode
+  below 0.33 V.
+* The model is fitted and run at tt alone. Its sweep stops at 9.98 MHz.
+* Supply rejection, clock jitter, other clock rates or duty cycles, and
+  records longer than 64 samples on transistors were not run.

@@ -1,0 +1,389 @@
+"""Model bench: block simulations, the fit, and the model's records"""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure.sampling import Clock, differential, held_at_edges, value_at
+from measure.spectrum import Spectrum, folded_bin
+from measure.waves import read_table
+
+FS = 20e6
+SKIP = 4
+BEFORE = 1e-9
+THRESHOLD_SHARE = 0.5
+
+# source network in front of each pin, as in benches/frame.spice
+SOURCE_OHM = 1e3
+PAD_FARAD = 2e-12
+
+RECORD_TONE = 9.6875e6
+RECORD_SAMPLES = 64
+
+# tones of make sweep's transistor points, for the log
+CHECK_TONES = (2.8125e6, 6.5625e6)
+HALF_TONES = (4.6875e6, 7.8125e6)
+
+# Coherent bins of the 1024-sample sweep, odd so that no harmonic lands on the carrier.
+SWEEP_SAMPLES = 1024
+SWEEP_BINS = (25, 77, 127, 179, 229, 281, 331, 383, 433, 485, 511)
+SWEEP_STEP_PS = 50
+RECORD_STEP_PS = 20
+WORKERS = min(3, os.cpu_count() or 1)
+
+ERROR_PATTERN = re.compile(r"^\s*(error|fatal)\b|\baborted\b|timestep too small|"
+                           r"could not find|unknown subckt|no such vector|measure .* failed",
+                           re.IGNORECASE)
+FIGURE_PATTERN = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
+
+
+@dataclass
+class Parameters:
+    """Module parameters of vanth_th, as the fit sets them."""
+    VCM: float = 0.37
+    A0: float = 1.0
+    A1: float = 1.0
+    A2: float = 0.0
+    A3: float = 0.0
+    TAU: float = 1e-9
+    P3: float = 0.0
+    Q3: float = 0.0
+    R3: float = 0.0
+    PED_OFFSET: float = 0.0
+    PED_GAIN: float = 0.0
+    NOISE_RMS: float = 0.0
+
+    def lines(self):
+        return [f"{field.name} = {getattr(self, field.name):.9e}" for field in fields(self)]
+
+
+# Decks
+
+def frame_params(root):
+    """Common mode and amplitude per pin, read from the bench frame."""
+    text = (root / "benches" / "frame.spice").read_text()
+    found = {}
+    for name in ("vicm", "amp"):
+        match = re.search(rf"^\.param\b.*\b{name}\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
+        if not match:
+            raise MeasureError(f"benches/frame.spice has no .param {name}")
+        found[name] = float(match.group(1))
+    return found["vicm"], found["amp"]
+
+
+def expand(path, root, seen=()):
+    """Inline every .include of a project file, as signoff does for a deck."""
+    path = Path(path)
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        target = Path(match.group(1).strip("'\""))
+        candidates = [target] if target.is_absolute() else [path.parent / target, root / target]
+        found = next((candidate for candidate in candidates if candidate.is_file()), None)
+        if found is None:
+            raise MeasureError(f"{path}: included file {target} not found")
+        lines.extend(expand(found, root, seen + (path,)))
+    return lines
+
+
+class Runner:
+    """Runs decks in folders of the bench's run folder, with the corner's header and cells."""
+
+    def __init__(self, folder, root, header, netlist, log):
+        self.folder = folder
+        self.root = root
+        self.header = header
+        self.netlist = netlist
+        self.log = log
+
+    def deck(self, name, deck, params=None):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = expand(self.root / deck, self.root)
+        body = [lines[0], f".include {self.header}", f".include {self.netlist}"]
+        body += [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
+        body += lines[1:]
+        (folder / "run.sp").write_text("\n".join(body) + "\n")
+
+        self.log(f"{name}: ngspice on {deck}")
+        with open(folder / "run.log", "w") as output:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT)
+        text = (folder / "run.log").read_text(errors="replace")
+        bad = [line for line in text.splitlines() if ERROR_PATTERN.search(line)]
+        if result.returncode != 0 or bad:
+            reason = bad[0].strip() if bad else f"exit status {result.returncode}"
+            raise MeasureError(f"{name}: ngspice failed ({reason}), see {folder / 'run.log'}")
+
+        figures = {}
+        for line in text.splitlines():
+            match = FIGURE_PATTERN.match(line)
+            if match:
+                figures[match.group(1).lower()] = float(match.group(2))
+        self.log(f"{name}: done")
+        return folder, figures
+
+
+def need(figures, name, source):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise MeasureError(f"{source} printed no finite {name}")
+    return figures[name]
+
+
+# Fits
+
+def fit_follower(folder, amplitude, log):
+    """Cubic of src against the pin excursion, taken over one cycle of a full-scale sine."""
+    path = folder / "follower_dc.txt"
+    lines = path.read_text().splitlines()
+    if len(lines) < 10:
+        raise MeasureError(f"{path}: too few lines")
+    table = np.loadtxt(lines[1:], ndmin=2)
+    sweep, src = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(src)) or np.any(np.diff(sweep) <= 0):
+        raise MeasureError(f"{path}: sweep is not finite and increasing")
+
+    # Least squares at equally spaced phases of the sine is its Chebyshev projection, so the
+    # cubic gives the sine's own third harmonic rather than the sweep's average curvature.
+    phases = 2 * np.pi * (np.arange(256) + 0.5) / 256
+    excursion = amplitude * np.sin(phases)
+    level = np.interp(excursion, sweep, src)
+    a3, a2, a1, a0 = np.polyfit(excursion, level, 3)
+    hd3 = 20 * np.log10(abs(a3) * amplitude ** 2 / 4 / abs(a1 + 0.75 * a3 * amplitude ** 2))
+    log(f"follower: a0 {a0:.6f} V, a1 {a1:.6f}, a2 {a2:.5f} /V, a3 {a3:.5f} /V^2, "
+        f"third harmonic {hd3:.2f} dBc at {amplitude} V per pin")
+    return a0, a1, a2, a3, hd3
+
+
+def fit_half(folder, log):
+    """Time constant from the small step, pedestal and static P3 from the five DC levels."""
+    waves = read_table(folder / "wave.txt")
+    clock_level = THRESHOLD_SHARE * float(np.max(waves.vector("v(clk_src)")))
+    clock = Clock(waves, "v(clk_src)", clock_level)
+    clock.require(15, waves.source)
+    held = differential(waves, "v(outp)", "v(outn)")
+    common = (waves.vector("v(outp)") + waves.vector("v(outn)")) / 2
+
+    # Take the Elmore delay of the step, which is exact for one pole.
+    start, end = 215.05e-9, clock.falls[4] - 0.2e-9
+    if not clock.rises[4] < 212e-9 < start < end:
+        raise MeasureError(f"{waves.source}: the step does not land inside track window 5")
+    before = float(value_at(waves, held, [212e-9])[0])
+    window = (waves.time >= start) & (waves.time <= end)
+    time = np.concatenate(([start], waves.time[window], [end]))
+    values = np.concatenate((value_at(waves, held, [start]), held[window], value_at(waves, held, [end])))
+    final = values[-1]
+    if abs(final - before) < 1e-3:
+        raise MeasureError(f"{waves.source}: the step moved the output by {abs(final - before) * 1e3:.3f} mV")
+    remaining = 1 - (values - before) / (final - before)
+    tau = float(np.trapezoid(remaining, time))
+    if not 0 < tau < (end - start) / 5:
+        raise MeasureError(f"{waves.source}: time constant {tau * 1e9:.3f} ns does not settle in the window")
+
+    # Compare each level's held value with its tracked value at the falling edge.
+    tracked, pedestal, pedestal_common = [], [], []
+    for level in range(5):
+        fall = clock.falls[6 + 2 * level]
+        rise = clock.rises[7 + 2 * level]
+        track_value, hold_value = value_at(waves, held, [fall, rise - BEFORE])
+        track_common, hold_common = value_at(waves, common, [fall, rise - BEFORE])
+        tracked.append(track_value)
+        pedestal.append(hold_value - track_value)
+        pedestal_common.append(hold_common - track_common)
+    # Fit held - tracked = c0 + c1 T + c3 T^3 in the differential T = 2 w, so that each half
+    # holds c3 (2 w)^3 / 2 = 4 c3 w^3.
+    tracked = np.array(tracked)
+    basis = np.column_stack([np.ones(5), tracked, tracked ** 3])
+    (offset, gain, cubic), *_ = np.linalg.lstsq(basis, np.array(pedestal), rcond=None)
+    p3 = 4 * cubic
+    log(f"half: tau {tau * 1e9:.4f} ns, pedestal {offset * 1e3:.4f} mV differential "
+        f"{np.mean(pedestal_common) * 1e3:.4f} mV common, gain error {gain * 1e6:.1f} ppm, "
+        f"static P3 {p3:.5f} /V^2")
+    return tau, float(np.mean(pedestal_common)), float(gain), float(p3)
+
+
+def third_phasor(samples, freq):
+    """Third harmonic against the fundamental as a complex ratio of cosines, and the
+    amplitude per half of the differential record."""
+    spectrum = Spectrum(samples, freq, FS)
+    count, carrier = spectrum.count, spectrum.carrier
+    fundamental = spectrum.bins[carrier]
+    position = (3 * carrier) % count
+    third = spectrum.bins[folded_bin(3, carrier, count)]
+    if position > count // 2:
+        third = np.conj(third)
+    ratio = abs(third) / abs(fundamental) * cmath.exp(1j * (cmath.phase(third) - 3 * cmath.phase(fundamental)))
+    return ratio, abs(fundamental)
+
+
+def held_samples(folder, count):
+    waves = read_table(folder / "wave.txt")
+    clock = Clock(waves, "v(clk_src)", THRESHOLD_SHARE * float(np.max(waves.vector("v(clk_src)"))))
+    clock.check_period(SKIP, count, FS, waves.source)
+    held = differential(waves, "v(outp)", "v(outn)")
+    return held_at_edges(waves, clock, held, np.arange(SKIP, SKIP + count), BEFORE)
+
+
+def fit_core(records, follower, p3, amplitude, log):
+    """Q3 and R3 from the halves' third harmonic at two tones, less the follower's static
+    term and the static P3.
+
+    For a tracked excursion w = A cos(wt), w^2 (P3 w + Q3 w' + R3 w'') gives a third
+    harmonic of (A^2 / 4) (P3 + j w Q3 - w^2 R3) against the fundamental.
+    """
+    _, a1, _, a3 = follower
+    omegas, terms = [], []
+    for freq, (ratio, held) in records.items():
+        pin = pin_tone(freq, amplitude)[0]
+        static = (a3 * pin ** 3 / 4) / (a1 * pin + 0.75 * a3 * pin ** 3)
+        omegas.append(2 * np.pi * freq)
+        terms.append(4 * (ratio - static) / held ** 2 - p3)
+        log(f"half at {freq / 1e6:.4f} MHz: third harmonic {20 * np.log10(abs(ratio)):.2f} dBc "
+            f"at {np.degrees(cmath.phase(ratio)):.1f} deg, follower's static term "
+            f"{20 * np.log10(abs(static)):.2f} dBc, {held * 1e3:.2f} mV per half")
+    omegas, terms = np.array(omegas), np.array(terms)
+    q3 = float(np.sum(terms.imag * omegas) / np.sum(omegas ** 2))
+    r3 = float(-np.sum(terms.real * omegas ** 2) / np.sum(omegas ** 4))
+    for omega, term in zip(omegas, terms):
+        fitted = complex(-omega ** 2 * r3, omega * q3)
+        log(f"core at {omega / 2e6 / np.pi:.4f} MHz: dynamic term {abs(term):.4e} /V^2 at "
+            f"{np.degrees(cmath.phase(term)):.1f} deg, fitted {abs(fitted):.4e} /V^2 at "
+            f"{np.degrees(cmath.phase(fitted)):.1f} deg")
+    log(f"core: Q3 {q3:.4e} s/V^2, R3 {r3:.4e} s^2/V^2")
+    return q3, r3
+
+
+# Model records
+
+class Model:
+    """vanth_th compiled with one parameter set, run by Icarus."""
+
+    def __init__(self, folder, root, params, log):
+        self.folder = folder
+        self.log = log
+        folder.mkdir(parents=True, exist_ok=True)
+        overrides = [f"-Pvanth_th_record.{field.name}={getattr(params, field.name):.12e}"
+                     for field in fields(params)]
+        command = ["iverilog", "-g2012", "-o", str(folder / "record.vvp"), *overrides,
+                   str(root / "model" / "vanth_th.sv"), str(root / "model" / "vanth_th_record.sv")]
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0 or result.stderr.strip():
+            raise MeasureError(f"iverilog failed: {(result.stderr or result.stdout).strip()[:300]}")
+
+    def record(self, freq, amplitude, phase, count, step_ps):
+        result = subprocess.run(["vvp", "-n", str(self.folder / "record.vvp"), f"+freq={freq:.12e}",
+                                 f"+amp={amplitude:.12e}", f"+phase={phase:.12e}", f"+count={count}",
+                                 f"+skip={SKIP}", f"+step_ps={step_ps}"],
+                                capture_output=True, text=True)
+        samples = {}
+        for line in result.stdout.splitlines():
+            if line.startswith("held "):
+                _, index, value = line.split()
+                samples[int(index)] = float(value)
+        if result.returncode != 0 or sorted(samples) != list(range(count)):
+            raise MeasureError(f"model record at {freq:g} Hz failed: "
+                               f"{(result.stderr or result.stdout).strip()[-300:]}")
+        return np.array([samples[index] for index in range(count)])
+
+
+def pin_tone(freq, amplitude):
+    """Amplitude and phase at the pin of a source tone behind 1 kOhm and the pad."""
+    response = 1 / complex(1, 2 * np.pi * freq * SOURCE_OHM * PAD_FARAD)
+    return amplitude * abs(response), cmath.phase(response)
+
+
+def model_sfdr(model, freq, amplitude, count, step_ps):
+    pin_amplitude, phase = pin_tone(freq, amplitude)
+    samples = model.record(freq, pin_amplitude, phase, count, step_ps)
+    spectrum = Spectrum(samples, freq, FS)
+    sfdr, spur = spectrum.spur()
+    return sfdr, spectrum.harmonic_dbc(3), spur
+
+
+# Bench
+
+def run(folder, root, log, sweep=True):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise MeasureError(f"{path}: no such file")
+    vicm, amplitude = frame_params(root)
+    runner = Runner(folder, root, header, netlist, log)
+    params = Parameters(VCM=vicm)
+
+    # Start the longest runs first.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        transistor = pool.submit(runner.deck, "sfdr", "benches/sfdr.sp")
+
+        # The core's term is taken with its own follower driving it, because a linear
+        # resistor in place of the follower leaves the two terms about 3 dB off at 9.6875 MHz.
+        tones = {}
+        for freq in HALF_TONES:
+            swing, phase = pin_tone(freq, amplitude)
+            tones[freq] = pool.submit(runner.deck, f"tone_{freq / 1e6:g}MHz", "benches/model/half_tone.sp",
+                                      {"vicm": vicm, "tone": freq, "pin_swing": swing,
+                                       "pin_phase": np.degrees(phase)})
+        half = pool.submit(runner.deck, "half", "benches/model/half_step.sp", {"vicm": vicm})
+        noise = pool.submit(runner.deck, "noise", "benches/noise.sp")
+        follower = pool.submit(runner.deck, "follower", "benches/model/follower_dc.sp", {"vicm": vicm})
+
+        # Fit the follower, then the pedestal, then the core's terms on top of both.
+        follower_coefficients = fit_follower(follower.result()[0], amplitude, log)[:4]
+        params.A0, params.A1, params.A2, params.A3 = follower_coefficients
+        params.TAU, params.PED_OFFSET, params.PED_GAIN, params.P3 = fit_half(half.result()[0], log)
+        records = {freq: third_phasor(held_samples(job.result()[0], RECORD_SAMPLES), freq)
+                   for freq, job in tones.items()}
+        params.Q3, params.R3 = fit_core(records, follower_coefficients, params.P3, amplitude, log)
+        params.NOISE_RMS = need(noise.result()[1], "vn_uv", "the noise bench") * 1e-6
+        sfdr_folder, _ = transistor.result()
+
+    # Measure the transistors' record as the sfdr bench does.
+    spectrum = Spectrum(held_samples(sfdr_folder, RECORD_SAMPLES), RECORD_TONE, FS)
+    transistor_sfdr, spur = spectrum.spur()
+    log(f"transistors: sfdr {transistor_sfdr:.2f} dBc, largest spur in bin {spur}")
+
+    (folder / "fit.txt").write_text("\n".join(params.lines()) + "\n")
+    for line in params.lines():
+        log(f"fit: {line}")
+
+    # Run the model noiseless on the same record, because transistors are silent in transient.
+    quiet = Parameters(**{field.name: getattr(params, field.name) for field in fields(params)})
+    quiet.NOISE_RMS = 0.0
+    model = Model(folder / "model", root, quiet, log)
+    sfdr, hd3, spur = model_sfdr(model, RECORD_TONE, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)
+    log(f"model: sfdr {sfdr:.2f} dBc, third harmonic {hd3:.2f} dBc, largest spur in bin {spur}")
+
+    for freq in CHECK_TONES:
+        log(f"model at {freq / 1e6:.4f} MHz, {RECORD_SAMPLES} samples: sfdr "
+            f"{model_sfdr(model, freq, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)[0]:.2f} dBc")
+
+    figures = {"sfdr_dbc": sfdr, "transistor_sfdr_dbc": transistor_sfdr,
+               "sfdr_error_db": abs(sfdr - transistor_sfdr)}
+    if sweep:
+        freqs = [index * FS / SWEEP_SAMPLES for index in SWEEP_BINS]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            results = list(pool.map(lambda freq: model_sfdr(model, freq, amplitude, SWEEP_SAMPLES,
+                                                            SWEEP_STEP_PS), freqs))
+        rows = ["freq_hz,sfdr_dbc,hd3_dbc"]
+        for freq, (tone_sfdr, tone_hd3, _) in zip(freqs, results):
+            log(f"sweep: {freq / 1e6:.4f} MHz, sfdr {tone_sfdr:.2f} dBc, third harmonic {tone_hd3:.2f} dBc")
+            rows.append(f"{freq:.6f},{tone_sfdr:.4f},{tone_hd3:.4f}")
+        (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
+        figures["sweep_sfdr_dbc"] = min(result[0] for result in results)
+    return figures

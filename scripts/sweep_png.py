@@ -1,0 +1,137 @@
+"""SFDR against input frequency: the model's sweep as lines, the sfdr bench as points"""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+MODEL_COLUMNS = ("freq_hz", "sfdr_dbc", "hd3_dbc")
+TRANSISTOR_COLUMNS = ("freq_hz", "sfdr_dbc", "run")
+TOP_HZ = 10e6
+
+
+class InputError(Exception):
+    pass
+
+
+def read_points(path, columns, numbers):
+    """Rows of a CSV file whose header is exactly columns, each checked line by line.
+
+    The names in numbers must be finite numbers, the others non-empty text."""
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines:
+        raise InputError(f"{path}: empty file, expected the header {','.join(columns)}")
+    header = [name.strip() for name in lines[0]]
+    if tuple(header) != columns:
+        raise InputError(f"{path}: line 1: header is {','.join(header)}, expected {','.join(columns)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(columns):
+            raise InputError(f"{path}: line {number}: {len(fields)} fields, expected {len(columns)}")
+        row = {}
+        for name, field in zip(columns, fields):
+            field = field.strip()
+            if name in numbers:
+                try:
+                    value = float(field)
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise InputError(f"{path}: line {number}: {name} is {field!r}, not a finite number")
+                row[name] = value
+            elif not field:
+                raise InputError(f"{path}: line {number}: {name} is empty")
+            else:
+                row[name] = field
+        if not 0 < row["freq_hz"] <= TOP_HZ:
+            raise InputError(f"{path}: line {number}: freq_hz {row['freq_hz']:g} lies outside "
+                             f"0 to {TOP_HZ:g} Hz, the range of the plot")
+        rows.append(row)
+    if not rows:
+        raise InputError(f"{path}: no points after the header")
+    frequencies = [row["freq_hz"] for row in rows]
+    if len(set(frequencies)) != len(frequencies):
+        raise InputError(f"{path}: a frequency appears twice")
+    return sorted(rows, key=lambda row: row["freq_hz"])
+
+
+def model_file(text):
+    name, equals, path = text.partition("=")
+    if not equals or not name or not path:
+        raise argparse.ArgumentTypeError(f"expected CORNER=PATH, got {text}")
+    return name, Path(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("png", type=Path)
+    parser.add_argument("--model", type=model_file, action="append", required=True,
+                        metavar="CORNER=PATH",
+                        help="model sweep CSV (freq_hz,sfdr_dbc,hd3_dbc) of one corner; repeat for more")
+    parser.add_argument("--transistor", type=Path, required=True,
+                        help="transistor points CSV (freq_hz,sfdr_dbc,run)")
+    parser.add_argument("--limit", type=float, default=64.0, help="specification limit in dBc")
+    parser.add_argument("--stretch", type=float, default=66.0, help="stretch line in dBc")
+    parser.add_argument("--title", default="SFDR against input frequency, 20 MS/s, full scale")
+    args = parser.parse_args()
+    corners = [name for name, _ in args.model]
+    if len(set(corners)) != len(corners):
+        parser.error("each --model needs its own corner name")
+
+    # Read every input before drawing anything
+    try:
+        models = [(name, read_points(path, MODEL_COLUMNS, {"freq_hz", "sfdr_dbc", "hd3_dbc"}))
+                  for name, path in args.model]
+        transistor = read_points(args.transistor, TRANSISTOR_COLUMNS, {"freq_hz", "sfdr_dbc"})
+    except (InputError, OSError, UnicodeDecodeError, csv.Error) as error:
+        print(f"sweep_png: error: {error}", file=sys.stderr)
+        return 1
+
+    # Plain table of all points
+    print(f"{'source':<12} {'freq_MHz':>9} {'sfdr_dBc':>9} {'hd3_dBc':>9}  run")
+    for name, rows in models:
+        for row in rows:
+            print(f"{'model ' + name:<12} {row['freq_hz'] / 1e6:>9.4f} {row['sfdr_dbc']:>9.2f} "
+                  f"{row['hd3_dbc']:>9.2f}")
+    for row in transistor:
+        print(f"{'transistor':<12} {row['freq_hz'] / 1e6:>9.4f} {row['sfdr_dbc']:>9.2f} {'':>9}  {row['run']}")
+
+    # Model curves, transistor points, limit and stretch line
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for name, rows in models:
+        axes.plot([row["freq_hz"] / 1e6 for row in rows], [row["sfdr_dbc"] for row in rows],
+                  linewidth=1.2, label=f"model, {name}")
+    axes.plot([row["freq_hz"] / 1e6 for row in transistor], [row["sfdr_dbc"] for row in transistor],
+              "o", color="black", markersize=5, label="transistors (sfdr bench), tt")
+    axes.axhline(args.limit, color="tab:red", linewidth=1.0, linestyle="--")
+    axes.axhline(args.stretch, color="tab:red", linewidth=1.0, linestyle=":")
+    axes.text(0.1, args.limit, f"limit {args.limit:g} dBc", color="tab:red", fontsize=8, va="top")
+    axes.text(0.1, args.stretch, f"stretch {args.stretch:g} dBc", color="tab:red", fontsize=8,
+              va="bottom")
+    values = [row["sfdr_dbc"] for _, rows in models for row in rows]
+    values += [row["sfdr_dbc"] for row in transistor] + [args.limit, args.stretch]
+    axes.set_ylim(5 * math.floor(min(values) / 5 - 0.5), 5 * math.ceil(max(values) / 5 + 0.5))
+    axes.set_xlim(0, TOP_HZ / 1e6)
+    axes.set_xlabel("input frequency (MHz)")
+    axes.set_ylabel("SFDR (dBc)")
+    axes.set_title(args.title, fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    args.png.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(args.png)
+    plt.close(figure)
+    print(f"sweep_png: wrote {args.png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -27,6 +27,9 @@ In hold the gate and the well return to vdd.
           vanth_bias   ──► vbp vbn refa refb            (both halves)
 ```
 
+How to use VANTH, its ports, operating conditions and figures are in the
+datasheet, `doc/datasheet.rst`.
+
 The switch, bootstrap, well buffer, hold capacitor and comb of one half form
 the drawn core, vanth_core. Its layout is drawn by `layout/vanth_core.tcl`
 with the kit's device generators, and its extracted netlist serves both
@@ -70,8 +73,17 @@ low. Rows that are still open are listed in `signoff/pending`.
 | well buffer phase margin | stability | at least 60 deg | 93.0 | 100.9 | 95.2 | 89.3 | 89.9 |
 | held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.0005 | 0.0007 | 0.0005 | 0.0022 | 0.0002 |
 | phase chain to a settled well | function | at most 4.5 ns | 2.37 | 2.81 | 3.04 | 2.01 | 1.87 |
+| model SFDR at 9.6875 MHz (model) | model | at least 64 dBc | 77.65 | | | | |
+| model against the transistors | model | at most 3 dB | 0.70 | | | | |
+| worst model SFDR to 10 MHz, 1024 samples (stretch) | model | at least 66 dBc | 77.47 | | | | |
 
-Power is a row at tt alone, and noise at ss_hot alone. The figures at the
+Power is a row at tt alone, and noise at ss_hot alone. The model rows run at
+tt. Their figures come from the real-number model `model/vanth_th.sv`, which
+the model bench fits from its own block simulations at the corner (the
+follower's DC sweep, a small step and five DC levels on both halves, both
+halves at 4.6875 and 7.8125 MHz, and the noise bench) and runs in Icarus. The
+bench also runs the sfdr deck once on transistors (78.35 dBc at tt), and the
+model's 77.65 dBc is 0.70 dB from it. The figures at the
 other corners come from the same run, which prints them there too. The drawn
 core alone is judged by `signoff run signoff/vanth_core.toml`: DRC in
 KLayout's and Magic's rules, LVS, extraction, and core_sfdr from the core
@@ -81,7 +93,7 @@ tt from ideal sources).
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| core SFDR at 9.6875 MHz (extracted) | core | at least 64 dBc | 81.9 | 74.8 | 79.8 | 87.5 | 82.8 |
+| core SFDR at 9.6875 MHz (extracted) | core | at least 64 dBc | 81.9 | 74.8 | 79.8 | 87.6 | 83.0 |
 
 ![Held-sample spectrum of the sfdr bench at tt](doc/sfdr_tt.png)
 
@@ -105,6 +117,7 @@ project. Its first lines say that it is a deliberate test bug.
 | fault | slip | caught by |
 |---|---|---|
 | `half_hold_phases_swapped.patch` | hld and hld_b swapped on the half's core instance | function_typical in `signoff/vanth.toml` |
+| `follower_source_width_slip.patch` | the follower's current source drawn 4000 um wide in place of 400 um | model_sfdr in `signoff/vanth.toml` (40.3 dBc) |
 | `core_well_via_missing.patch` | the via from the switch's well ring to the well net left out of the layout | lvs in `signoff/vanth_core.toml` |
 
 ## Use
@@ -137,9 +150,12 @@ The other targets are these.
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make overdrive` | the stress bench with the pins driven to the rails, at ff_hot and at ss 1.89 V 125 C |
 | `make tolerance` | the sfdr bench at tt against a copy with reltol and the maximum step halved |
+| `make model-check` | the model's self-checking Icarus testbench (also part of `make test`) |
+| `make sweep` | SFDR against input frequency at tt: the model bench's 1024-sample sweep and the sfdr bench at 2.8125, 6.5625 and 9.6875 MHz, plotted to `doc/sfdr_sweep.png` |
+| `make settle-png` | the settle bench at tt, plotted to `doc/settle_tt.png` |
 
-The block targets, the crossings, the overdrive runs and the tolerance check
-are not part of CI.
+The block targets, the crossings, the overdrive runs, the tolerance check,
+the sweep and the plots are not part of CI.
 Their last results are in the design notes.
 
 ## Tools
@@ -150,6 +166,7 @@ Their last results are in the design notes.
 | Magic | the drawn core's layout from the kit's device generators (`make layout`), and extraction inside signoff |
 | netgen, KLayout | LVS and DRC inside signoff, and the layout picture |
 | ngspice 45 | every bench |
+| Icarus Verilog 13 | the real-number model and its testbench |
 | signoff | the project's sign-off: it runs the benches at every corner, judges each row, and checks the drawn core's DRC, LVS and extraction |
 | Python 3 with numpy, scipy, matplotlib, pytest | the measurement package `measure/`, its tests and the plots, installed in `build/venv` |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols and Magic's technology |
@@ -189,9 +206,10 @@ the tables above.
 | `cells/` | the six leaf cells and the drawn core's schematic, xschem schematics and symbols |
 | `layout/` | the Magic script that draws vanth_core |
 | `netlist/` | the half and the top level, hand-written SPICE with estimated wire loads |
-| `benches/` | ngspice decks, and the crossings configuration |
-| `measure/` | held-sample measurement (coherent FFT, settling, stress) |
+| `model/` | the real-number SystemVerilog model, its self-checking testbench and the record testbench that the model bench runs |
+| `benches/` | ngspice decks (the model bench's own in `benches/model/`), and the crossings and sweep configurations |
+| `measure/` | held-sample measurement (coherent FFT, settling, stress) and the model bench's fit |
 | `scripts/` | plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of `measure/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | the datasheet, design review, design notes and the plots |
