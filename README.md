@@ -55,7 +55,9 @@ estimated loads of their wires in `netlist/`. signoff therefore labels each
 row "met on the schematic". The corners are tt (1.80 V, 27 C), ss_cold
 (1.71 V, -40 C), ss_hot (1.71 V, 125 C), ff_hot (1.89 V, 125 C) and ff_cold
 (1.89 V, -40 C). Slow corners take high resistance and capacitance, fast ones
-low. Rows that are still open are listed in `signoff/pending`.
+low. Every binding row is met, and the stretch SFDR row of 72 dBc is missed at
+ff_hot. `signoff/pending` holds one item of the project's own,
+the followers' static third-order budget from the plan, which is not a row.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -171,8 +173,9 @@ Their last results are in the design notes.
 | Python 3 with numpy, scipy, matplotlib, pytest | the measurement package `measure/`, its tests and the plots, installed in `build/venv` |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols and Magic's technology |
 
-signoff ends with one verdict line. Only SIGNOFF PASS is signed off. While
-rows are listed in `signoff/pending` the verdict is SIGNOFF OPEN.
+signoff ends with one verdict line. Only SIGNOFF PASS is signed off. A row of
+the specification that fails while it is listed in `signoff/pending` gives
+SIGNOFF OPEN, and any other failure SIGNOFF FAIL.
 
 ## Simulation cost
 
@@ -190,14 +193,18 @@ the eight benches ran at once on 8 cores, so they are upper figures.
 | noise (its transient) | 9 | 1 | 9 | 10 s |
 | stability (its transient) | 9 | 5 | 45 | 10 s |
 | core (two cores alone) | 68 | 5 | 340 | 24 s |
-| total | | | 1888 | |
+| model (sfdr deck, both halves at two tones, step and levels, noise transient) | 228 | 1, and 1 for the planted width slip | 456 | 116 s |
+| total | | | 2344 | |
+
+The model bench runs three ngspice decks at once and then its Icarus records,
+75 s and 41 s of its 116 s in the CI run below.
 
 A whole CI run (`.ci/run` on a clean clone of this commit's parent, with an
-empty HOME and `PATH=/usr/local/bin:/usr/bin:/bin`) took 232 s on 8 cores.
-The spec check of `signoff run signoff/vanth.toml` took 160 s of it and ended
-SIGNOFF OPEN, with model_agreement open, and `signoff run
-signoff/vanth_core.toml` ended SIGNOFF PASS. It printed the same figures as
-the tables above.
+empty HOME and `PATH=/usr/local/bin:/usr/bin:/bin`) took 447 s on 8 cores.
+The spec check of `signoff run signoff/vanth.toml` took 254 s of it and the
+planted faults 134 s, and it ended SIGNOFF PASS. `signoff run
+signoff/vanth_core.toml` ended SIGNOFF PASS too. It printed the same figures
+as the tables above.
 
 ## Layout of the repository
 
