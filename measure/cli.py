@@ -164,7 +164,7 @@ def run_settle(args, log):
 
 def run_model(args, log):
     from measure import model
-    return model.run(_run_dir(args), Path.cwd(), log, sweep=not args.no_sweep)
+    return model.run(_run_dir(args), Path.cwd(), log)
 
 
 def run_stress(args, log):
@@ -255,9 +255,8 @@ def build_parser():
     stress.add_argument("--boot", type=_pairs, required=True, help="flat pairs, hi1:lo1,hi2:lo2")
     stress.add_argument("--boot-cycles", type=_integers, default=[10, 40])
 
-    model = kinds.add_parser("model", parents=[common],
-                             help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sweep_sfdr_dbc")
-    model.add_argument("--no-sweep", action="store_true", help="leave out the 1024-sample sweep")
+    kinds.add_parser("model", parents=[common],
+                     help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sweep_sfdr_dbc")
     return parser
 
 

@@ -6,7 +6,7 @@ import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +30,8 @@ RECORD_SAMPLES = 64
 
 # tones of make sweep's transistor points, for the log
 CHECK_TONES = (2.8125e6, 6.5625e6)
+
+# tones of the halves' records that the core's terms are fitted from
 HALF_TONES = (4.6875e6, 7.8125e6)
 
 # Coherent bins of the 1024-sample sweep, odd so that no harmonic lands on the carrier.
@@ -168,13 +170,17 @@ def fit_follower(folder, amplitude, log):
     return a0, a1, a2, a3, hd3
 
 
+def clocked_waves(folder):
+    """A deck's wave.txt, its clock and its differential output."""
+    waves = read_table(folder / "wave.txt")
+    clock = Clock(waves, "v(clk_src)", THRESHOLD_SHARE * float(np.max(waves.vector("v(clk_src)"))))
+    return waves, clock, differential(waves, "v(outp)", "v(outn)")
+
+
 def fit_half(folder, log):
     """Time constant from the small step, pedestal and static P3 from the five DC levels."""
-    waves = read_table(folder / "wave.txt")
-    clock_level = THRESHOLD_SHARE * float(np.max(waves.vector("v(clk_src)")))
-    clock = Clock(waves, "v(clk_src)", clock_level)
+    waves, clock, held = clocked_waves(folder)
     clock.require(15, waves.source)
-    held = differential(waves, "v(outp)", "v(outn)")
     common = (waves.vector("v(outp)") + waves.vector("v(outn)")) / 2
 
     # Take the Elmore delay of the step, which is exact for one pole.
@@ -230,10 +236,8 @@ def third_phasor(samples, freq):
 
 
 def held_samples(folder, count):
-    waves = read_table(folder / "wave.txt")
-    clock = Clock(waves, "v(clk_src)", THRESHOLD_SHARE * float(np.max(waves.vector("v(clk_src)"))))
+    waves, clock, held = clocked_waves(folder)
     clock.check_period(SKIP, count, FS, waves.source)
-    held = differential(waves, "v(outp)", "v(outn)")
     return held_at_edges(waves, clock, held, np.arange(SKIP, SKIP + count), BEFORE)
 
 
@@ -271,9 +275,8 @@ def fit_core(records, follower, p3, amplitude, log):
 class Model:
     """vanth_th compiled with one parameter set, run by Icarus."""
 
-    def __init__(self, folder, root, params, log):
+    def __init__(self, folder, root, params):
         self.folder = folder
-        self.log = log
         folder.mkdir(parents=True, exist_ok=True)
         overrides = [f"-Pvanth_th_record.{field.name}={getattr(params, field.name):.12e}"
                      for field in fields(params)]
@@ -315,7 +318,7 @@ def model_sfdr(model, freq, amplitude, count, step_ps):
 
 # Bench
 
-def run(folder, root, log, sweep=True):
+def run(folder, root, log):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -363,9 +366,7 @@ def run(folder, root, log, sweep=True):
         log(f"fit: {line}")
 
     # Run the model noiseless on the same record, because transistors are silent in transient.
-    quiet = Parameters(**{field.name: getattr(params, field.name) for field in fields(params)})
-    quiet.NOISE_RMS = 0.0
-    model = Model(folder / "model", root, quiet, log)
+    model = Model(folder / "model", root, replace(params, NOISE_RMS=0.0))
     sfdr, hd3, spur = model_sfdr(model, RECORD_TONE, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)
     log(f"model: sfdr {sfdr:.2f} dBc, third harmonic {hd3:.2f} dBc, largest spur in bin {spur}")
 
@@ -375,15 +376,16 @@ def run(folder, root, log, sweep=True):
 
     figures = {"sfdr_dbc": sfdr, "transistor_sfdr_dbc": transistor_sfdr,
                "sfdr_error_db": abs(sfdr - transistor_sfdr)}
-    if sweep:
-        freqs = [index * FS / SWEEP_SAMPLES for index in SWEEP_BINS]
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            results = list(pool.map(lambda freq: model_sfdr(model, freq, amplitude, SWEEP_SAMPLES,
-                                                            SWEEP_STEP_PS), freqs))
-        rows = ["freq_hz,sfdr_dbc,hd3_dbc"]
-        for freq, (tone_sfdr, tone_hd3, _) in zip(freqs, results):
-            log(f"sweep: {freq / 1e6:.4f} MHz, sfdr {tone_sfdr:.2f} dBc, third harmonic {tone_hd3:.2f} dBc")
-            rows.append(f"{freq:.6f},{tone_sfdr:.4f},{tone_hd3:.4f}")
-        (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
-        figures["sweep_sfdr_dbc"] = min(result[0] for result in results)
+
+    # Sweep the 1024-sample records up to 10 MHz.
+    freqs = [index * FS / SWEEP_SAMPLES for index in SWEEP_BINS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda freq: model_sfdr(model, freq, amplitude, SWEEP_SAMPLES,
+                                                        SWEEP_STEP_PS), freqs))
+    rows = ["freq_hz,sfdr_dbc,hd3_dbc"]
+    for freq, (tone_sfdr, tone_hd3, _) in zip(freqs, results):
+        log(f"sweep: {freq / 1e6:.4f} MHz, sfdr {tone_sfdr:.2f} dBc, third harmonic {tone_hd3:.2f} dBc")
+        rows.append(f"{freq:.6f},{tone_sfdr:.4f},{tone_hd3:.4f}")
+    (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
+    figures["sweep_sfdr_dbc"] = min(result[0] for result in results)
     return figures

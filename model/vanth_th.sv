@@ -90,7 +90,7 @@ module vanth_th #(
   // The follower's slope s' is taken from its last two values, so drive the pins at a
   // regular step well below the tracking time constant.
   always @(vinp, vinn, clk) begin
-    real now, decay, sigma, follow;
+    real now, decay, sigma, next_p, next_n;
     now = $realtime * 1.0e-12;
     if (tracking) begin
       decay = $exp(-(now - last) / TAU);
@@ -108,15 +108,16 @@ module vanth_th #(
     tracking = (clk === 1'b1);
 
     // update the follower and its slope on an input change
-    follow = follower(vinp);
-    if (follow != follow_p || follower(vinn) != follow_n) begin
+    next_p = follower(vinp);
+    next_n = follower(vinn);
+    if (next_p != follow_p || next_n != follow_n) begin
       if (now > last_input) begin
-        rate_p = (follow - follow_p) / (now - last_input);
-        rate_n = (follower(vinn) - follow_n) / (now - last_input);
+        rate_p = (next_p - follow_p) / (now - last_input);
+        rate_n = (next_n - follow_n) / (now - last_input);
       end
       last_input = now;
-      follow_p = follow;
-      follow_n = follower(vinn);
+      follow_p = next_p;
+      follow_n = next_n;
     end
     if (tracking) begin
       outp = track_p + core(track_p, follow_p, rate_p);
