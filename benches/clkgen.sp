@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 1n 100p 100p 21.9n 50n)
 Rclk clk_src clk 50
 
-Xclkgen clk trk trk_b hld hld_b well_b vdd 0 vanth_clkgen
+Xclkgen clk 0 trk trk_b hld hld_b well_b hf_on hf_off vdd 0 vanth_clkgen
 
 * gate and wire load of both halves
 Ctrk trk 0 0.25p

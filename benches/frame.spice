@@ -2,7 +2,7 @@
 .include netlist/vanth_th.spice
 .param vicm=0.37 amp=0.25
 
-xdut vinp vinn clk outp outn vdd vss vanth_th
+xdut vinp vinn clk hf outp outn vdd vss vanth_th
 vss vss 0 0
 
 * source network and pads
@@ -17,3 +17,10 @@ cadcn outn vss 0.1p
 
 * clock driver output impedance
 rclk clk_src clk 50
+
+* Drive the mode pin at the supply's level. It starts at hf (0 base mode, 1 high-frequency
+* mode) and changes once at hf_toggle, which lies beyond every record unless a deck moves it.
+.param hf=0 hf_toggle=1
+vhfunit hf_unit 0 pwl(0 {hf} {hf_toggle} {hf} {hf_toggle + 0.1n} {1 - hf})
+bhf hf_drv 0 v = v(vdd) * v(hf_unit)
+rhf hf_drv hf 50

@@ -14,7 +14,7 @@ vclk clk_src 0 dc {vdd} pulse(0 {vdd} 5n 0.1n 0.1n 21.9n 50n)
 rclk clk_src clk 50
 
 * shared blocks and their wire loads as in the top level
-xclk clk trk trk_b hld hld_b well_b vdd vss vanth_clkgen
+xclk clk vss trk trk_b hld hld_b well_b hf_on hf_off vdd vss vanth_clkgen
 xbias vbp vbn refa refb vdd vss vanth_bias
 cwire_clk clk vss 20f
 cwire_trk trk vss 60f

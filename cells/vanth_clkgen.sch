@@ -11,6 +11,9 @@ C {devices/opin.sym} -260 -100 0 0 {name=p3 lab=trk_b}
 C {devices/opin.sym} -260 -70 0 0 {name=p4 lab=hld}
 C {devices/opin.sym} -260 -40 0 0 {name=p5 lab=hld_b}
 C {devices/opin.sym} -260 -10 0 0 {name=p6 lab=well_b}
+C {devices/ipin.sym} -260 80 0 0 {name=p9 lab=hf}
+C {devices/opin.sym} -260 110 0 0 {name=p10 lab=hf_on}
+C {devices/opin.sym} -260 140 0 0 {name=p11 lab=hf_off}
 C {devices/iopin.sym} -260 20 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -260 50 0 0 {name=p8 lab=vss}
 T {Input buffer} 0 -180 0 0 0.3 0.3 {}
@@ -1107,3 +1110,80 @@ T {Copy of MC1P} 840 1525 0 0 0.15 0.15 {}
 T {Gate loads on each delay node, an NMOS to vss and a PMOS to vdd so the
 load holds in both states. Without them the Miller charge of each fast input
 edge pushed the next node 0.19 V past the rails at ff_hot.} -30 1560 0 0 0.18 0.18 {}
+T {Mode buffer} 0 1700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MH1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=lMH1g lab=hf}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=lMH1d lab=vdd}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=lMH1s lab=hf_off}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=lMH1b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1880 0 0 {name=MH2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 1880 0 0 {name=lMH2g lab=hf}
+C {devices/lab_pin.sym} 20 1850 0 1 {name=lMH2d lab=hf_off}
+C {devices/lab_pin.sym} 20 1910 0 1 {name=lMH2s lab=vss}
+C {devices/lab_pin.sym} 20 1880 0 1 {name=lMH2b lab=vss}
+T {Small first stage: the pin
+may be driven from far away.} -30 1930 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1800 0 0 {name=MH3
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 1800 0 0 {name=lMH3g lab=hf_off}
+C {devices/lab_pin.sym} 280 1770 0 1 {name=lMH3d lab=vdd}
+C {devices/lab_pin.sym} 280 1830 0 1 {name=lMH3s lab=hf_on}
+C {devices/lab_pin.sym} 280 1800 0 1 {name=lMH3b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1880 0 0 {name=MH4
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 1880 0 0 {name=lMH4g lab=hf_off}
+C {devices/lab_pin.sym} 280 1850 0 1 {name=lMH4d lab=hf_on}
+C {devices/lab_pin.sym} 280 1910 0 1 {name=lMH4s lab=vss}
+C {devices/lab_pin.sym} 280 1880 0 1 {name=lMH4b lab=vss}
+T {Drives the mode switches of
+both halves.} 230 1930 0 0 0.18 0.18 {}
