@@ -97,7 +97,7 @@ crossings: netlist layout deps
 
 # Stress with the pins driven to the rails, outside the input range
 overdrive: netlist layout deps
-	@for corner in ff_hot ss_high_hot; do \
+	@for corner in $(CORNERS) ss_high_hot; do \
 	  signoff sim benches/crossings.toml overdrive --corner $$corner || exit 1; \
 	done
 

@@ -120,16 +120,21 @@ in the figures below.
 Keep each pin within the full-scale swing around the common mode. The overdrive
 runs break the specification's rows. They drive vinp through its 1 kOhm to vss
 and vinn to vdd for 20 cycles, then the other way round, and judge the
-waveforms as the stress bench does (``make overdrive``, extracted core). With a
-pin at vss the follower's output sits near its VSG, so the bootstrapped gate
-goes below ground. The runs gave these figures.
+waveforms as the stress bench does (``make overdrive``, extracted core, base
+mode). With a pin at vss the follower's output sits near its VSG, so the
+bootstrapped gate goes below ground at every corner. The runs gave these
+figures.
 
 .. csv-table::
    :header: "corner", "largest terminal voltage", "largest forward bias", "lowest gate"
    :widths: 16, 30, 30, 14
 
-   "ff_hot", "2.011 V (S5's PMOS, hld_b to boot_lo)", "0.360 V (switch source to well)", "-51 mV"
-   "ss, 1.89 V, 125 C", "2.018 V (S5's PMOS, hld_b to boot_lo)", "0.124 V", "-65 mV"
+   "tt", "1.936 V (S1's NMOS, well to body)", "0.193 V (switch, src to well, during the supply ramp)", "-65 mV"
+   "ss_cold", "1.893 V (S1's NMOS, well to body)", "0.351 V (switch, src to well, during the supply ramp)", "-68 mV"
+   "ss_hot", "1.832 V (S5's PMOS, hld_b to boot_lo)", "0.113 V (switch, out to well)", "-63 mV"
+   "ff_hot", "2.011 V (S5's PMOS, hld_b to boot_lo)", "0.360 V (switch, out to well)", "-51 mV"
+   "ff_cold", "2.060 V (S1's NMOS, well to body)", "0.238 V (switch, src to well, during the supply ramp)", "-65 mV"
+   "ss, 1.89 V, 125 C", "2.019 V (S5's PMOS, hld_b to boot_lo)", "0.124 V (switch, out to well)", "-66 mV"
 
 No run lies between full scale and the rails, so treat the full-scale swing as
 the limit.

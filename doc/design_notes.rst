@@ -623,9 +623,9 @@ Overdrive
 
 The stress bench ran with vinp driven through its 1 kOhm to 0 V and vinn to
 vdd for 20 cycles, then the other way round (``make overdrive``, extracted
-core). Both runs miss the rows, as finding 8 of the design review expected,
-so the pins are limited to the full-scale swing around the input common
-mode.
+core, base mode, at the five corners and at ss 1.89 V 125 C). Every run
+misses at least one row, as finding 8 of the design review expected, so the
+pins are limited to the full-scale swing around the input common mode.
 
 .. list-table::
    :header-rows: 1
@@ -634,19 +634,40 @@ mode.
      - vmax_v
      - vfwd_v
      - vgate_min_v
+   * - tt
+     - 1.936 (S1's NMOS, well to body)
+     - 0.193 (switch, src to well, during the supply ramp)
+     - -0.065
+   * - ss_cold
+     - 1.893 (S1's NMOS, well to body)
+     - 0.351 (switch, src to well, during the supply ramp)
+     - -0.068
+   * - ss_hot
+     - 1.832 (S5's PMOS, hld_b to boot_lo)
+     - 0.113 (switch, out to well)
+     - -0.063
    * - ff_hot
      - 2.011 (S5's PMOS, hld_b to boot_lo)
-     - 0.360 (switch source to well)
+     - 0.360 (switch, out to well)
      - -0.051
-   * - ss 1.89 V 125 C
-     - 2.018 (S5's PMOS, hld_b to boot_lo)
-     - 0.124
+   * - ff_cold
+     - 2.060 (S1's NMOS, well to body)
+     - 0.238 (switch, src to well, during the supply ramp)
      - -0.065
+   * - ss 1.89 V 125 C
+     - 2.019 (S5's PMOS, hld_b to boot_lo)
+     - 0.124 (switch, out to well)
+     - -0.066
 
 With a pin at 0 V the follower's output sits near its Vsg, so the gate
 (src less Vboot) goes below ground at the sampling instant and S5's PMOS sees
 hld_b against a negative boot_lo. The forward bias at ff_hot came when the
-pins swapped, as src stepped faster than the well buffer followed.
+pins swapped, as src stepped faster than the well buffer followed. At tt and
+the cold corners the largest forward bias came during the supply ramp, with
+one pin pulled towards a vdd that had not yet settled. At those corners the
+largest terminal voltage was across S1's NMOS from the well to its body, at
+the first clk fall after the pins swapped (1027.7 ns). The mechanism of that
+peak was not traced further.
 
 Tolerance check
 ---------------

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of VANTH was reviewed before design work began. Each finding below
-was worked through by hand from the specification and the plan, and each fix
-was folded into the plan before the first circuit. The last column names the
+was read and calculated from the specification and the plan, with no
+simulation, and each fix was folded into the plan before the first circuit. The last column names the
 bench or make target that now covers the case, and the configuration is
 ``signoff/vanth.toml`` unless stated. Finding 11 came later, from a second
 reading of the plan and the specification with no simulation. Findings 12 to

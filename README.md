@@ -150,7 +150,7 @@ The other targets are these.
 | `make switches` | on-resistance of every switch at both ends of the swing, five corners, schematic |
 | `make blocks` | clock phases and bias currents at the five corners |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`benches/crossings.toml`) |
-| `make overdrive` | the stress bench with the pins driven to the rails, at ff_hot and at ss 1.89 V 125 C |
+| `make overdrive` | the stress bench with the pins driven to the rails, at the five corners and at ss 1.89 V 125 C |
 | `make tolerance` | the sfdr bench at tt against a copy with reltol and the maximum step halved |
 | `make model-check` | the model's self-checking Icarus testbench (also part of `make test`) |
 | `make sweep` | SFDR against input frequency at tt: the model bench's 1024-sample sweep and the sfdr bench at 2.8125, 6.5625 and 9.6875 MHz, plotted to `doc/sfdr_sweep.png` |
