@@ -89,6 +89,9 @@ def _tone(args, log):
         f"period {period * 1e9:.3f} ns")
     spectrum = Spectrum(samples, args.freq, args.fs)
     gain = spectrum.amplitude / args.amplitude
+    if spectrum.zone > 1:
+        log(f"tone bin {spectrum.tone_bin} lies in Nyquist zone {spectrum.zone} "
+            f"and folds to bin {spectrum.carrier}")
     log(f"carrier bin {spectrum.carrier}, amplitude {spectrum.amplitude:.6f} V, "
         f"phase {spectrum.phase_deg:.3f} deg")
     return waves, clock, held, spectrum, gain

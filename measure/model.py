@@ -13,7 +13,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.sampling import Clock, differential, held_at_edges, value_at
-from measure.spectrum import Spectrum, folded_bin
+from measure.spectrum import Spectrum
 from measure.waves import read_table
 
 FS = 20e6
@@ -225,12 +225,7 @@ def third_phasor(samples, freq):
     """Third harmonic against the fundamental as a complex ratio of cosines, and the
     amplitude per half of the differential record."""
     spectrum = Spectrum(samples, freq, FS)
-    count, carrier = spectrum.count, spectrum.carrier
-    fundamental = spectrum.bins[carrier]
-    position = (3 * carrier) % count
-    third = spectrum.bins[folded_bin(3, carrier, count)]
-    if position > count // 2:
-        third = np.conj(third)
+    fundamental, third = spectrum.phasor(1), spectrum.phasor(3)
     ratio = abs(third) / abs(fundamental) * cmath.exp(1j * (cmath.phase(third) - 3 * cmath.phase(fundamental)))
     return ratio, abs(fundamental)
 

@@ -11,6 +11,11 @@ def folded_bin(order, carrier, count):
     return count - position if position > count // 2 else position
 
 
+def is_mirrored(order, carrier, count):
+    """Whether the harmonic reaches its bin from an even Nyquist zone, phase conjugated."""
+    return (order * carrier) % count > count // 2
+
+
 class Spectrum:
     """Unwindowed FFT of a coherent record, single-sided power per bin."""
 
@@ -22,14 +27,19 @@ class Spectrum:
         if not np.all(np.isfinite(samples)):
             raise MeasureError("a held sample is not finite")
 
-        # Locate the carrier
+        # Locate the carrier, folded into the first Nyquist zone
         cycles = freq / fs * count
-        carrier = int(round(cycles))
-        if abs(cycles - carrier) > 1e-6 * max(1.0, cycles):
+        tone_bin = int(round(cycles))
+        if tone_bin < 1 or abs(cycles - tone_bin) > 1e-6 * max(1.0, cycles):
             raise MeasureError(f"record is not coherent: {count} samples of {freq:g} Hz at "
                                f"{fs:g} Hz hold {cycles:.4f} cycles")
-        if not 1 <= carrier < count / 2:
-            raise MeasureError(f"carrier bin {carrier} lies outside 1..{(count - 1) // 2}")
+        carrier = folded_bin(1, tone_bin, count)
+        if carrier == 0:
+            raise MeasureError(f"carrier bin {tone_bin} folds onto DC in a {count}-sample record, "
+                               "so the tone cannot be measured")
+        if 2 * carrier == count:
+            raise MeasureError(f"carrier bin {tone_bin} folds onto the Nyquist bin in a "
+                               f"{count}-sample record, so the tone cannot be measured")
 
         # Take single-sided power
         self.bins = np.fft.rfft(samples) / count
@@ -39,17 +49,31 @@ class Spectrum:
             power[-1] /= 2
         self.power = power
         self.count = count
+        self.tone_bin = tone_bin
         self.carrier = carrier
         self.last = count // 2
+
+    @property
+    def zone(self):
+        """Nyquist zone of the input tone, 1 for the first."""
+        return 2 * self.tone_bin // self.count + 1
 
     @property
     def amplitude(self):
         return 2 * abs(self.bins[self.carrier])
 
+    def phasor(self, order=1):
+        """Complex bin of a harmonic of the input tone, as if it had not folded.
+
+        A tone from an even Nyquist zone comes back conjugated, so conjugate it again to
+        keep its phase against the first sample."""
+        value = self.bins[folded_bin(order, self.tone_bin, self.count)]
+        return np.conj(value) if is_mirrored(order, self.tone_bin, self.count) else value
+
     @property
     def phase_deg(self):
         """Carrier phase of a cosine referred to the first sample."""
-        return float(np.degrees(np.angle(self.bins[self.carrier])))
+        return float(np.degrees(np.angle(self.phasor(1))))
 
     def _dbc(self, power):
         if power <= 0:
@@ -64,12 +88,12 @@ class Spectrum:
         return self._dbc(self.power[index]), index
 
     def harmonic_dbc(self, order):
-        index = folded_bin(order, self.carrier, self.count)
+        index = folded_bin(order, self.tone_bin, self.count)
         if index == 0:
-            raise MeasureError(f"harmonic {order} of bin {self.carrier} folds onto DC "
+            raise MeasureError(f"harmonic {order} of bin {self.tone_bin} folds onto DC "
                                f"in a {self.count}-sample record, so it cannot be measured")
         if index == self.carrier:
-            raise MeasureError(f"harmonic {order} of bin {self.carrier} folds onto the carrier "
+            raise MeasureError(f"harmonic {order} of bin {self.tone_bin} folds onto the carrier "
                                f"in a {self.count}-sample record, so it cannot be measured")
         return self._dbc(self.power[index])
 
@@ -78,7 +102,7 @@ class Spectrum:
         used = set()
         skipped = []
         for order in range(2, highest + 1):
-            index = folded_bin(order, self.carrier, self.count)
+            index = folded_bin(order, self.tone_bin, self.count)
             if index in (0, self.carrier):
                 skipped.append(order)
             else:

@@ -21,7 +21,7 @@ def held_record(carrier, count, amplitude, third, phase=0.7):
     return amplitude * (np.cos(angle) + abs(third) * np.cos(3 * angle + cmath.phase(third)))
 
 
-@pytest.mark.parametrize("carrier", [31, 25, 15])
+@pytest.mark.parametrize("carrier", [31, 25, 15, 63, 95, 127])
 def test_third_phasor_keeps_the_phase_through_folding(carrier):
     third = 1e-4 * cmath.exp(1j * math.radians(130))
     samples = held_record(carrier, 64, 0.23, third)

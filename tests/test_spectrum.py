@@ -149,7 +149,7 @@ def test_incoherent_record_fails():
 
 
 def test_carrier_at_nyquist_fails():
-    with pytest.raises(MeasureError, match="outside"):
+    with pytest.raises(MeasureError, match="folds onto the Nyquist bin"):
         Spectrum(np.ones(64), 10e6, 20e6)
 
 
