@@ -201,14 +201,28 @@ def run_stress(args, log):
     gate = lowest_node(waves, args.gate_nodes)
     log(f"lowest gate node {gate.value:.4f} V on {gate.where}")
 
-    # Report the gate floor to the transient's vntol of 1 uV, because the all-zero
-    # start before the supply ramp otherwise reads as a solver residue near -1e-18 V.
-    gate_floor = round(gate.value / VOLTAGE_RESOLUTION) * VOLTAGE_RESOLUTION + 0.0
+    # Take the gate floor again from the end of the supply ramp, because the gate
+    # sits at 0 V before the supply rises.
+    running = None
+    if args.ramp_end_ns is not None:
+        running = lowest_node(waves, args.gate_nodes, args.ramp_end_ns * 1e-9)
+        log(f"lowest gate node from the ramp's end at {args.ramp_end_ns:g} ns "
+            f"{running.value:.4f} V on {running.where}")
+
     boot = bootstrap_error(waves, args.boot, args.boot_cycles, args.clock,
                            args.clock_threshold, args.before_ns * 1e-9, log)
     log(f"worst bootstrap pair {boot.where}")
-    return {"vmax_v": across.value, "vfwd_v": forward.value,
-            "vgate_min_v": gate_floor, "boot_error_pct": boot.value}
+    figures = {"vmax_v": across.value, "vfwd_v": forward.value,
+               "vgate_min_v": _to_resolution(gate.value), "boot_error_pct": boot.value}
+    if running is not None:
+        figures["vgate_run_min_v"] = _to_resolution(running.value)
+    return figures
+
+
+def _to_resolution(voltage):
+    """Round to the transient's vntol of 1 uV, because the all-zero start before the
+    supply ramp otherwise reads as a solver residue near -1e-18 V."""
+    return round(voltage / VOLTAGE_RESOLUTION) * VOLTAGE_RESOLUTION + 0.0
 
 
 # Command line
@@ -249,7 +263,7 @@ def build_parser():
     settle.add_argument("--settled-after", type=int, default=3)
 
     stress = kinds.add_parser("stress", parents=[common],
-                              help="vmax_v vfwd_v vgate_min_v boot_error_pct")
+                              help="vmax_v vfwd_v vgate_min_v boot_error_pct vgate_run_min_v")
     stress.add_argument("--raw", default="stress.raw", help="raw file in the run folder")
     stress.add_argument("--netlist", default="run.sp", help="deck in the run folder")
     stress.add_argument("--root", default=".", help="project root for relative includes")
@@ -257,6 +271,8 @@ def build_parser():
     stress.add_argument("--gate-nodes", type=_names, required=True, help="flat names, a,b")
     stress.add_argument("--boot", type=_pairs, required=True, help="flat pairs, hi1:lo1,hi2:lo2")
     stress.add_argument("--boot-cycles", type=_integers, default=[10, 40])
+    stress.add_argument("--ramp-end-ns", type=float,
+                        help="end of the supply ramp, from which vgate_run_min_v is taken")
 
     kinds.add_parser("model", parents=[common],
                      help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sweep_sfdr_dbc")

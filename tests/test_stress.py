@@ -234,3 +234,71 @@ def test_gate_floor_resolution(tmp_path, capsys, low, value):
     root = run_folder(tmp_path, [("xdut.gate", 600e-9, low)])
     values, _ = figures(capsys, stress_args(root))
     assert values["vgate_min_v"] == pytest.approx(value, abs=1e-12)
+
+
+def test_gate_floor_after_the_ramp(tmp_path, capsys):
+    root = run_folder(tmp_path, [("xdut.gate", 600e-9, 0.12)])
+    values, log = figures(capsys, stress_args(root, "--ramp-end-ns", "100"))
+    print(values)
+    assert values["vgate_min_v"] == pytest.approx(0.12, abs=1e-9)
+    assert values["vgate_run_min_v"] == pytest.approx(0.12, abs=1e-9)
+    assert "from the ramp's end at 100 ns 0.1200 V on xdut.gate at 600.000 ns" in log
+
+
+def test_gate_floor_after_the_ramp_is_left_out_without_the_option(tmp_path, capsys):
+    root = run_folder(tmp_path)
+    values, _ = figures(capsys, stress_args(root))
+    assert "vgate_run_min_v" not in values
+
+
+@pytest.mark.parametrize("dip_at, run_floor", [
+    (50e-9, 0.3),
+    # the dip's tail still reaches 100 ns, where it is back at 0.125 V
+    (99.5e-9, 0.125),
+    (100.5e-9, -0.05),
+])
+def test_dip_before_the_ramp_end_does_not_count(tmp_path, capsys, dip_at, run_floor):
+    root = run_folder(tmp_path, [("xdut.gate", dip_at, -0.05)])
+    values, _ = figures(capsys, stress_args(root, "--ramp-end-ns", "100"))
+    print(values)
+    assert values["vgate_min_v"] == pytest.approx(-0.05, abs=1e-9)
+    assert values["vgate_run_min_v"] == pytest.approx(run_floor, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, value, where", [
+    (0.05, 0.1, 0.05, "xdut.gate"),
+    (0.1, 0.05, 0.05, "xdun.gate"),
+])
+def test_gate_floor_after_the_ramp_picks_lowest(tmp_path, capsys, first, second, value, where):
+    root = run_folder(tmp_path, [("xdut.gate", 60e-9, -0.2), ("xdun.gate", 70e-9, -0.1),
+                                 ("xdut.gate", 600e-9, first), ("xdun.gate", 800e-9, second)])
+    values, log = figures(capsys, stress_args(root, "--ramp-end-ns", "100"))
+    assert values["vgate_min_v"] == pytest.approx(-0.2, abs=1e-9)
+    assert values["vgate_run_min_v"] == pytest.approx(value, abs=1e-9)
+    assert f"from the ramp's end at 100 ns {value:.4f} V on {where}" in log
+
+
+@pytest.mark.parametrize("ramp_end", ["5000", "-1", "nan"])
+def test_ramp_end_outside_the_record_fails(tmp_path, capsys, ramp_end):
+    root = run_folder(tmp_path)
+    fails(capsys, stress_args(root, f"--ramp-end-ns={ramp_end}"), "lies outside the record")
+
+
+def test_ramp_end_must_be_a_number(tmp_path, capsys):
+    root = run_folder(tmp_path)
+    with pytest.raises(SystemExit) as stop:
+        main(stress_args(root, "--ramp-end-ns", "100ns"))
+    assert stop.value.code == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_gate_floor_after_the_ramp_on_a_garbled_raw(tmp_path, capsys):
+    root = run_folder(tmp_path)
+    path = root / "run" / "stress.raw"
+    path.write_text(path.read_text().replace("e-01", "e-0x", 1))
+    fails(capsys, stress_args(root, "--ramp-end-ns", "100"), "garbled")
+
+
+def test_gate_floor_after_the_ramp_needs_each_gate(tmp_path, capsys):
+    root = run_folder(tmp_path, drop=("xdun.gate",))
+    fails(capsys, stress_args(root, "--ramp-end-ns", "100"), "xdun.gate")
