@@ -44,6 +44,13 @@ def _integers(text):
         raise argparse.ArgumentTypeError(f"expected comma-separated integers, got {text}") from None
 
 
+def _floats(text):
+    try:
+        return [float(part) for part in text.split(",") if part.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected comma-separated numbers, got {text}") from None
+
+
 def _names(text):
     names = [part.strip().lower() for part in text.split(",") if part.strip()]
     if not names:
@@ -165,6 +172,36 @@ def run_settle(args, log):
     return {"error_mv": max(errors), "error_up_mv": errors[0], "error_down_mv": errors[1]}
 
 
+def run_mode_change(args, log):
+    from measure.mode import Record, mode_change
+    if len(args.toggles_ns) != 2:
+        raise MeasureError("--toggles-ns must give exactly two times, hf rising then falling")
+    folder = _run_dir(args)
+
+    # Read the toggled run and the two runs that stay in one mode
+    records = []
+    for name in (args.wave, args.hf_wave, args.base_wave):
+        record = Record(folder / name, args.clock, args.clock_threshold, args.outp, args.outn)
+        log(f"read {record.waves.source} ({len(record.waves)} points, "
+            f"{len(record.clock.rises)} rising clock edges)")
+        records.append(record)
+    record, high, base = records
+    record.clock.check_period(0, len(record.clock.rises), args.fs, record.waves.source)
+
+    # Compare held samples from the chosen edge after each toggle
+    toggles = [value * 1e-9 for value in args.toggles_ns]
+    windows = mode_change(record, high, base, toggles, args.after, args.before_ns * 1e-9,
+                          args.min_samples)
+    figures = {}
+    for direction, reference, found in zip(("up", "down"), (high, base), windows):
+        error, edge = found.worst
+        log(f"{direction} at {found.toggle * 1e9:g} ns: rising edges {found.edges[0] + 1} to "
+            f"{found.edges[-1] + 1} against {reference.waves.source}, largest error "
+            f"{error * 1e3:.4f} mV at edge {edge + 1}")
+        figures[f"mode_error_{direction}_mv"] = error * 1e3
+    return {"mode_error_mv": max(figures.values()), **figures}
+
+
 def run_model(args, log):
     from measure import model
     return model.run(_run_dir(args), Path.cwd(), log)
@@ -274,13 +311,28 @@ def build_parser():
     stress.add_argument("--ramp-end-ns", type=float,
                         help="end of the supply ramp, from which vgate_run_min_v is taken")
 
+    mode = kinds.add_parser("mode_change", parents=[wave],
+                            help="mode_error_mv mode_error_up_mv mode_error_down_mv")
+    mode.add_argument("--hf-wave", default="wave_hf.txt",
+                      help="wrdata file of the run that stays in high-frequency mode")
+    mode.add_argument("--base-wave", default="wave_base.txt",
+                      help="wrdata file of the run that stays in base mode")
+    mode.add_argument("--toggles-ns", type=_floats, required=True,
+                      help="hf rises at the first time and falls at the second")
+    mode.add_argument("--after", type=int, default=4,
+                      help="first rising edge after each toggle that is compared")
+    mode.add_argument("--min-samples", type=int, default=4,
+                      help="fewest compared samples after each toggle")
+    mode.add_argument("--fs", type=float, default=20e6)
+
     kinds.add_parser("model", parents=[common],
                      help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sweep_sfdr_dbc")
     return parser
 
 
 RUNNERS = {"sfdr": run_sfdr, "thd": run_thd, "function": run_function,
-           "settle": run_settle, "stress": run_stress, "model": run_model}
+           "settle": run_settle, "stress": run_stress, "mode_change": run_mode_change,
+           "model": run_model}
 
 
 VOLTAGE_RESOLUTION = 1e-6
