@@ -44,6 +44,13 @@ def _integers(text):
         raise argparse.ArgumentTypeError(f"expected comma-separated integers, got {text}") from None
 
 
+def _floats(text):
+    try:
+        return [float(part) for part in text.split(",") if part.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected comma-separated numbers, got {text}") from None
+
+
 def _names(text):
     names = [part.strip().lower() for part in text.split(",") if part.strip()]
     if not names:
@@ -89,6 +96,9 @@ def _tone(args, log):
         f"period {period * 1e9:.3f} ns")
     spectrum = Spectrum(samples, args.freq, args.fs)
     gain = spectrum.amplitude / args.amplitude
+    if spectrum.zone > 1:
+        log(f"tone bin {spectrum.tone_bin} lies in Nyquist zone {spectrum.zone} "
+            f"and folds to bin {spectrum.carrier}")
     log(f"carrier bin {spectrum.carrier}, amplitude {spectrum.amplitude:.6f} V, "
         f"phase {spectrum.phase_deg:.3f} deg")
     return waves, clock, held, spectrum, gain
@@ -162,6 +172,36 @@ def run_settle(args, log):
     return {"error_mv": max(errors), "error_up_mv": errors[0], "error_down_mv": errors[1]}
 
 
+def run_mode_change(args, log):
+    from measure.mode import Record, mode_change
+    if len(args.toggles_ns) != 2:
+        raise MeasureError("--toggles-ns must give exactly two times, hf rising then falling")
+    folder = _run_dir(args)
+
+    # Read the toggled run and the two runs that stay in one mode
+    records = []
+    for name in (args.wave, args.hf_wave, args.base_wave):
+        record = Record(folder / name, args.clock, args.clock_threshold, args.outp, args.outn)
+        log(f"read {record.waves.source} ({len(record.waves)} points, "
+            f"{len(record.clock.rises)} rising clock edges)")
+        records.append(record)
+    record, high, base = records
+    record.clock.check_period(0, len(record.clock.rises), args.fs, record.waves.source)
+
+    # Compare held samples from the chosen edge after each toggle
+    toggles = [value * 1e-9 for value in args.toggles_ns]
+    windows = mode_change(record, high, base, toggles, args.after, args.before_ns * 1e-9,
+                          args.min_samples)
+    figures = {}
+    for direction, reference, found in zip(("up", "down"), (high, base), windows):
+        error, edge = found.worst
+        log(f"{direction} at {found.toggle * 1e9:g} ns: rising edges {found.edges[0] + 1} to "
+            f"{found.edges[-1] + 1} against {reference.waves.source}, largest error "
+            f"{error * 1e3:.4f} mV at edge {edge + 1}")
+        figures[f"mode_error_{direction}_mv"] = error * 1e3
+    return {"mode_error_mv": max(figures.values()), **figures}
+
+
 def run_model(args, log):
     from measure import model
     return model.run(_run_dir(args), Path.cwd(), log)
@@ -198,14 +238,28 @@ def run_stress(args, log):
     gate = lowest_node(waves, args.gate_nodes)
     log(f"lowest gate node {gate.value:.4f} V on {gate.where}")
 
-    # Report the gate floor to the transient's vntol of 1 uV, because the all-zero
-    # start before the supply ramp otherwise reads as a solver residue near -1e-18 V.
-    gate_floor = round(gate.value / VOLTAGE_RESOLUTION) * VOLTAGE_RESOLUTION + 0.0
+    # Take the gate floor again from the end of the supply ramp, because the gate
+    # sits at 0 V before the supply rises.
+    running = None
+    if args.ramp_end_ns is not None:
+        running = lowest_node(waves, args.gate_nodes, args.ramp_end_ns * 1e-9)
+        log(f"lowest gate node from the ramp's end at {args.ramp_end_ns:g} ns "
+            f"{running.value:.4f} V on {running.where}")
+
     boot = bootstrap_error(waves, args.boot, args.boot_cycles, args.clock,
                            args.clock_threshold, args.before_ns * 1e-9, log)
     log(f"worst bootstrap pair {boot.where}")
-    return {"vmax_v": across.value, "vfwd_v": forward.value,
-            "vgate_min_v": gate_floor, "boot_error_pct": boot.value}
+    figures = {"vmax_v": across.value, "vfwd_v": forward.value,
+               "vgate_min_v": _to_resolution(gate.value), "boot_error_pct": boot.value}
+    if running is not None:
+        figures["vgate_run_min_v"] = _to_resolution(running.value)
+    return figures
+
+
+def _to_resolution(voltage):
+    """Round to the transient's vntol of 1 uV, because the all-zero start before the
+    supply ramp otherwise reads as a solver residue near -1e-18 V."""
+    return round(voltage / VOLTAGE_RESOLUTION) * VOLTAGE_RESOLUTION + 0.0
 
 
 # Command line
@@ -246,7 +300,7 @@ def build_parser():
     settle.add_argument("--settled-after", type=int, default=3)
 
     stress = kinds.add_parser("stress", parents=[common],
-                              help="vmax_v vfwd_v vgate_min_v boot_error_pct")
+                              help="vmax_v vfwd_v vgate_min_v boot_error_pct vgate_run_min_v")
     stress.add_argument("--raw", default="stress.raw", help="raw file in the run folder")
     stress.add_argument("--netlist", default="run.sp", help="deck in the run folder")
     stress.add_argument("--root", default=".", help="project root for relative includes")
@@ -254,6 +308,22 @@ def build_parser():
     stress.add_argument("--gate-nodes", type=_names, required=True, help="flat names, a,b")
     stress.add_argument("--boot", type=_pairs, required=True, help="flat pairs, hi1:lo1,hi2:lo2")
     stress.add_argument("--boot-cycles", type=_integers, default=[10, 40])
+    stress.add_argument("--ramp-end-ns", type=float,
+                        help="end of the supply ramp, from which vgate_run_min_v is taken")
+
+    mode = kinds.add_parser("mode_change", parents=[wave],
+                            help="mode_error_mv mode_error_up_mv mode_error_down_mv")
+    mode.add_argument("--hf-wave", default="wave_hf.txt",
+                      help="wrdata file of the run that stays in high-frequency mode")
+    mode.add_argument("--base-wave", default="wave_base.txt",
+                      help="wrdata file of the run that stays in base mode")
+    mode.add_argument("--toggles-ns", type=_floats, required=True,
+                      help="hf rises at the first time and falls at the second")
+    mode.add_argument("--after", type=int, default=4,
+                      help="first rising edge after each toggle that is compared")
+    mode.add_argument("--min-samples", type=int, default=4,
+                      help="fewest compared samples after each toggle")
+    mode.add_argument("--fs", type=float, default=20e6)
 
     kinds.add_parser("model", parents=[common],
                      help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sweep_sfdr_dbc")
@@ -261,7 +331,8 @@ def build_parser():
 
 
 RUNNERS = {"sfdr": run_sfdr, "thd": run_thd, "function": run_function,
-           "settle": run_settle, "stress": run_stress, "model": run_model}
+           "settle": run_settle, "stress": run_stress, "mode_change": run_mode_change,
+           "model": run_model}
 
 
 VOLTAGE_RESOLUTION = 1e-6
