@@ -326,7 +326,8 @@ def build_parser():
     mode.add_argument("--fs", type=float, default=20e6)
 
     kinds.add_parser("model", parents=[common],
-                     help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sweep_sfdr_dbc")
+                     help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sfdr_hf_dbc "
+                          "transistor_sfdr_hf_dbc sfdr_hf_error_db sweep_sfdr_dbc sweep_hf_sfdr_dbc")
     return parser
 
 

@@ -34,12 +34,24 @@ CHECK_TONES = (2.8125e6, 6.5625e6)
 # tones of the halves' records that the core's terms are fitted from
 HALF_TONES = (4.6875e6, 7.8125e6)
 
-# Coherent bins of the 1024-sample sweep, odd so that no harmonic lands on the carrier.
+# The high-frequency set is compared at 39.6875 MHz and fitted away from it, at bins 79
+# and 111 of the 64-sample record, which fold to bins 15 and 17.
+HF_RECORD_TONE = 39.6875e6
+HF_CHECK_TONES = (19.6875e6, 29.6875e6)
+HF_HALF_TONES = (24.6875e6, 34.6875e6)
+
+# Coherent bins of the 1024-sample sweep, odd so that no harmonic lands on the carrier
+# or on DC. Those up to 10 MHz give the base figure and those from 20 MHz the
+# high-frequency one.
 SWEEP_SAMPLES = 1024
 SWEEP_BINS = (25, 77, 127, 179, 229, 281, 331, 383, 433, 485, 511)
+SWEEP_HIGH_BINS = (641, 769, 897, 1025, 1153, 1281, 1409, 1537, 1665, 1793, 1921, 2047)
 SWEEP_STEP_PS = 50
+BASE_TOP_HZ = 10e6
+HF_BAND_HZ = (20e6, 40e6)
 RECORD_STEP_PS = 20
-WORKERS = min(3, os.cpu_count() or 1)
+# Follow the CPU affinity, so that a run under taskset starts no more decks than it may use.
+WORKERS = max(1, min(3, len(os.sched_getaffinity(0))))
 
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)\b|\baborted\b|timestep too small|"
                            r"could not find|unknown subckt|no such vector|measure .* failed",
@@ -101,6 +113,55 @@ def expand(path, root, seen=()):
     return lines
 
 
+def subckt_ports(path):
+    """Port names of every subcircuit in a netlist, by subcircuit name."""
+    ports = {}
+    lines = Path(path).read_text(errors="replace").splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) < 2 or fields[0].lower() != ".subckt":
+            continue
+        names = fields[2:]
+        for following in lines[index + 1:]:
+            if not following.startswith("+"):
+                break
+            names += following[1:].split()
+        ports[fields[1].lower()] = [name.lower() for name in names if "=" not in name]
+    return ports
+
+
+def connect_by_name(lines, cells, deck):
+    """Give each instance of the named cells its ports' own names as nodes.
+
+    A block whose ports change (the follower gains its mode lines) then needs no edit of
+    the deck, as long as the deck names a net after every port."""
+    if not cells:
+        return lines
+    nets = set()
+    control = False
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0].lower() in (".control", ".endc"):
+            control = fields[0].lower() == ".control"
+        elif fields and not control and not fields[0].startswith(("*", ".", "+")):
+            nets.update(field.lower() for field in fields[1:] if "=" not in field)
+    result = []
+    for line in lines:
+        fields = line.split()
+        cell = fields[-1].lower() if len(fields) > 2 and fields[0].lower().startswith("x") else None
+        if cell in cells:
+            ports = cells[cell]
+            if ports is None:
+                raise MeasureError(f"{deck}: the corner's cells define no subcircuit {cell}")
+            missing = [port for port in ports if port not in nets]
+            if missing:
+                raise MeasureError(f"{deck}: {cell} has ports {', '.join(missing)} that no net "
+                                   "of the deck is named after")
+            line = " ".join([fields[0], *ports, fields[-1]])
+        result.append(line)
+    return result
+
+
 class Runner:
     """Runs decks in folders of the bench's run folder, with the corner's header and cells."""
 
@@ -110,15 +171,26 @@ class Runner:
         self.header = header
         self.netlist = netlist
         self.log = log
+        self.cells = subckt_ports(netlist)
 
-    def deck(self, name, deck, params=None):
+    def write(self, name, deck, params=None, by_name=()):
+        """Write the run's deck into its own folder and return the folder."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         lines = expand(self.root / deck, self.root)
+        lines = connect_by_name(lines, {cell: self.cells.get(cell) for cell in by_name}, deck)
+
+        # Set the parameters after the deck's own, because the last .param of a name wins.
+        at = next((index for index, line in enumerate(lines)
+                   if re.match(r"^\s*\.(control|end)\b", line, re.IGNORECASE)), len(lines))
+        settings = [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
         body = [lines[0], f".include {self.header}", f".include {self.netlist}"]
-        body += [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
-        body += lines[1:]
+        body += lines[1:at] + settings + lines[at:]
         (folder / "run.sp").write_text("\n".join(body) + "\n")
+        return folder
+
+    def deck(self, name, deck, params=None, by_name=()):
+        folder = self.write(name, deck, params, by_name)
 
         self.log(f"{name}: ngspice on {deck}")
         with open(folder / "run.log", "w") as output:
@@ -313,6 +385,88 @@ def model_sfdr(model, freq, amplitude, count, step_ps):
 
 # Bench
 
+@dataclass
+class Mode:
+    """One parameter set: the level of hf, the tones it is fitted from and compared at."""
+    name: str
+    hf: int
+    half_tones: tuple
+    record_tone: float
+    check_tones: tuple
+    suffix: str
+
+
+MODES = (Mode("base", 0, HALF_TONES, RECORD_TONE, CHECK_TONES, ""),
+         Mode("high-frequency", 1, HF_HALF_TONES, HF_RECORD_TONE, HF_CHECK_TONES, "_hf"))
+
+
+def submit_decks(pool, runner, mode, vicm, amplitude):
+    """Start the block simulations of one mode, the longest first."""
+    hf = {"hf": mode.hf}
+    jobs = {"transistor": pool.submit(runner.deck, f"sfdr{mode.suffix}", "benches/sfdr.sp",
+                                      {**hf, "tone": mode.record_tone} if mode.hf else None)}
+
+    # The core's term is taken with its own follower driving it, because a linear
+    # resistor in place of the follower leaves the two terms about 3 dB off at 9.6875 MHz.
+    jobs["tones"] = {}
+    for freq in mode.half_tones:
+        swing, phase = pin_tone(freq, amplitude)
+        jobs["tones"][freq] = pool.submit(
+            runner.deck, f"tone{mode.suffix}_{freq / 1e6:g}MHz", "benches/model/half_tone.sp",
+            {"vicm": vicm, "tone": freq, "pin_swing": swing, "pin_phase": np.degrees(phase), **hf})
+    jobs["half"] = pool.submit(runner.deck, f"half{mode.suffix}", "benches/model/half_step.sp",
+                               {"vicm": vicm, **hf})
+    jobs["follower"] = pool.submit(runner.deck, f"follower{mode.suffix}", "benches/model/follower_dc.sp",
+                                   {"vicm": vicm, **hf}, by_name=("vanth_follower", "vanth_bias"))
+    return jobs
+
+
+def fit(jobs, mode, vicm, amplitude, log):
+    """Parameters of one mode from its block simulations, noise left at zero."""
+    log(f"fit of the {mode.name} set (hf {mode.hf})")
+    params = Parameters(VCM=vicm)
+    follower = fit_follower(jobs["follower"].result()[0], amplitude, log)[:4]
+    params.A0, params.A1, params.A2, params.A3 = follower
+    params.TAU, params.PED_OFFSET, params.PED_GAIN, params.P3 = fit_half(jobs["half"].result()[0], log)
+    records = {freq: third_phasor(held_samples(job.result()[0], RECORD_SAMPLES), freq)
+               for freq, job in jobs["tones"].items()}
+    params.Q3, params.R3 = fit_core(records, follower, params.P3, amplitude, log)
+    return params
+
+
+def transistor_sfdr(jobs, mode, log):
+    """The transistors' record, measured as the sfdr bench does."""
+    folder, _ = jobs["transistor"].result()
+    spectrum = Spectrum(held_samples(folder, RECORD_SAMPLES), mode.record_tone, FS)
+    sfdr, spur = spectrum.spur()
+    log(f"transistors, {mode.name} mode at {mode.record_tone / 1e6:.4f} MHz: sfdr {sfdr:.2f} dBc, "
+        f"largest spur in bin {spur}")
+    return sfdr
+
+
+def sweep(model, mode, amplitude, folder, log):
+    """The 1024-sample sweep of one parameter set, written as CSV."""
+    freqs = [index * FS / SWEEP_SAMPLES for index in SWEEP_BINS + SWEEP_HIGH_BINS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda freq: model_sfdr(model, freq, amplitude, SWEEP_SAMPLES,
+                                                        SWEEP_STEP_PS), freqs))
+    rows = ["freq_hz,sfdr_dbc,hd3_dbc"]
+    for freq, (tone_sfdr, tone_hd3, _) in zip(freqs, results):
+        log(f"sweep, {mode.name} set: {freq / 1e6:.4f} MHz, sfdr {tone_sfdr:.2f} dBc, "
+            f"third harmonic {tone_hd3:.2f} dBc")
+        rows.append(f"{freq:.6f},{tone_sfdr:.4f},{tone_hd3:.4f}")
+    (folder / f"sweep{mode.suffix}.csv").write_text("\n".join(rows) + "\n")
+    return {freq: result[0] for freq, result in zip(freqs, results)}
+
+
+def worst(sweep, low, top):
+    """Lowest SFDR of a sweep between two frequencies, both included."""
+    inside = [value for freq, value in sweep.items() if low <= freq <= top]
+    if not inside:
+        raise MeasureError(f"the sweep has no tone from {low / 1e6:g} to {top / 1e6:g} MHz")
+    return min(inside)
+
+
 def run(folder, root, log):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -323,64 +477,43 @@ def run(folder, root, log):
             raise MeasureError(f"{path}: no such file")
     vicm, amplitude = frame_params(root)
     runner = Runner(folder, root, header, netlist, log)
-    params = Parameters(VCM=vicm)
+    base, high = MODES
 
-    # Start the longest runs first.
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        transistor = pool.submit(runner.deck, "sfdr", "benches/sfdr.sp")
-
-        # The core's term is taken with its own follower driving it, because a linear
-        # resistor in place of the follower leaves the two terms about 3 dB off at 9.6875 MHz.
-        tones = {}
-        for freq in HALF_TONES:
-            swing, phase = pin_tone(freq, amplitude)
-            tones[freq] = pool.submit(runner.deck, f"tone_{freq / 1e6:g}MHz", "benches/model/half_tone.sp",
-                                      {"vicm": vicm, "tone": freq, "pin_swing": swing,
-                                       "pin_phase": np.degrees(phase)})
-        half = pool.submit(runner.deck, "half", "benches/model/half_step.sp", {"vicm": vicm})
+    # Run every block simulation of both modes, at most three at once. Drop the queued
+    # decks when a fit fails, so that a broken corner costs no more simulation.
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        jobs = {mode.name: submit_decks(pool, runner, mode, vicm, amplitude) for mode in MODES}
         noise = pool.submit(runner.deck, "noise", "benches/noise.sp")
-        follower = pool.submit(runner.deck, "follower", "benches/model/follower_dc.sp", {"vicm": vicm})
+        params = {mode.name: fit(jobs[mode.name], mode, vicm, amplitude, log) for mode in MODES}
+        transistors = {mode.name: transistor_sfdr(jobs[mode.name], mode, log) for mode in MODES}
+        noise_rms = need(noise.result()[1], "vn_uv", "the noise bench") * 1e-6
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
-        # Fit the follower, then the pedestal, then the core's terms on top of both.
-        follower_coefficients = fit_follower(follower.result()[0], amplitude, log)[:4]
-        params.A0, params.A1, params.A2, params.A3 = follower_coefficients
-        params.TAU, params.PED_OFFSET, params.PED_GAIN, params.P3 = fit_half(half.result()[0], log)
-        records = {freq: third_phasor(held_samples(job.result()[0], RECORD_SAMPLES), freq)
-                   for freq, job in tones.items()}
-        params.Q3, params.R3 = fit_core(records, follower_coefficients, params.P3, amplitude, log)
-        params.NOISE_RMS = need(noise.result()[1], "vn_uv", "the noise bench") * 1e-6
-        sfdr_folder, _ = transistor.result()
+    # The noise bench runs in base mode only, and both sets carry its figure, because no
+    # record of this bench uses the model's noise.
+    figures, sweeps = {}, {}
+    for mode in MODES:
+        fitted = replace(params[mode.name], NOISE_RMS=noise_rms)
+        (folder / f"fit{mode.suffix}.txt").write_text("\n".join(fitted.lines()) + "\n")
+        for line in fitted.lines():
+            log(f"fit, {mode.name} set: {line}")
 
-    # Measure the transistors' record as the sfdr bench does.
-    spectrum = Spectrum(held_samples(sfdr_folder, RECORD_SAMPLES), RECORD_TONE, FS)
-    transistor_sfdr, spur = spectrum.spur()
-    log(f"transistors: sfdr {transistor_sfdr:.2f} dBc, largest spur in bin {spur}")
+        # Run the model noiseless on the same record, because transistors are silent in transient.
+        model = Model(folder / f"model{mode.suffix}", root, params[mode.name])
+        sfdr, hd3, spur = model_sfdr(model, mode.record_tone, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)
+        log(f"model, {mode.name} set at {mode.record_tone / 1e6:.4f} MHz: sfdr {sfdr:.2f} dBc, "
+            f"third harmonic {hd3:.2f} dBc, largest spur in bin {spur}")
+        for freq in mode.check_tones:
+            log(f"model, {mode.name} set at {freq / 1e6:.4f} MHz, {RECORD_SAMPLES} samples: sfdr "
+                f"{model_sfdr(model, freq, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)[0]:.2f} dBc")
+        figures[f"sfdr{mode.suffix}_dbc"] = sfdr
+        figures[f"transistor_sfdr{mode.suffix}_dbc"] = transistors[mode.name]
+        figures[f"sfdr{mode.suffix}_error_db"] = abs(sfdr - transistors[mode.name])
+        sweeps[mode.name] = sweep(model, mode, amplitude, folder, log)
 
-    (folder / "fit.txt").write_text("\n".join(params.lines()) + "\n")
-    for line in params.lines():
-        log(f"fit: {line}")
-
-    # Run the model noiseless on the same record, because transistors are silent in transient.
-    model = Model(folder / "model", root, replace(params, NOISE_RMS=0.0))
-    sfdr, hd3, spur = model_sfdr(model, RECORD_TONE, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)
-    log(f"model: sfdr {sfdr:.2f} dBc, third harmonic {hd3:.2f} dBc, largest spur in bin {spur}")
-
-    for freq in CHECK_TONES:
-        log(f"model at {freq / 1e6:.4f} MHz, {RECORD_SAMPLES} samples: sfdr "
-            f"{model_sfdr(model, freq, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)[0]:.2f} dBc")
-
-    figures = {"sfdr_dbc": sfdr, "transistor_sfdr_dbc": transistor_sfdr,
-               "sfdr_error_db": abs(sfdr - transistor_sfdr)}
-
-    # Sweep the 1024-sample records up to 10 MHz.
-    freqs = [index * FS / SWEEP_SAMPLES for index in SWEEP_BINS]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda freq: model_sfdr(model, freq, amplitude, SWEEP_SAMPLES,
-                                                        SWEEP_STEP_PS), freqs))
-    rows = ["freq_hz,sfdr_dbc,hd3_dbc"]
-    for freq, (tone_sfdr, tone_hd3, _) in zip(freqs, results):
-        log(f"sweep: {freq / 1e6:.4f} MHz, sfdr {tone_sfdr:.2f} dBc, third harmonic {tone_hd3:.2f} dBc")
-        rows.append(f"{freq:.6f},{tone_sfdr:.4f},{tone_hd3:.4f}")
-    (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
-    figures["sweep_sfdr_dbc"] = min(result[0] for result in results)
+    # Take each mode's worst over its own band.
+    figures["sweep_sfdr_dbc"] = worst(sweeps[base.name], 0.0, BASE_TOP_HZ)
+    figures["sweep_hf_sfdr_dbc"] = worst(sweeps[high.name], *HF_BAND_HZ)
     return figures

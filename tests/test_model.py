@@ -108,3 +108,117 @@ def test_bench_needs_the_corner_files(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError):
         model.run(tmp_path, ROOT, lambda message: None)
+
+
+@pytest.mark.parametrize("tone_bin", [79, 111])
+def test_third_phasor_at_the_high_frequency_fit_tones(tone_bin):
+    third = 2e-4 * cmath.exp(1j * math.radians(-75))
+    ratio, _ = model.third_phasor(held_record(tone_bin, 64, 0.21, third), tone_bin * FS / 64)
+    assert abs(ratio - third) < 1e-9
+
+
+def test_high_frequency_tones_fit_away_from_the_comparison():
+    for freq in model.HF_HALF_TONES + (model.HF_RECORD_TONE,):
+        assert freq / FS * 64 == round(freq / FS * 64)
+        assert 20e6 <= freq <= 40e6
+    assert model.HF_RECORD_TONE not in model.HF_HALF_TONES
+    assert not set(model.HF_CHECK_TONES) & set(model.HF_HALF_TONES)
+
+
+def test_core_fit_recovers_its_terms_in_the_high_frequency_band():
+    q3, r3, p3 = 4e-11, 3e-19, 1e-3
+    follower = (1.0, 0.95, 0.0, -0.004)
+    records = {}
+    for freq in model.HF_HALF_TONES:
+        omega = 2 * np.pi * freq
+        pin = model.pin_tone(freq, 0.25)[0]
+        static = (-0.004 * pin ** 3 / 4) / (0.95 * pin + 0.75 * -0.004 * pin ** 3)
+        records[freq] = (static + 0.2 ** 2 / 4 * complex(p3 - omega ** 2 * r3, omega * q3), 0.2)
+    fitted = model.fit_core(records, follower, p3, 0.25, lambda message: None)
+    assert fitted == pytest.approx((q3, r3), rel=1e-9)
+
+
+def test_sweep_bins_cover_both_bands():
+    freqs = [index * FS / model.SWEEP_SAMPLES for index in model.SWEEP_BINS + model.SWEEP_HIGH_BINS]
+    assert all(index % 2 for index in model.SWEEP_BINS + model.SWEEP_HIGH_BINS)
+    assert max(freqs) < 40e6 and sum(20e6 <= freq for freq in freqs) >= 8
+    assert [freq for freq in freqs if freq <= 10e6] == [index * FS / 1024 for index in model.SWEEP_BINS]
+
+
+@pytest.mark.parametrize("values, base, high", [
+    ((70.0, 66.0, 63.0, 61.0, 65.0), 66.0, 61.0),
+    ((66.0, 70.0, 61.0, 63.0, 60.0), 66.0, 61.0),
+])
+def test_worst_of_each_band(values, base, high):
+    sweep = dict(zip((2e6, 9.9e6, 24e6, 36e6, 15e6), values))
+    assert model.worst(sweep, 0.0, model.BASE_TOP_HZ) == base
+    assert model.worst(sweep, *model.HF_BAND_HZ) == high
+
+
+def test_worst_of_an_empty_band_fails():
+    with pytest.raises(MeasureError, match="no tone from 20 to 40 MHz"):
+        model.worst({5e6: 70.0}, 20e6, 40e6)
+
+
+CELLS = """* cells
+.subckt vanth_bias vbp vbn refa refb vdd vss
+.ends
+.subckt vanth_follower vin src vbp vbn
++ hf_on hf_off vdd vss
+.ends
+.subckt vanth_old vin src vbp vdd vss w=1
+.ends
+"""
+
+
+def test_subcircuit_ports_follow_continuation_lines(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    ports = model.subckt_ports(tmp_path / "cells.spice")
+    assert ports["vanth_follower"] == ["vin", "src", "vbp", "vbn", "hf_on", "hf_off", "vdd", "vss"]
+    assert ports["vanth_old"] == ["vin", "src", "vbp", "vdd", "vss"]
+
+
+@pytest.mark.parametrize("ports", [
+    ["vin", "src", "vbp", "vdd", "vss"],
+    ["vin", "src", "vbp", "vbn", "hf_on", "hf_off", "vdd", "vss"],
+])
+def test_follower_deck_connects_either_follower(ports):
+    lines = model.expand(ROOT / "benches" / "model" / "follower_dc.sp", ROOT)
+    cells = {"vanth_follower": ports, "vanth_bias": ["vbp", "vbn", "refa", "refb", "vdd", "vss"]}
+    connected = model.connect_by_name(lines, cells, "follower_dc.sp")
+    instance = next(line for line in connected if line.startswith("xfollow "))
+    assert instance.split() == ["xfollow", *ports, "vanth_follower"]
+    assert "xbias vbp vbn refa refb vdd vss vanth_bias" in connected
+
+
+def test_port_without_a_net_is_refused():
+    lines = model.expand(ROOT / "benches" / "model" / "follower_dc.sp", ROOT)
+    cells = {"vanth_follower": ["vin", "src", "vbp", "cascode", "vdd", "vss"]}
+    with pytest.raises(MeasureError, match="ports cascode that no net"):
+        model.connect_by_name(lines, cells, "follower_dc.sp")
+
+
+def test_control_lines_name_no_net():
+    lines = ["title", "x1 a b cell", ".control", "let dangling = 1", "print v(dangling)", ".endc"]
+    with pytest.raises(MeasureError, match="ports dangling"):
+        model.connect_by_name(lines, {"cell": ["a", "dangling"]}, "deck.sp")
+
+
+def test_cell_missing_from_the_corner_is_refused():
+    with pytest.raises(MeasureError, match="no subcircuit vanth_follower"):
+        model.connect_by_name(["title", "x1 a vanth_follower"], {"vanth_follower": None}, "deck.sp")
+
+
+def test_run_parameters_follow_the_deck_own(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "header.spice").write_text("* header\n")
+    runner = model.Runner(tmp_path / "run", ROOT, tmp_path / "header.spice", tmp_path / "cells.spice",
+                          lambda message: None)
+    folder = runner.write("sfdr_hf", "benches/sfdr.sp", {"hf": 1, "tone": 39.6875e6})
+    lines = (folder / "run.sp").read_text().splitlines()
+    hf = [index for index, line in enumerate(lines) if line.startswith(".param hf")]
+    tone = [index for index, line in enumerate(lines) if line.startswith(".param tone")]
+    control = lines.index(".control")
+    assert lines[hf[-1]] == ".param hf=1" and lines[tone[-1]] == ".param tone=39687500"
+    assert hf[0] < hf[-1] < control and tone[0] < tone[-1] < control
+    assert lines[1:3] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}"]
