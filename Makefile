@@ -119,25 +119,41 @@ build/spice/%.spice: cells/%.sch cells/%.sym
 	  -o $(CURDIR)/build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# SFDR against input frequency at tt: the model's sweep, and the sfdr bench at three tones
+# SFDR against input frequency at tt in both modes: the model's sweeps, the sfdr bench at
+# three base-mode tones, and the sfdr deck with hf high at four tones
+MODEL_DIR := build/signoff/vanth.sim.model/spec/model/tt
+HF_TONES := 9.6875e6,19.6875e6,29.6875e6,39.6875e6
 sweep: netlist layout deps
 	signoff sim signoff/vanth.toml model --corner tt --samples 0
-	@test -s build/signoff/vanth.sim.model/spec/model/tt/sweep.csv \
-	  || { echo "the model bench left no build/signoff/vanth.sim.model/spec/model/tt/sweep.csv"; exit 1; }
+	@for csv in sweep.csv sweep_hf.csv; do \
+	  test -s $(MODEL_DIR)/$$csv || { echo "the model bench left no $(MODEL_DIR)/$$csv"; exit 1; }; \
+	done
 	signoff sim benches/sweep.toml sfdr --corner tt --samples 0
 	signoff sim benches/sweep.toml sfdr_tone --corner tt --samples 0 --at tone=2.8125e6,6.5625e6
 	@mkdir -p build/sweep
+	sed '/^\.include benches\/frame\.spice$$/a .param hf=1' benches/sfdr.sp > build/sweep/sfdr_hf.sp
+	@grep -A1 '^\.include benches/frame\.spice$$' build/sweep/sfdr_hf.sp | grep -q '^\.param hf=1$$' \
+	  || { echo "benches/sfdr.sp no longer includes benches/frame.spice on a line of its own"; exit 1; }
+	signoff sim benches/sweep.toml sfdr_hf_tone --corner tt --samples 0 --at tone=$(HF_TONES)
 	@echo "freq_hz,sfdr_dbc,run" > build/sweep/transistor.csv
-	@for run in build/signoff/sweep.sim.sfdr/spec/sfdr/tt build/signoff/sweep.sim.sfdr_tone/spec/sfdr_tone/tt_tone_*; do \
+	@echo "freq_hz,sfdr_dbc,run" > build/sweep/transistor_hf.csv
+	@for run in build/signoff/sweep.sim.sfdr/spec/sfdr/tt build/signoff/sweep.sim.sfdr_tone/spec/sfdr_tone/tt_tone_* \
+	    build/signoff/sweep.sim.sfdr_hf_tone/spec/sfdr_hf_tone/tt_tone_*; do \
 	  tone=$$(sed -n 's/^\.param tone=//p' $$run/run.sp | tail -n 1); \
+	  hf=$$(sed -n 's/^\.param hf=\([01]\)\b.*/\1/p' $$run/run.sp | tail -n 1); \
 	  sfdr=$$(sed -n 's/^sfdr_dbc = //p' $$run/post.log); \
-	  test -n "$$tone" && test -n "$$sfdr" || { echo "no tone in $$run/run.sp or no sfdr_dbc in $$run/post.log"; exit 1; }; \
-	  echo "$$tone,$$sfdr,$$run" >> build/sweep/transistor.csv; \
+	  test -n "$$tone" && test -n "$$hf" && test -n "$$sfdr" \
+	    || { echo "no tone or hf in $$run/run.sp, or no sfdr_dbc in $$run/post.log"; exit 1; }; \
+	  case $$hf in 1) csv=build/sweep/transistor_hf.csv;; *) csv=build/sweep/transistor.csv;; esac; \
+	  echo "$$tone,$$sfdr,$$run" >> $$csv; \
 	done
 	@test $$(wc -l < build/sweep/transistor.csv) -eq 4 \
-	  || { echo "build/sweep/transistor.csv does not hold the three tones"; exit 1; }
+	  || { echo "build/sweep/transistor.csv does not hold the three base-mode tones"; exit 1; }
+	@test $$(wc -l < build/sweep/transistor_hf.csv) -eq 5 \
+	  || { echo "build/sweep/transistor_hf.csv does not hold the four high-frequency tones"; exit 1; }
 	$(PYTHON) scripts/sweep_png.py doc/sfdr_sweep.png \
-	  --model tt=build/signoff/vanth.sim.model/spec/model/tt/sweep.csv --transistor build/sweep/transistor.csv
+	  --model tt=$(MODEL_DIR)/sweep.csv --model-hf tt=$(MODEL_DIR)/sweep_hf.csv \
+	  --transistor build/sweep/transistor.csv --transistor-hf build/sweep/transistor_hf.csv
 
 # Settling of the settle bench at tt, for the documents
 settle-png: netlist layout deps

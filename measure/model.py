@@ -46,6 +46,8 @@ HF_HALF_TONES = (24.6875e6, 34.6875e6)
 SWEEP_SAMPLES = 1024
 SWEEP_BINS = (25, 77, 127, 179, 229, 281, 331, 383, 433, 485, 511)
 SWEEP_HIGH_BINS = (641, 769, 897, 1025, 1153, 1281, 1409, 1537, 1665, 1793, 1921, 2047)
+# The high-frequency set is judged from 20 MHz, so it takes fewer tones below 10 MHz.
+HF_SWEEP_LOW_BINS = (25, 179, 331, 511)
 SWEEP_STEP_PS = 50
 BASE_TOP_HZ = 10e6
 HF_BAND_HZ = (20e6, 40e6)
@@ -393,11 +395,13 @@ class Mode:
     half_tones: tuple
     record_tone: float
     check_tones: tuple
+    sweep_bins: tuple
     suffix: str
 
 
-MODES = (Mode("base", 0, HALF_TONES, RECORD_TONE, CHECK_TONES, ""),
-         Mode("high-frequency", 1, HF_HALF_TONES, HF_RECORD_TONE, HF_CHECK_TONES, "_hf"))
+MODES = (Mode("base", 0, HALF_TONES, RECORD_TONE, CHECK_TONES, SWEEP_BINS + SWEEP_HIGH_BINS, ""),
+         Mode("high-frequency", 1, HF_HALF_TONES, HF_RECORD_TONE, HF_CHECK_TONES,
+              HF_SWEEP_LOW_BINS + SWEEP_HIGH_BINS, "_hf"))
 
 
 def submit_decks(pool, runner, mode, vicm, amplitude):
@@ -423,14 +427,17 @@ def submit_decks(pool, runner, mode, vicm, amplitude):
 
 def fit(jobs, mode, vicm, amplitude, log):
     """Parameters of one mode from its block simulations, noise left at zero."""
+    def tagged(message):
+        log(f"{mode.name} set, {message}")
+
     log(f"fit of the {mode.name} set (hf {mode.hf})")
     params = Parameters(VCM=vicm)
-    follower = fit_follower(jobs["follower"].result()[0], amplitude, log)[:4]
+    follower = fit_follower(jobs["follower"].result()[0], amplitude, tagged)[:4]
     params.A0, params.A1, params.A2, params.A3 = follower
-    params.TAU, params.PED_OFFSET, params.PED_GAIN, params.P3 = fit_half(jobs["half"].result()[0], log)
+    params.TAU, params.PED_OFFSET, params.PED_GAIN, params.P3 = fit_half(jobs["half"].result()[0], tagged)
     records = {freq: third_phasor(held_samples(job.result()[0], RECORD_SAMPLES), freq)
                for freq, job in jobs["tones"].items()}
-    params.Q3, params.R3 = fit_core(records, follower, params.P3, amplitude, log)
+    params.Q3, params.R3 = fit_core(records, follower, params.P3, amplitude, tagged)
     return params
 
 
@@ -446,7 +453,7 @@ def transistor_sfdr(jobs, mode, log):
 
 def sweep(model, mode, amplitude, folder, log):
     """The 1024-sample sweep of one parameter set, written as CSV."""
-    freqs = [index * FS / SWEEP_SAMPLES for index in SWEEP_BINS + SWEEP_HIGH_BINS]
+    freqs = [index * FS / SWEEP_SAMPLES for index in mode.sweep_bins]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda freq: model_sfdr(model, freq, amplitude, SWEEP_SAMPLES,
                                                         SWEEP_STEP_PS), freqs))

@@ -1,4 +1,4 @@
-"""SFDR against input frequency: the model's sweep as lines, the sfdr bench as points"""
+"""SFDR against input frequency in both modes: the model's sweeps as lines, the sfdr bench as points"""
 
 import argparse
 import csv
@@ -12,7 +12,8 @@ import matplotlib.pyplot as plt
 
 MODEL_COLUMNS = ("freq_hz", "sfdr_dbc", "hd3_dbc")
 TRANSISTOR_COLUMNS = ("freq_hz", "sfdr_dbc", "run")
-TOP_HZ = 10e6
+TOP_HZ = 40e6
+BASE_TOP_HZ = 10e6
 
 
 class InputError(Exception):
@@ -75,56 +76,74 @@ def main():
     parser.add_argument("png", type=Path)
     parser.add_argument("--model", type=model_file, action="append", required=True,
                         metavar="CORNER=PATH",
-                        help="model sweep CSV (freq_hz,sfdr_dbc,hd3_dbc) of one corner; repeat for more")
+                        help="base-mode model sweep CSV (freq_hz,sfdr_dbc,hd3_dbc) of one corner; repeat for more")
+    parser.add_argument("--model-hf", type=model_file, action="append", default=[],
+                        metavar="CORNER=PATH", help="high-frequency-mode model sweep CSV of one corner")
     parser.add_argument("--transistor", type=Path, required=True,
-                        help="transistor points CSV (freq_hz,sfdr_dbc,run)")
+                        help="base-mode transistor points CSV (freq_hz,sfdr_dbc,run)")
+    parser.add_argument("--transistor-hf", type=Path,
+                        help="high-frequency-mode transistor points CSV (freq_hz,sfdr_dbc,run)")
     parser.add_argument("--limit", type=float, default=64.0, help="specification limit in dBc")
-    parser.add_argument("--stretch", type=float, default=66.0, help="stretch line in dBc")
+    parser.add_argument("--stretch", type=float, default=66.0,
+                        help="stretch line in dBc, drawn up to 10 MHz")
     parser.add_argument("--title", default="SFDR against input frequency, 20 MS/s, full scale")
     args = parser.parse_args()
-    corners = [name for name, _ in args.model]
-    if len(set(corners)) != len(corners):
-        parser.error("each --model needs its own corner name")
+    for option, entries in (("--model", args.model), ("--model-hf", args.model_hf)):
+        corners = [name for name, _ in entries]
+        if len(set(corners)) != len(corners):
+            parser.error(f"each {option} needs its own corner name")
 
     # Read every input before drawing anything
     try:
-        models = [(name, read_points(path, MODEL_COLUMNS, {"freq_hz", "sfdr_dbc", "hd3_dbc"}))
+        models = [("base", name, read_points(path, MODEL_COLUMNS, {"freq_hz", "sfdr_dbc", "hd3_dbc"}))
                   for name, path in args.model]
-        transistor = read_points(args.transistor, TRANSISTOR_COLUMNS, {"freq_hz", "sfdr_dbc"})
+        models += [("high-frequency", name, read_points(path, MODEL_COLUMNS,
+                                                        {"freq_hz", "sfdr_dbc", "hd3_dbc"}))
+                   for name, path in args.model_hf]
+        transistors = [("base", read_points(args.transistor, TRANSISTOR_COLUMNS, {"freq_hz", "sfdr_dbc"}))]
+        if args.transistor_hf:
+            transistors.append(("high-frequency", read_points(args.transistor_hf, TRANSISTOR_COLUMNS,
+                                                              {"freq_hz", "sfdr_dbc"})))
     except (InputError, OSError, UnicodeDecodeError, csv.Error) as error:
         print(f"sweep_png: error: {error}", file=sys.stderr)
         return 1
 
     # Plain table of all points
-    print(f"{'source':<12} {'freq_MHz':>9} {'sfdr_dBc':>9} {'hd3_dBc':>9}  run")
-    for name, rows in models:
+    print(f"{'source':<12} {'mode':<15} {'freq_MHz':>9} {'sfdr_dBc':>9} {'hd3_dBc':>9}  run")
+    for mode, name, rows in models:
         for row in rows:
-            print(f"{'model ' + name:<12} {row['freq_hz'] / 1e6:>9.4f} {row['sfdr_dbc']:>9.2f} "
-                  f"{row['hd3_dbc']:>9.2f}")
-    for row in transistor:
-        print(f"{'transistor':<12} {row['freq_hz'] / 1e6:>9.4f} {row['sfdr_dbc']:>9.2f} {'':>9}  {row['run']}")
+            print(f"{'model ' + name:<12} {mode:<15} {row['freq_hz'] / 1e6:>9.4f} "
+                  f"{row['sfdr_dbc']:>9.2f} {row['hd3_dbc']:>9.2f}")
+    for mode, rows in transistors:
+        for row in rows:
+            print(f"{'transistor':<12} {mode:<15} {row['freq_hz'] / 1e6:>9.4f} "
+                  f"{row['sfdr_dbc']:>9.2f} {'':>9}  {row['run']}")
 
     # Model curves, transistor points, limit and stretch line
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for name, rows in models:
+    figure, axes = plt.subplots(figsize=(7.2, 4.2), dpi=100)
+    styles = {"base": ("-", "o", "black"), "high-frequency": ("--", "s", "tab:purple")}
+    for mode, name, rows in models:
         axes.plot([row["freq_hz"] / 1e6 for row in rows], [row["sfdr_dbc"] for row in rows],
-                  linewidth=1.2, label=f"model, {name}")
-    axes.plot([row["freq_hz"] / 1e6 for row in transistor], [row["sfdr_dbc"] for row in transistor],
-              "o", color="black", markersize=5, label="transistors (sfdr bench), tt")
+                  styles[mode][0], linewidth=1.2, label=f"model, {mode} mode, {name}")
+    for mode, rows in transistors:
+        _, marker, color = styles[mode]
+        axes.plot([row["freq_hz"] / 1e6 for row in rows], [row["sfdr_dbc"] for row in rows],
+                  marker, linestyle="none", color=color, markersize=5,
+                  label=f"transistors (sfdr bench), {mode} mode, tt")
     axes.axhline(args.limit, color="tab:red", linewidth=1.0, linestyle="--")
-    axes.axhline(args.stretch, color="tab:red", linewidth=1.0, linestyle=":")
-    axes.text(0.1, args.limit, f"limit {args.limit:g} dBc", color="tab:red", fontsize=8, va="top")
-    axes.text(0.1, args.stretch, f"stretch {args.stretch:g} dBc", color="tab:red", fontsize=8,
+    axes.hlines(args.stretch, 0, BASE_TOP_HZ / 1e6, color="tab:red", linewidth=1.0, linestyle=":")
+    axes.text(0.2, args.limit, f"limit {args.limit:g} dBc", color="tab:red", fontsize=8, va="top")
+    axes.text(0.2, args.stretch, f"stretch {args.stretch:g} dBc", color="tab:red", fontsize=8,
               va="bottom")
-    values = [row["sfdr_dbc"] for _, rows in models for row in rows]
-    values += [row["sfdr_dbc"] for row in transistor] + [args.limit, args.stretch]
+    values = [row["sfdr_dbc"] for _, _, rows in models for row in rows]
+    values += [row["sfdr_dbc"] for _, rows in transistors for row in rows] + [args.limit, args.stretch]
     axes.set_ylim(5 * math.floor(min(values) / 5 - 0.5), 5 * math.ceil(max(values) / 5 + 0.5))
     axes.set_xlim(0, TOP_HZ / 1e6)
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("SFDR (dBc)")
     axes.set_title(args.title, fontsize=10)
     axes.grid(alpha=0.3)
-    axes.legend(loc="upper right", fontsize=8)
+    axes.legend(loc="upper right", fontsize=7)
     figure.tight_layout()
     args.png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png)

@@ -138,10 +138,17 @@ def test_core_fit_recovers_its_terms_in_the_high_frequency_band():
     assert fitted == pytest.approx((q3, r3), rel=1e-9)
 
 
-def test_sweep_bins_cover_both_bands():
-    freqs = [index * FS / model.SWEEP_SAMPLES for index in model.SWEEP_BINS + model.SWEEP_HIGH_BINS]
-    assert all(index % 2 for index in model.SWEEP_BINS + model.SWEEP_HIGH_BINS)
+@pytest.mark.parametrize("mode", model.MODES, ids=lambda mode: mode.name)
+def test_sweep_bins_cover_both_bands(mode):
+    freqs = [index * FS / model.SWEEP_SAMPLES for index in mode.sweep_bins]
+    assert all(index % 2 for index in mode.sweep_bins)
     assert max(freqs) < 40e6 and sum(20e6 <= freq for freq in freqs) >= 8
+    assert len(set(freqs)) == len(freqs) and min(freqs) < 1e6
+
+
+def test_base_sweep_keeps_its_tones_up_to_10_mhz():
+    base = model.MODES[0]
+    freqs = [index * FS / model.SWEEP_SAMPLES for index in base.sweep_bins]
     assert [freq for freq in freqs if freq <= 10e6] == [index * FS / 1024 for index in model.SWEEP_BINS]
 
 
