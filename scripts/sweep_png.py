@@ -121,14 +121,15 @@ def main():
 
     # Model curves, transistor points, limit and stretch line
     figure, axes = plt.subplots(figsize=(7.2, 4.2), dpi=100)
-    styles = {"base": ("-", "o", "black"), "high-frequency": ("--", "s", "tab:purple")}
+    # Draw the high-frequency points hollow, so that a base point at the same tone shows.
+    styles = {"base": ("-", "o", "black", "black"), "high-frequency": ("--", "s", "tab:purple", "none")}
     for mode, name, rows in models:
         axes.plot([row["freq_hz"] / 1e6 for row in rows], [row["sfdr_dbc"] for row in rows],
                   styles[mode][0], linewidth=1.2, label=f"model, {mode} mode, {name}")
     for mode, rows in transistors:
-        _, marker, color = styles[mode]
+        _, marker, color, face = styles[mode]
         axes.plot([row["freq_hz"] / 1e6 for row in rows], [row["sfdr_dbc"] for row in rows],
-                  marker, linestyle="none", color=color, markersize=5,
+                  marker, linestyle="none", color=color, markerfacecolor=face, markersize=7,
                   label=f"transistors (sfdr bench), {mode} mode, tt")
     axes.axhline(args.limit, color="tab:red", linewidth=1.0, linestyle="--")
     axes.hlines(args.stretch, 0, BASE_TOP_HZ / 1e6, color="tab:red", linewidth=1.0, linestyle=":")
@@ -138,7 +139,7 @@ def main():
     values = [row["sfdr_dbc"] for _, _, rows in models for row in rows]
     values += [row["sfdr_dbc"] for _, rows in transistors for row in rows] + [args.limit, args.stretch]
     axes.set_ylim(5 * math.floor(min(values) / 5 - 0.5), 5 * math.ceil(max(values) / 5 + 0.5))
-    axes.set_xlim(0, TOP_HZ / 1e6)
+    axes.set_xlim(0, TOP_HZ / 1e6 + 1)
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("SFDR (dBc)")
     axes.set_title(args.title, fontsize=10)
