@@ -5,6 +5,16 @@ V {}
 S {}
 E {}
 T {Input follower} -300 -300 0 0 0.5 0.5 {}
+T {Drain buffer nodes in high-frequency mode (V, followers bench, schematic)
+
+                    src     drain   level   sense   feed
+ff_hot, bottom      0.593   0.122   0.968   0.989   1.058
+ff_hot, top         1.081   0.540   0.813   0.827   0.937
+ss_cold, bottom     0.926   0.299   0.816   0.848   1.187
+ss_cold, top        1.417   0.720   0.808   0.836   1.186
+
+In base mode hf_off turns M3 on and M8 off, hf_on turns
+M5 off and M9 on, so drain sits at vss and the loop is off.} 500 -700 0 0 0.2 0.2 {}
 T {Own well tied to src, so no body effect.
 L = 0.5 um: at 0.35 um DIBL against the src swing gave
 -62 dBc static HD3 at ff_hot, at 0.5 um -67 dBc.
@@ -18,6 +28,8 @@ with src at 1.45 V and vdd at 1.71 V.} 60 -330 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -260 -200 0 0 {name=p1 lab=vin}
 C {devices/opin.sym} -220 -170 0 0 {name=p2 lab=src}
 C {devices/ipin.sym} -260 -140 0 0 {name=p3 lab=vbp}
+C {devices/ipin.sym} -260 -50 0 0 {name=p6 lab=hf_on}
+C {devices/ipin.sym} -260 -20 0 0 {name=p7 lab=hf_off}
 C {devices/iopin.sym} -260 -110 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -260 -80 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -280 0 0 {name=M2
@@ -54,5 +66,161 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l5 lab=vin}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l6 lab=src}
-C {devices/lab_pin.sym} 20 -90 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l7 lab=drain}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l8 lab=src}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M3
+W=400
+L=0.15
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 100 0 0 {name=lM3g lab=hf_off}
+C {devices/lab_pin.sym} 20 70 0 1 {name=lM3d lab=drain}
+C {devices/lab_pin.sym} 20 130 0 1 {name=lM3s lab=vss}
+C {devices/lab_pin.sym} 20 100 0 1 {name=lM3b lab=vss}
+T {Mode switch, on in base mode. W = 400 um, L = 0.15 um
+keeps the drain 1.3 to 2.9 mV above vss at the follower's
+current (M6 is on too). Each mV of drop costs about
+0.07 dB of base-mode HD3 at ff_hot.} -60 145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=M4
+W=100
+L=1
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 100 0 0 {name=lM4g lab=src}
+C {devices/lab_pin.sym} 420 70 0 1 {name=lM4d lab=level}
+C {devices/lab_pin.sym} 420 130 0 1 {name=lM4s lab=drain}
+C {devices/lab_pin.sym} 420 100 0 1 {name=lM4b lab=vss}
+T {Level follower: its source holds drain one Vgs below src,
+and the loop through M6 keeps its current at M7's.
+LVT, W = 100 um so the Vgs is 0.47 V at ff_hot and drain
+stays 0.12 V above vss at the bottom. L = 1 um against
+the drain-induced shift as level moves.} 340 145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -60 0 0 {name=M5
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=lM5g lab=hf_on}
+C {devices/lab_pin.sym} 420 -90 0 1 {name=lM5d lab=sense}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=lM5s lab=level}
+C {devices/lab_pin.sym} 420 -60 0 1 {name=lM5b lab=vss}
+T {Opens the level path in base mode, so sense can rest at vdd.
+LVT because at ss_cold its gate has only 0.9 V over level.} 340 -15 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M6
+W=80
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 100 0 0 {name=lM6g lab=sense}
+C {devices/lab_pin.sym} 820 70 0 1 {name=lM6d lab=drain}
+C {devices/lab_pin.sym} 820 130 0 1 {name=lM6s lab=vss}
+C {devices/lab_pin.sym} 820 100 0 1 {name=lM6b lab=vss}
+T {Sink for the follower's current plus M7's. W = 80 um,
+L = 0.5 um puts sense near 0.83 V at the top of the swing,
+which leaves M4 0.09 V at ss_cold. At the bottom it runs in
+triode and sense rises to 0.99 V at ff_hot.} 740 145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -380 0 0 {name=M7
+W=80
+L=1
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -380 0 0 {name=lM7g lab=vbp}
+C {devices/lab_pin.sym} 420 -350 0 1 {name=lM7d lab=feed}
+C {devices/lab_pin.sym} 420 -410 0 1 {name=lM7s lab=vdd}
+C {devices/lab_pin.sym} 420 -380 0 1 {name=lM7b lab=vdd}
+T {Loop current from vbp, 67 uA at tt. L = 1 um so the
+rise of sense at the bottom of the swing moves it little.} 340 -335 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -220 0 0 {name=M8
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -220 0 0 {name=lM8g lab=hf_off}
+C {devices/lab_pin.sym} 420 -190 0 1 {name=lM8d lab=sense}
+C {devices/lab_pin.sym} 420 -250 0 1 {name=lM8s lab=feed}
+C {devices/lab_pin.sym} 420 -220 0 1 {name=lM8b lab=vdd}
+T {Turns the loop current off in base mode.} 340 -175 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -220 0 0 {name=M9
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 -220 0 0 {name=lM9g lab=hf_on}
+C {devices/lab_pin.sym} 820 -190 0 1 {name=lM9d lab=sense}
+C {devices/lab_pin.sym} 820 -250 0 1 {name=lM9s lab=vdd}
+C {devices/lab_pin.sym} 820 -220 0 1 {name=lM9b lab=vdd}
+T {Holds sense at vdd in base mode, so M6 helps M3 and
+the loop starts from a held drain when the mode changes.} 740 -175 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=C1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 70 0 0 {name=lC1t lab=sense}
+C {devices/lab_pin.sym} 1100 130 0 0 {name=lC1m lab=vss}
+T {Dominant pole at sense, 3.5 pF.} 1040 145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=C2 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -130 0 0 {name=lC2t lab=sense}
+C {devices/lab_pin.sym} 1100 -70 0 0 {name=lC2m lab=drain}
+T {Miller capacitor across M6, 1 pF. It splits the poles at
+sense and drain, and with C1 gives at least 61 degrees of
+loop phase margin at every corner and over the swing.} 1040 -55 0 0 0.15 0.15 {}
