@@ -31,14 +31,14 @@ cwire_refb refb vss 30f
 vsn vsn 0 dc {vicm}
 rsrcn vsn vinn 1k
 cpadn vinn vss 2p
-xn vinn outn out vbp vbn refb trk trk_b hld hld_b well_b vdd vss vanth_half
+xn vinn outn out vbp vbn refb trk trk_b hld hld_b well_b hf_on hf_off vdd vss vanth_half
 cadcn outn vss 0.1p
 
 * One half is built here rather than taken from vanth_half, because the loop must
 * open between the core's buf and sense ports. The probe carries the real well load.
 rsrc vsp vin 1k
 cpad vin vss 2p
-xfollow vin src vbp vdd vss vanth_follower
+xfollow vin src vbp hf_on hf_off vdd vss vanth_follower
 xcore src out outn gate well boot_hi boot_lo buf sense vbn refa trk trk_b hld hld_b well_b vdd vss vanth_core
 vprobe buf sense dc 0 ac 0
 cadc out vss 0.1p

@@ -2,8 +2,8 @@
 .include netlist/vanth_half.spice
 
 .subckt vanth_th vinp vinn clk hf outp outn vdd vss
-xp vinp outp outn vbp vbn refa trk trk_b hld hld_b well_b vdd vss vanth_half
-xn vinn outn outp vbp vbn refb trk trk_b hld hld_b well_b vdd vss vanth_half
+xp vinp outp outn vbp vbn refa trk trk_b hld hld_b well_b hf_on hf_off vdd vss vanth_half
+xn vinn outn outp vbp vbn refb trk trk_b hld hld_b well_b hf_on hf_off vdd vss vanth_half
 xclk clk hf trk trk_b hld hld_b well_b hf_on hf_off vdd vss vanth_clkgen
 xbias vbp vbn refa refb vdd vss vanth_bias
 
