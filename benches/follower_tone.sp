@@ -47,16 +47,16 @@ let cos1 = diff * cos(phase1)
 let sin1 = diff * sin(phase1)
 let cos3 = diff * cos(3 * phase1)
 let sin3 = diff * sin(3 * phase1)
-let a1 = -1
-let b1 = -1
-let a3 = -1
-let b3 = -1
-meas tran a1 integ cos1 from=$&t_start to=$&t_stop
-meas tran b1 integ sin1 from=$&t_start to=$&t_stop
-meas tran a3 integ cos3 from=$&t_start to=$&t_stop
-meas tran b3 integ sin3 from=$&t_start to=$&t_stop
-let fundamental = 2 * sqrt(a1^2 + b1^2) / (t_stop - t_start)
-let third = 2 * sqrt(a3^2 + b3^2) / (t_stop - t_start)
+let fundamental_cos = -1
+let fundamental_sin = -1
+let third_cos = -1
+let third_sin = -1
+meas tran fundamental_cos integ cos1 from=$&t_start to=$&t_stop
+meas tran fundamental_sin integ sin1 from=$&t_start to=$&t_stop
+meas tran third_cos integ cos3 from=$&t_start to=$&t_stop
+meas tran third_sin integ sin3 from=$&t_start to=$&t_stop
+let fundamental = 2 * sqrt(fundamental_cos^2 + fundamental_sin^2) / (t_stop - t_start)
+let third = 2 * sqrt(third_cos^2 + third_sin^2) / (t_stop - t_start)
 let hd3 = 20 * log10(third / fundamental)
 echo "fundamental $&fundamental V differential, third harmonic $&third V"
 

@@ -107,14 +107,14 @@ ac dec 40 1e5 1e11
 let loop = - v(xsense.drain) * v(xdrive.sense) / (v(xdrive.drain) * v(xsense.sense))
 let loop_db = db(loop)
 let loop_deg = cph(loop) * 180 / pi
-let cross = -1
-let phase = 0
-meas ac cross when loop_db = 0 fall=1
-meas ac phase find loop_deg at=cross
-let pm = 180 + phase
+let crossover = -1
+let crossover_phase = 0
+meas ac crossover when loop_db = 0 fall=1
+meas ac crossover_phase find loop_deg at=crossover
+let pm = 180 + crossover_phase
 let dc_gain = loop_db[0]
-echo "bottom: dc gain $&dc_gain dB, crossover $&cross Hz, margin $&pm deg"
-set cross_bottom = $&cross
+echo "bottom: dc gain $&dc_gain dB, crossover $&crossover Hz, margin $&pm deg"
+set cross_bottom = $&crossover
 set pm_bottom = $&pm
 
 alter vx dc = 0
@@ -122,14 +122,14 @@ ac dec 40 1e5 1e11
 let loop = - v(xsense.drain) * v(xdrive.sense) / (v(xdrive.drain) * v(xsense.sense))
 let loop_db = db(loop)
 let loop_deg = cph(loop) * 180 / pi
-let cross = -1
-let phase = 0
-meas ac cross when loop_db = 0 fall=1
-meas ac phase find loop_deg at=cross
-let pm = 180 + phase
+let crossover = -1
+let crossover_phase = 0
+meas ac crossover when loop_db = 0 fall=1
+meas ac crossover_phase find loop_deg at=crossover
+let pm = 180 + crossover_phase
 let dc_gain = loop_db[0]
-echo "middle: dc gain $&dc_gain dB, crossover $&cross Hz, margin $&pm deg"
-set cross_middle = $&cross
+echo "middle: dc gain $&dc_gain dB, crossover $&crossover Hz, margin $&pm deg"
+set cross_middle = $&crossover
 set pm_middle = $&pm
 
 alter vx dc = 0.25
@@ -137,14 +137,14 @@ ac dec 40 1e5 1e11
 let loop = - v(xsense.drain) * v(xdrive.sense) / (v(xdrive.drain) * v(xsense.sense))
 let loop_db = db(loop)
 let loop_deg = cph(loop) * 180 / pi
-let cross = -1
-let phase = 0
-meas ac cross when loop_db = 0 fall=1
-meas ac phase find loop_deg at=cross
-let pm = 180 + phase
+let crossover = -1
+let crossover_phase = 0
+meas ac crossover when loop_db = 0 fall=1
+meas ac crossover_phase find loop_deg at=crossover
+let pm = 180 + crossover_phase
 let dc_gain = loop_db[0]
-echo "top: dc gain $&dc_gain dB, crossover $&cross Hz, margin $&pm deg"
-set cross_top = $&cross
+echo "top: dc gain $&dc_gain dB, crossover $&crossover Hz, margin $&pm deg"
+set cross_top = $&crossover
 set pm_top = $&pm
 
 * report the worst of the three, and nothing if any crossover was not found
@@ -161,13 +161,13 @@ end
 alter vx dc = 0
 tran 0.1n 600n
 let vsd = v(srcp) - v(xfollowp.drain)
-meas tran vsd_final find vsd at=600n
-let settle_error = abs(vsd - vsd_final) - 0.01 * abs(vsd_final)
-let settle_last = -1
-meas tran settle_last when settle_error = 0 cross=last
-if settle_last > 0
-  let startup = max(0, settle_last - 100n) * 1e9
-  echo "final vsd $&vsd_final V"
+meas tran final_vsd find vsd at=600n
+let settle_error = abs(vsd - final_vsd) - 0.01 * abs(final_vsd)
+let last_outside = -1
+meas tran last_outside when settle_error = 0 cross=last
+if last_outside > 0
+  let startup = max(0, last_outside - 100n) * 1e9
+  echo "final vsd $&final_vsd V"
   echo "drain_startup_ns = $&startup"
 else
   echo "the drain never came within 1 % of its final VSD, so drain_startup_ns is not reported"
