@@ -5,6 +5,22 @@ V {}
 S {}
 E {}
 T {Input follower} -300 -300 0 0 0.5 0.5 {}
+T {Figures (followers and follower_tone benches, schematic)
+
+                          tt      ss_cold  ss_hot   ff_hot   ff_cold
+hd3_static_dbc (base)    -80.76   -75.81   -76.94   -68.23   -83.02
+mode_drop_mv              1.87     1.34     2.12     2.87     1.48
+hd3_static_hf_dbc        -81.01   -72.86   -78.48   -73.72   -83.18
+src_top_hf_v              1.260    1.415    1.176    1.078    1.297
+source_margin_hf_v        0.367    0.157    0.349    0.596    0.427
+drain_loop_pm_deg         67.5     66.0     69.0     69.0     66.3
+drain_startup_ns          24.8     42.3     34.7     15.0     15.1
+hd3_tone_dbc, 39.6875 MHz, high-frequency mode
+                         -71.7    -51.9    -57.2    -49.5    -72.7
+hd3_tone_dbc, 9.6875 MHz, high-frequency mode
+                         -81.2    -59.6    -65.5    -54.8    -83.8
+hd3_tone_dbc, 9.6875 MHz, base mode
+                         -80.8    -76.1    -77.0    -68.0    -82.9} 500 -1100 0 0 0.2 0.2 {}
 T {Drain buffer nodes in high-frequency mode (V, followers bench, schematic)
 
                     src     drain   level   sense   feed
