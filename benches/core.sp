@@ -1,4 +1,4 @@
-VANTH core: both sampling cores at 9.6875 MHz, 64-sample coherent record
+VANTH core: both sampling cores, 64-sample coherent record
 .option num_threads=1 reltol=1e-4
 
 * Stand in for the follower with its tt figures. The level and the swing per side
@@ -16,6 +16,9 @@ VANTH core: both sampling cores at 9.6875 MHz, 64-sample coherent record
 * Take the bias currents from the bias bench at tt (ibias_ua, irefa_ua).
 .param ibias=25.04u iref=204.56u
 
+* input tone, coherent with the 64-sample record
+.param tone=9.6875e6
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -30,8 +33,8 @@ vhld_b hld_b 0 pulse(0 {vdd} {5n + hld_b_rise} 0.1n 0.1n {21.9n + hld_b_fall - h
 vwell_b well_b 0 pulse(0 {vdd} {5n + well_b_rise} 0.1n 0.1n {21.9n + well_b_fall - well_b_rise} 50n)
 
 * drive src through the follower's resistance
-vdrvp drvp vss sin({src_level} {src_swing} 9.6875e6)
-vdrvn drvn vss sin({src_level} {-src_swing} 9.6875e6)
+vdrvp drvp vss sin({src_level} {src_swing} {tone})
+vdrvn drvn vss sin({src_level} {-src_swing} {tone})
 rfollowp drvp srcp {follower_rout}
 rfollown drvn srcn {follower_rout}
 
