@@ -3,11 +3,16 @@ VANTH clock phase generator testbench
 
 Vdd vdd 0 {vdd}
 
+* mode pin, low in base mode
+.param hf=0
+.csparam hf={hf}
+Vhf hf 0 {hf * vdd}
+
 * clock through 50 ohm, high 22 ns at 50 %
 Vclk clk_src 0 PULSE(0 {vdd} 1n 100p 100p 21.9n 50n)
 Rclk clk_src clk 50
 
-Xclkgen clk 0 trk trk_b hld hld_b well_b hf_on hf_off vdd 0 vanth_clkgen
+Xclkgen clk hf trk trk_b hld hld_b well_b hf_on hf_off vdd 0 trk_hf_b vanth_clkgen
 
 * gate and wire load of both halves
 Ctrk trk 0 0.25p
@@ -15,9 +20,10 @@ Ctrk_b trk_b 0 0.25p
 Chld hld 0 0.1p
 Chld_b hld_b 0 0.35p
 Cwell_b well_b 0 0.1p
+Ctrk_hf_b trk_hf_b 0 0.2p
 
 .control
-save v(clk) v(trk) v(trk_b) v(hld) v(hld_b) v(well_b) v(vdd) i(Vdd)
+save v(clk) v(trk) v(trk_b) v(hld) v(hld_b) v(well_b) v(trk_hf_b) v(vdd) i(Vdd)
 
 * four clock cycles
 tran 2p 201n
@@ -66,5 +72,21 @@ let hld_skew_ps = max(abs(hld_b_fall - hld_rise), abs(hld_b_rise - hld_fall)) * 
 let clock_power_uw = power * 1e6
 print nonoverlap_fall_ps nonoverlap_rise_ps nonoverlap_min_ps nonoverlap_max_ps
 print hld_b_fall_ps hld_b_rise_ps s4_off_lead_ps well_delay_ps well_lead_ps trk_skew_ps hld_skew_ps clock_power_uw
+
+* high-frequency S7 phase: opens before trk_b at the end of track,
+* and closes no earlier than trk_b at the start
+if hf > 0.5
+  meas tran trk_hf_b_fall when v(trk_hf_b)=half fall=1 from=150n to=170n
+  meas tran trk_hf_b_rise when v(trk_hf_b)=half rise=1 from=170n to=200n
+  let trk_hf_lead_ps = (trk_b_rise - trk_hf_b_rise) * 1e12
+  let trk_hf_lag_ps = (trk_hf_b_fall - trk_b_fall) * 1e12
+  print trk_hf_lead_ps trk_hf_lag_ps
+  echo "high-frequency mode checked"
+else
+  meas tran trk_hf_b_low min v(trk_hf_b) from=101n to=201n
+  let trk_hf_b_low_v = trk_hf_b_low
+  print trk_hf_b_low_v
+  echo "base mode: trk_hf_b held high"
+end
 .endc
 .end

@@ -12,12 +12,16 @@ VANTH core: both sampling cores, 64-sample coherent record
 .param trk_rise=736p trk_fall=379p trk_b_fall=693p trk_b_rise=367p
 .param hld_fall=386p hld_rise=683p hld_b_rise=467p hld_b_fall=643p
 .param well_b_rise=893p well_b_fall=1288p
+.param trk_hf_b_fall=1026p trk_hf_b_rise=238p
 
 * Take the bias currents from the bias bench at tt (ibias_ua, irefa_ua).
 .param ibias=25.04u iref=204.56u
 
 * input tone, coherent with the 64-sample record
 .param tone=9.6875e6
+
+* mode: 0 is base mode, 1 is high-frequency mode
+.param hf=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -31,6 +35,9 @@ vtrk_b trk_b 0 pulse({vdd} 0 {5n + trk_b_fall} 0.1n 0.1n {21.9n + trk_b_rise - t
 vhld hld 0 pulse({vdd} 0 {5n + hld_fall} 0.1n 0.1n {21.9n + hld_rise - hld_fall} 50n)
 vhld_b hld_b 0 pulse(0 {vdd} {5n + hld_b_rise} 0.1n 0.1n {21.9n + hld_b_fall - hld_b_rise} 50n)
 vwell_b well_b 0 pulse(0 {vdd} {5n + well_b_rise} 0.1n 0.1n {21.9n + well_b_fall - well_b_rise} 50n)
+
+* hold trk_hf_b at vdd in base mode
+vtrk_hf_b trk_hf_b 0 pulse({vdd} {vdd * (1 - hf)} {5n + trk_hf_b_fall} 0.1n 0.1n {21.9n + trk_hf_b_rise - trk_hf_b_fall} 50n)
 
 * drive src through the follower's resistance
 vdrvp drvp vss sin({src_level} {src_swing} {tone})
@@ -48,19 +55,25 @@ irefp refp vss {iref}
 irefn refn vss {iref}
 
 * place both cores, buf and sense joined as in vanth_half
-xp srcp outp outn gatep wellp boot_hip boot_lop wbufp wbufp vbn refp trk trk_b hld hld_b well_b vdd vss vanth_core
-xn srcn outn outp gaten welln boot_hin boot_lon wbufn wbufn vbn refn trk trk_b hld hld_b well_b vdd vss vanth_core
+xp srcp outp outn gatep wellp boot_hip boot_lop wbufp wbufp vbn refp trk trk_b hld hld_b well_b vdd vss trk_hf_b vanth_core
+xn srcn outn outp gaten welln boot_hin boot_lon wbufn wbufn vbn refn trk trk_b hld hld_b well_b vdd vss trk_hf_b vanth_core
 
 * load each output with the ADC input
 cadcp outp vss 0.1p
 cadcn outn vss 0.1p
 
-.save v(clk_src) v(outp) v(outn)
+.save v(clk_src) v(outp) v(outn) v(gatep) v(gaten)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
 tran 20p 3.41u 0 0.2n
 wrdata wave.txt v(clk_src) v(outp) v(outn)
+
+* report the lowest gate voltage of either core after the first four cycles
+meas tran gatep_min min v(gatep) from=200n to=3.41u
+meas tran gaten_min min v(gaten) from=200n to=3.41u
+let gate_min_v = min(gatep_min, gaten_min)
+print gate_min_v
 .endc
 .end

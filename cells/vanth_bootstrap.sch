@@ -16,6 +16,7 @@ C {devices/iopin.sym} -260 10 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -260 40 0 0 {name=p9 lab=vss}
 C {devices/iopin.sym} -260 70 0 0 {name=p10 lab=boot_hi}
 C {devices/iopin.sym} -260 100 0 0 {name=p11 lab=boot_lo}
+C {devices/ipin.sym} -260 130 0 0 {name=p12 lab=trk_hf_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cb model=cap_mim_m3_1 W=70.5 L=70.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=lCbt lab=boot_lo}
 C {devices/lab_pin.sym} 0 30 0 0 {name=lCbm lab=boot_hi}
@@ -129,7 +130,7 @@ C {devices/lab_pin.sym} 20 300 0 1 {name=lM6b lab=vdd}
 T {S6: with S5 recharges Cb with
 tau near 5 ns, five tau in hold.} -60 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=M7P
-W=10
+W=12
 L=0.35
 nf=2
 mult=1
@@ -146,7 +147,9 @@ C {devices/lab_pin.sym} 180 300 0 0 {name=lM7Pg lab=trk_b}
 C {devices/lab_pin.sym} 220 330 0 1 {name=lM7Pd lab=boot_hi}
 C {devices/lab_pin.sym} 220 270 0 1 {name=lM7Ps lab=src}
 C {devices/lab_pin.sym} 220 300 0 1 {name=lM7Pb lab=vdd}
-T {S7, PMOS half: src near 1.45 V.} 140 345 0 0 0.15 0.15 {}
+T {S7, PMOS half: src near 1.45 V.
+12 um, not 10, makes up in base mode
+for the drain of the off M7H on boot_hi.} 140 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M7N
 W=10
 L=0.15
@@ -196,3 +199,29 @@ C {devices/lab_pin.sym} 800 270 0 0 {name=lCREFt lab=ref}
 C {devices/lab_pin.sym} 800 330 0 0 {name=lCREFm lab=vdd}
 T {Reference decoupling, 5 pF: holds ref
 while S5 recharges Cb.} 740 345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M7H
+W=20
+L=0.35
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 600 0 0 {name=lM7Hg lab=trk_hf_b}
+C {devices/lab_pin.sym} 20 630 0 1 {name=lM7Hd lab=boot_hi}
+C {devices/lab_pin.sym} 20 570 0 1 {name=lM7Hs lab=src}
+C {devices/lab_pin.sym} 20 600 0 1 {name=lM7Hb lab=vdd}
+T {S7, high-frequency fingers: on only in
+track with hf high. The drain's 81 fF of Cb
+plate sets the gate's lag at 40 MHz, and the
+PMOS half is weakest at the top of the swing.
+20 um gave the best worst corner at
+39.6875 MHz between 10 and 40 um. trk_hf_b
+rises a gate delay before trk_b, so this
+channel's charge leaves through the base S7.} -60 645 0 0 0.15 0.15 {}

@@ -14,6 +14,7 @@ C {devices/opin.sym} -260 -10 0 0 {name=p6 lab=well_b}
 C {devices/ipin.sym} -260 80 0 0 {name=p9 lab=hf}
 C {devices/opin.sym} -260 110 0 0 {name=p10 lab=hf_on}
 C {devices/opin.sym} -260 140 0 0 {name=p11 lab=hf_off}
+C {devices/opin.sym} -260 170 0 0 {name=p12 lab=trk_hf_b}
 C {devices/iopin.sym} -260 20 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -260 50 0 0 {name=p8 lab=vss}
 T {Input buffer} 0 -180 0 0 0.3 0.3 {}
@@ -1187,3 +1188,198 @@ C {devices/lab_pin.sym} 280 1910 0 1 {name=lMH4s lab=vss}
 C {devices/lab_pin.sym} 280 1880 0 1 {name=lMH4b lab=vss}
 T {Drives the mode switches of
 both halves.} 230 1930 0 0 0.18 0.18 {}
+T {High-frequency S7 phase} 0 2100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MF1
+W=3
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=lMF1g lab=clk_hf_b}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=lMF1d lab=vdd}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=lMF1s lab=trk_hf_mid}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=lMF1b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2280 0 0 {name=MF2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 2280 0 0 {name=lMF2g lab=trk_b}
+C {devices/lab_pin.sym} 20 2250 0 1 {name=lMF2d lab=trk_hf_mid}
+C {devices/lab_pin.sym} 20 2310 0 1 {name=lMF2s lab=trk_hf_en}
+C {devices/lab_pin.sym} 20 2280 0 1 {name=lMF2b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2360 0 0 {name=MF3
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 2360 0 0 {name=lMF3g lab=clk_hf_b}
+C {devices/lab_pin.sym} 20 2330 0 1 {name=lMF3d lab=trk_hf_en}
+C {devices/lab_pin.sym} 20 2390 0 1 {name=lMF3s lab=vss}
+C {devices/lab_pin.sym} 20 2360 0 1 {name=lMF3b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 120 2360 0 0 {name=MF4
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 100 2360 0 0 {name=lMF4g lab=trk_b}
+C {devices/lab_pin.sym} 140 2330 0 1 {name=lMF4d lab=trk_hf_en}
+C {devices/lab_pin.sym} 140 2390 0 1 {name=lMF4s lab=vss}
+C {devices/lab_pin.sym} 140 2360 0 1 {name=lMF4b lab=vss}
+T {trk_hf_en is high in track after trk_b has
+fallen. It takes the end of track from its own
+copy of clk_b, four stages ahead of trk_b, so
+trk_hf_b rises before trk_b. trk_b, not
+trk_en_b, so the latch keeps its load. The
+early input is at the top of the PMOS stack,
+so MF2 discharges the stack node.} -30 2410 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2200 0 0 {name=MF5
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=lMF5g lab=trk_hf_en}
+C {devices/lab_pin.sym} 420 2170 0 1 {name=lMF5d lab=vdd}
+C {devices/lab_pin.sym} 420 2230 0 1 {name=lMF5s lab=trk_hf_b}
+C {devices/lab_pin.sym} 420 2200 0 1 {name=lMF5b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2200 0 0 {name=MF6
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 2200 0 0 {name=lMF6g lab=hf_on}
+C {devices/lab_pin.sym} 540 2170 0 1 {name=lMF6d lab=vdd}
+C {devices/lab_pin.sym} 540 2230 0 1 {name=lMF6s lab=trk_hf_b}
+C {devices/lab_pin.sym} 540 2200 0 1 {name=lMF6b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2280 0 0 {name=MF7
+W=6
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 2280 0 0 {name=lMF7g lab=trk_hf_en}
+C {devices/lab_pin.sym} 420 2250 0 1 {name=lMF7d lab=trk_hf_b}
+C {devices/lab_pin.sym} 420 2310 0 1 {name=lMF7s lab=trk_hf_low}
+C {devices/lab_pin.sym} 420 2280 0 1 {name=lMF7b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2360 0 0 {name=MF8
+W=6
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 2360 0 0 {name=lMF8g lab=hf_on}
+C {devices/lab_pin.sym} 420 2330 0 1 {name=lMF8d lab=trk_hf_low}
+C {devices/lab_pin.sym} 420 2390 0 1 {name=lMF8s lab=vss}
+C {devices/lab_pin.sym} 420 2360 0 1 {name=lMF8b lab=vss}
+T {trk_hf_b driver, 0.2 pF of S7's
+high-frequency fingers in both halves.
+High whenever hf is low. hf_on is at the
+bottom of the stack, so the stack node
+sits at vss in high-frequency mode.} 370 2410 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2200 0 0 {name=MF9
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 2200 0 0 {name=lMF9g lab=clk}
+C {devices/lab_pin.sym} 820 2170 0 1 {name=lMF9d lab=vdd}
+C {devices/lab_pin.sym} 820 2230 0 1 {name=lMF9s lab=clk_hf_b}
+C {devices/lab_pin.sym} 820 2200 0 1 {name=lMF9b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2280 0 0 {name=MF10
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 2280 0 0 {name=lMF10g lab=clk}
+C {devices/lab_pin.sym} 820 2250 0 1 {name=lMF10d lab=clk_hf_b}
+C {devices/lab_pin.sym} 820 2310 0 1 {name=lMF10s lab=vss}
+C {devices/lab_pin.sym} 820 2280 0 1 {name=lMF10b lab=vss}
+T {Own copy of the first stage, so
+clk_b keeps its load.} 770 2330 0 0 0.18 0.18 {}

@@ -33,6 +33,9 @@ B 5 87.5 117.5 92.5 122.5 {name=hf_on dir=out}
 B 5 -92.5 117.5 -87.5 122.5 {name=hf_off dir=out}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 B 5 -2.5 177.5 2.5 182.5 {name=vss dir=inout}
+L 4 -90 80 -70 80 {}
+B 5 -92.5 77.5 -87.5 82.5 {name=trk_hf_b dir=out}
+T {trk_hf_b} -65 74 0 0 0.2 0.2 {}
 T {clk} -65 -86 0 0 0.2 0.2 {}
 T {hf} -65 -46 0 0 0.2 0.2 {}
 T {trk} 65 -86 0 1 0.2 0.2 {}

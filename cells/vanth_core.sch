@@ -23,6 +23,7 @@ C {devices/ipin.sym} -260 120 0 0 {name=p15 lab=hld_b}
 C {devices/ipin.sym} -260 150 0 0 {name=p16 lab=well_b}
 C {devices/iopin.sym} -260 180 0 0 {name=p17 lab=vdd}
 C {devices/iopin.sym} -260 210 0 0 {name=p18 lab=vss}
+C {devices/ipin.sym} -260 240 0 0 {name=p19 lab=trk_hf_b}
 C {vanth_switch.sym} 0 0 0 0 {name=xswitch}
 C {devices/lab_pin.sym} -80 -20 0 0 {name=lxswitch0 lab=src}
 C {devices/lab_pin.sym} 80 -20 0 1 {name=lxswitch1 lab=out}
@@ -38,10 +39,11 @@ C {devices/lab_pin.sym} 300 20 0 0 {name=lxboot4 lab=trk_b}
 C {devices/lab_pin.sym} 300 40 0 0 {name=lxboot5 lab=hld}
 C {devices/lab_pin.sym} 300 60 0 0 {name=lxboot6 lab=hld_b}
 C {devices/lab_pin.sym} 400 -120 0 0 {name=lxboot7 lab=vdd}
-C {devices/lab_pin.sym} 400 120 0 0 {name=lxboot8 lab=vss}
+C {devices/lab_pin.sym} 400 140 0 0 {name=lxboot8 lab=vss}
 C {devices/lab_pin.sym} 500 20 0 1 {name=lxboot9 lab=boot_hi}
 C {devices/lab_pin.sym} 500 60 0 1 {name=lxboot10 lab=boot_lo}
-T {Bootstrap: Cb, S3 to S7, reference diode.} 340 130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 300 80 0 0 {name=lxboot11 lab=trk_hf_b}
+T {Bootstrap: Cb, S3 to S7, reference diode.} 340 150 0 0 0.15 0.15 {}
 C {vanth_wellbuf.sym} 800 0 0 0 {name=xwell}
 C {devices/lab_pin.sym} 700 -60 0 0 {name=lxwell0 lab=src}
 C {devices/lab_pin.sym} 900 -60 0 1 {name=lxwell1 lab=well}

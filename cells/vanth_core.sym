@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -145 80 -145 {}
-L 4 80 -145 80 145 {}
-L 4 80 145 -80 145 {}
-L 4 -80 145 -80 -145 {}
+L 4 80 -145 80 175 {}
+L 4 80 175 -80 175 {}
+L 4 -80 175 -80 -145 {}
 L 4 -80 -125 -100 -125 {}
 B 5 -102.5 -127.5 -97.5 -122.5 {name=src dir=inout}
 T {src} -75 -129 0 0 0.2 0.2 {}
@@ -65,5 +65,8 @@ T {vdd} 75 81 0 1 0.2 0.2 {}
 L 4 80 115 100 115 {}
 B 5 97.5 112.5 102.5 117.5 {name=vss dir=inout}
 T {vss} 75 111 0 1 0.2 0.2 {}
+L 4 80 145 100 145 {}
+B 5 97.5 142.5 102.5 147.5 {name=trk_hf_b dir=in}
+T {trk_hf_b} 75 141 0 1 0.2 0.2 {}
 T {@symname} -75 -165 0 0 0.25 0.25 {}
-T {@name} -75 150 0 0 0.2 0.2 {}
+T {@name} -75 180 0 0 0.2 0.2 {}

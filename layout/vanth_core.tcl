@@ -256,7 +256,7 @@ taps s7n [expr {$y - 1.8}] 0 2
 set y 63.5
 mos s5p sky130_fd_pr__pfet_01v8_lvt 5 0.35 2 80.5 $y
 mos s4 sky130_fd_pr__pfet_01v8 5 0.15 2 86.62 $y
-mos s7p sky130_fd_pr__pfet_01v8_lvt 5 0.35 2 92.7 $y
+mos s7p sky130_fd_pr__pfet_01v8_lvt 6 0.35 2 92.7 $y
 mos s6 sky130_fd_pr__pfet_01v8 5 0.15 2 98.5 $y
 foreach m {s5p s4 s7p s6} { set rail($m) [gaterail $m] }
 rect nwell 78.0 57.8 100.5 68.3
@@ -280,6 +280,25 @@ via 106.0 [expr {$y - 0.6}] 2 2
 hwire m2 [expr {$y - 1.8}] 75.4 [expr {[stripe s6 1] + 0.16}]
 taps s7p [expr {$y - 1.8}] 0 2
 taps s6 [expr {$y - 1.8}] 1
+
+# Place S7's high-frequency fingers above the PMOS row, in the same n-well
+set y 71.5
+mos s7h sky130_fd_pr__pfet_01v8_lvt 5 0.35 4 92.7 $y
+set rail(s7h) [gaterail s7h]
+rect nwell 88.0 67.9 97.6 75.2
+
+# Join s7h: src to its trunk, boot_hi down to the PMOS row, trk_hf_b to the gate rail
+hwire m2 [expr {$y + 1.8}] [expr {[stripe s7h 0] - 0.16}] [expr {[stripe s7h 4] + 0.16}]
+taps s7h [expr {$y + 1.8}] 0 2 4
+via 92.7 [expr {$y + 1.8}] 2 2
+hwire m2 [expr {$y - 1.8}] [expr {[stripe s7h 1] - 0.16}] 96.16
+taps s7h [expr {$y - 1.8}] 1 3
+via 96.0 [expr {$y - 1.8}] 2 2
+vwire m3 96.0 61.7 [expr {$y - 1.8}]
+via 96.0 61.7 2 2
+hwire m2 $y 88.4 [expr {$rail(s7h) + 0.16}]
+via $rail(s7h) $y 1 1
+pin trk_hf_b m2 88.6 $y
 
 # Bring boot_lo on m4 and boot_hi on m3 from the bootstrap capacitor
 foreach y {55.3 62.9} {
