@@ -14,7 +14,7 @@ vclk clk_src 0 dc {vdd} pulse(0 {vdd} 5n 0.1n 0.1n 21.9n 50n)
 rclk clk_src clk 50
 
 * shared blocks and their wire loads as in the top level
-xclk clk vss trk trk_b hld hld_b well_b hf_on hf_off vdd vss vanth_clkgen
+xclk clk vss trk trk_b hld hld_b well_b hf_on hf_off vdd vss trk_hf_b vanth_clkgen
 xbias vbp vbn refa refb vdd vss vanth_bias
 cwire_clk clk vss 20f
 cwire_trk trk vss 60f
@@ -22,6 +22,7 @@ cwire_trk_b trk_b vss 60f
 cwire_hld hld vss 40f
 cwire_hld_b hld_b vss 60f
 cwire_well_b well_b vss 40f
+cwire_trk_hf_b trk_hf_b vss 60f
 cwire_vbp vbp vss 50f
 cwire_vbn vbn vss 50f
 cwire_refa refa vss 30f
@@ -31,7 +32,7 @@ cwire_refb refb vss 30f
 vsn vsn 0 dc {vicm}
 rsrcn vsn vinn 1k
 cpadn vinn vss 2p
-xn vinn outn out vbp vbn refb trk trk_b hld hld_b well_b hf_on hf_off vdd vss vanth_half
+xn vinn outn out vbp vbn refb trk trk_b hld hld_b well_b trk_hf_b hf_on hf_off vdd vss vanth_half
 cadcn outn vss 0.1p
 
 * One half is built here rather than taken from vanth_half, because the loop must
@@ -39,7 +40,7 @@ cadcn outn vss 0.1p
 rsrc vsp vin 1k
 cpad vin vss 2p
 xfollow vin src vbp hf_on hf_off vdd vss vanth_follower
-xcore src out outn gate well boot_hi boot_lo buf sense vbn refa trk trk_b hld hld_b well_b vdd vss vanth_core
+xcore src out outn gate well boot_hi boot_lo buf sense vbn refa trk trk_b hld hld_b well_b vdd vss trk_hf_b vanth_core
 vprobe buf sense dc 0 ac 0
 cadc out vss 0.1p
 cwire_vin vin vss 15f

@@ -11,9 +11,9 @@ xbias vbp vbn refa refb vdd vss vanth_bias
 vinlow vinlow 0 {vicm-amp}
 vinhigh vinhigh 0 {vicm+amp}
 xfollowlow vinlow srclow vbp vss high vdd vss vanth_follower
-xcorelow srclow outlow xoutlow gatelow welllow boot_hi_low boot_lo_low buf_low buf_low vbn reflow high vss vss high high vdd vss vanth_core
+xcorelow srclow outlow xoutlow gatelow welllow boot_hi_low boot_lo_low buf_low buf_low vbn reflow high vss vss high high vdd vss high vanth_core
 xfollowhigh vinhigh srchigh vbp vss high vdd vss vanth_follower
-xcorehigh srchigh outhigh xouthigh gatehigh wellhigh boot_hi_high boot_lo_high buf_high buf_high vbn refhigh high vss vss high high vdd vss vanth_core
+xcorehigh srchigh outhigh xouthigh gatehigh wellhigh boot_hi_high boot_lo_high buf_high buf_high vbn refhigh high vss vss high high vdd vss high vanth_core
 
 * Cb has no DC path in track, so boot_lo is forced to src less the hold copy's Vboot
 bforcelow boot_lo_low vss v = v(srclow) - v(vdd) + v(refhold)
@@ -22,7 +22,7 @@ bforcehigh boot_lo_high vss v = v(srchigh) - v(vdd) + v(refhold)
 * hold, reference current from the bias cell
 vinhold vinhold 0 {vicm}
 xfollowhold vinhold srchold vbp vss high vdd vss vanth_follower
-xcorehold srchold outhold xouthold gatehold wellhold boot_hi_hold boot_lo_hold buf_hold buf_hold vbn refhold vss high high vss vss vdd vss vanth_core
+xcorehold srchold outhold xouthold gatehold wellhold boot_hi_hold boot_lo_hold buf_hold buf_hold vbn refhold vss high high vss vss vdd vss high vanth_core
 vrefa refa refhold 0
 rrefb refb vdd 10k
 
