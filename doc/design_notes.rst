@@ -780,3 +780,210 @@ saturation near the top of the swing, and the follower's DC sweep gives a third
 harmonic of -37.8 dBc. The model bench then gave model.sfdr_dbc = 40.34 dBc and
 the transistors 39.26 dBc, against 77.65 and 78.35 dBc without it (same run).
 model_sfdr fails with 24 dB to spare.
+
+High-frequency mode
+===================
+
+The entries below were met while building the high-frequency mode (pin hf).
+Figures come from block benches, from study copies of committed decks under
+``build/`` (named by what they change, not part of the project), or from
+``signoff sim`` on the committed decks, as each entry says.
+
+Carrier above Nyquist
+---------------------
+
+The spectrum refused every carrier outside bins 1 to N/2 - 1, so 19.6875,
+29.6875 and 39.6875 MHz could not be measured at 20 MS/s. The carrier and
+every harmonic are now folded (k mod N, then N less that above N/2). A tone
+from an even Nyquist zone arrives with its phase conjugated, and the reported
+phase is conjugated back. The model's phase fit had corrected only the third
+harmonic for this, and now applies the same rule to the fundamental.
+
+Gate floor before the supply ramp
+---------------------------------
+
+The gate sits at 0 V at t = 0, before the supply rises, so vgate_min_v showed
+no margin at any corner. The stress measurement now also prints
+vgate_run_min_v, the floor from the end of the 100 ns ramp on, which is the
+figure of the gate_floor_running row (0.059 V at tt, stress bench, extracted
+core).
+
+Bench parameters lost to a deck's own
+-------------------------------------
+
+The model bench wrote its ``.param`` lines ahead of the deck's body. ngspice
+keeps the last ``.param`` of a name, so the ``.param hf=0`` of the bench frame
+would have silently won over a bench's hf=1. The model bench now places its
+parameters just before ``.control``, and a test checks the order. signoff's
+own ``--at`` and a row's ``at`` place theirs after the deck's body as well,
+which a run of the settle bench at hf=1 showed in its run.sp.
+
+Drain buffer: first round
+-------------------------
+
+The first drain buffer is a flipped-follower loop. An LVT NMOS level follower
+(M4, gate from src through a transmission gate) sets the follower's drain one
+Vgs below src, and an NMOS sink (M6) under the drain closes the loop through
+node sense, fed by a 300 uA PMOS source (followers and follower_tone benches,
+schematic). These failures were met on the way.
+
+* Current source at ss_cold. With an ideal drain buffer (drain forced to src
+  less a constant) the static third-order term at ss_cold was -72.9 to
+  -74.3 dBc, against -75.8 dBc in base mode, and -115 dBc with an ideal
+  current source in place of M2. Holding VSD raises the follower's Vsg, src
+  tops out 24 mV higher (1.415 V), and M2 moves nearer its knee (margin 0.16 V
+  against 0.18 V). No drain buffer can meet the plan's -80 dBc at ss_cold
+  without changing M2's bias or the common mode. M2 at L = 1 um gave
+  -81.7 dBc but only 0.49 mA and was rejected.
+* Sink headroom. M6 at W = 200 um put sense at 0.72 to 0.78 V, M4 went into
+  triode at the top (VDS 0.05 V at ss_cold), and HD3 was -67.6 to -71.3 dBc.
+  At W = 40 um sense rose to 1.36 to 1.6 V at the bottom at ff_hot and HD3
+  fell to -70 dBc. W = 80 um, L = 0.5 um was the best of those tried.
+* Level shift bends at the edge of the swing. With M4 in an isolated p-well
+  (study copy) V_K varied by only 5 to 14 mV, yet HD3 was -70 to -75 dBc at
+  ff_hot, because sense rose as M6 entered triode and moved M4's drain
+  voltage and the loop current. An ideal cascode on M4 with an ideal loop
+  current gave -86.4 dBc.
+* Loop compensation. A capacitor at sense alone needed more than 3 pF for
+  40 degrees. A 1 pF Miller capacitor from sense to drain with 3.5 pF at sense
+  gives at least 66 degrees at every corner and over the swing.
+* The level follower's gate loaded src in base mode. With M4's gate tied to
+  src the base-mode tone at 39.6875 MHz fell from -86 to -73.4 dBc (tt),
+  because M4's channel formed a nonlinear capacitance of about 0.85 pF on
+  src. A transmission gate now isolates the gate, and M12 holds it off in base
+  mode, which restored -85.6 dBc. A 2 um / 4 um gate switch lagged at 40 MHz
+  (-49.6 dBc in high-frequency mode), 10 / 20 um gave -56.7 dBc and
+  20 / 40 um -70.4 dBc (tt).
+* Loop current at 40 MHz. At 67 uA the level follower's current swung from
+  10 to 138 uA at 39.6875 MHz against the follower's load current of about
+  +-160 uA, with a loop gain of only about 5 there (-63 dBc with the gate on
+  src, -57 dBc through the 10 / 20 um switch). 300 uA with M4 at 150 / 0.5 um
+  reached -70.4 dBc at tt, 250 uA with 300 / 1 um -59 dBc, and 400 uA with
+  200 / 0.5 um -64.8 dBc.
+* Floating level node at the mode change. When the mode turned off, the
+  falling gate of M4 coupled the floating node level to -0.32 V, which put
+  2.11 V across M5 and forward-biased M4's drain by 0.32 V (ff_cold, study
+  transient with hf toggled under the tone). M13 now ties level to vss in base
+  mode and M12 at L = 1 um slows the gate's fall. The same transient then gave
+  at most 1.898 V and 0.041 V at every corner.
+* Mode switch drop. The base-mode static HD3 at ff_hot moves by about 0.07 dB
+  per mV of drain drop (10 mV gave -67.7 dBc, 0 mV -68.4 dBc). M3 is 400 um
+  and M6 is held on in base mode too, which gives 1.3 to 2.9 mV.
+
+The first round held VSD but lost to its own loop at three corners. The
+follower_tone bench (both followers through 1 kOhm and the pad, each src
+loaded with 2.1 pF through 40 Ohm and 0.5 pF) gave these third harmonics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hd3_tone_dbc
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - 39.6875 MHz, high-frequency mode
+     - -71.7
+     - -51.9
+     - -57.2
+     - -49.5
+     - -72.7
+   * - 39.6875 MHz, base mode
+     - -85.6
+     - -80.3
+     - -78.2
+     - -70.8
+     - -88.4
+   * - 9.6875 MHz, high-frequency mode
+     - -81.2
+     - -59.6
+     - -65.5
+     - -54.8
+     - -83.8
+   * - 9.6875 MHz, base mode
+     - -80.8
+     - -76.1
+     - -77.0
+     - -68.0
+     - -82.9
+
+At the bottom of the swing at ff_hot the drain sat at 0.08 to 0.12 V, M6 was
+in deep triode, and the loop gain fell to 20 dB with a 13 MHz crossover. At
+the top at ss_cold M4 had only 0.10 to 0.14 V of VDS. The whole circuit
+agreed: the sfdr deck at 9.6875 MHz in high-frequency mode at ff_hot gave
+52.4 dBc, with the follower's VSD moving from 0.38 to 0.60 V (study copy that
+saves src and the drain).
+
+Core tracking at 39.6875 MHz
+----------------------------
+
+Before any size changed, the core bench ran at 39.6875 MHz with each tracking
+path idealised in turn (study copies, tt / ss_hot, dBc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - extracted
+     - schematic
+   * - as drawn
+     - 61.37 / 60.04
+     - 74.97 / 67.72
+   * - gate held an ideal Vsg below src in track
+     - 70.96 / 63.17
+     - 71.03 / 63.86
+   * - S3 and S7 ten times wider
+     - 57.68 / 55.73
+     - 56.60 / 52.07
+   * - well an ideal copy of src in track, S1 removed
+     - 60.92 / 59.61
+     - 71.67 / 65.76
+   * - S1 ten times wider
+     - 59.93 / 58.27
+     - 63.95 / 65.70
+   * - gate and well both ideal
+     - 76.92 / 64.13
+     - run failed
+   * - switch twice as wide, hold capacitor unchanged
+     - 65.87 / 63.80
+     - 74.28 / 73.52
+   * - OTA tail current doubled
+     - 61.71 / 60.33
+     - not run
+
+The gate path is the largest term. In the extracted core boot_hi lags src by
+87 ps at tt and 155 ps at ss_hot, against 37 and 68 ps on the schematic,
+because Cb's met3 plate carries 81 fF to the substrate and S7 must drive it.
+Removing only that capacitor gave 67.22 / 64.18 dBc.
+
+Wider S3, S7 or S1 made things worse: their junctions and overlaps add
+capacitance to fixed nodes on the gate loop and on the well. S3 three times
+wider gave 60.6 / 58.8 dBc, S7's NMOS three times wider 60.8 / 57.4 dBc. Only
+S7's PMOS helped (twice as wide 65.9 / 65.7 dBc). The same extra PMOS width on
+a phase that opens about 100 ps before trk_b gave 81.3 / 70.6 dBc with 20 um,
+79.1 / 74.9 with 25 um and 74.4 / 80.5 with 30 um. 20 um had the best worst
+corner outside ss_cold and was drawn as M7H on the clock generator's new phase
+trk_hf_b. An OTA tail leg that doubled the current changed these by 0.7 dB or
+less, and extra S3 and S1 fingers were flat or worse in every study run, so
+neither was built.
+
+The early phase costs SFDR at 9.6875 MHz at tt: 75.7 dBc with no lead,
+74.7 dBc with 100 ps and 71.7 dBc with 300 ps (study copy, 20 um). The lead is
+the clock generator's own, 100 to 162 ps over the corners. The first
+schematic of the NOR that makes trk_hf_b took trk_en_b and delayed trk and
+hld_b by about 5 ps at tt, so it now takes trk_b and its own copy of clk_b,
+and base-mode edges move by at most 1.1 ps (clkgen bench, tt).
+
+The off fingers cost base mode. With M7H drawn and the base S7 PMOS at 10 um,
+the core bench in base mode gave 74.45 dBc at ss_cold against 74.84 dBc
+before, because the off device adds about 8 fF to fixed nodes on boot_hi. The
+base S7 PMOS is now 12 um, which gave 76.37 dBc at ss_cold and 82.29 dBc at
+tt (core bench, extracted, ``signoff run signoff/vanth_core.toml``).
+
+The core bench holds src at its tt level (1.0 V) at every corner, so at
+ss_cold the bottom of the swing (0.765 V) sits below that corner's Vboot of
+0.81 V, the gate dips to -110 mV in the bench, and SFDR reads about 61 dBc
+there in either mode. With src at the whole circuit's ss_cold level
+(1.155 V) a study copy gave 66.18 dBc in high-frequency mode against 60.56 dBc
+in base mode.

@@ -11,7 +11,10 @@ reading of the plan and the specification with no simulation. Findings 12 to
 benches were run at three crossings of the specification's ranges, and from a
 reading of the layout, model and fault plan. Finding 20 came from the first
 run on the extracted core, and findings 21 and 22 from the first runs of the
-model bench.
+model bench. Findings 23 to 27 came from a review of the high-frequency mode
+and the drawn macro in the plan, read and calculated against the
+specification with no simulation, after the built design had been measured
+at 19.6875 to 39.6875 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -169,14 +172,14 @@ model bench.
      - serious
      - The core's third harmonic is fitted as a phasor and the comparison runs
        with the model's noise off.
-     - not built yet (``model`` in ``signoff/pending``)
+     - ``model`` bench ``sfdr_error_db`` at tt (model_agreement)
    * - 18
      - The planned model fault (a wider follower current source) moves the
        follower's third harmonic by about 3 dB and cannot fail its row.
      - moderate
      - The slip must cross the model's SFDR row with margin at tt, such as the
        follower's n-well tied to vdd.
-     - not built yet (``model`` in ``signoff/pending``)
+     - finding 22, where that example failed too
    * - 19
      - CI installed Python packages into whichever python3 came first on
        PATH, and the system Python refuses pip.
@@ -211,3 +214,47 @@ model bench.
      - The planted fault is a slip of one digit in the width of the follower's
        current source, which gives 40.3 dBc.
      - ``model_sfdr`` with ``tests/faults/follower_source_width_slip.patch``
+   * - 23
+     - The drain buffer of the 5 V form, a PMOS drain follower whose gate is
+       shifted down from the pin, needs that gate near -0.4 V at ff_hot with
+       the pin at 0.12 V (src 0.585 V, drain 0.155 V).
+     - serious
+     - An NMOS sink under the follower's drain in a loop from src, with every
+       node listed at the bottom of the swing at ff_hot and the top at
+       ss_cold before sizing, and its stability and start-up on the
+       follower's own bench.
+     - ``followers`` bench rows drain_loop_stability and drain_startup at
+       every corner, and the stress rows in high-frequency mode
+   * - 24
+     - Holding VSD lifts src in high-frequency mode by 40 to 70 mV at
+       ss_cold, and a mode-dependent follower or reference current steps
+       Vboot at each toggle.
+     - serious
+     - The follower's and the reference's currents are the same in both
+       modes, and only the drain buffer and the clock generator's phase
+       change with hf.
+     - ``followers`` rows src_top_hf and source_margin_hf at ss_cold, and the
+       mode_change row at every corner
+   * - 25
+     - Wider S3, S7 and S1 serve both modes, and three times the width of S3
+       dumps three times its channel charge on the floating gate node.
+     - serious
+     - Extra width only where the idealised core bench showed a gain, as
+       S7's PMOS fingers on their own phase trk_hf_b that open before trk_b
+       and are off with hf low. Every locked row reruns with hf low.
+     - every locked row in base mode, gate_floor_hf and core_sfdr
+   * - 26
+     - With only the macro listed in ``signoff/vanth.toml`` the drawn half
+       closes the well buffer's loop and the model bench finds no block of
+       its own.
+     - serious
+     - ``signoff/vanth.toml`` keeps the drawn leaves, and the macro gets its
+       own configuration.
+     - not built yet, the drawn macro comes after the high-frequency mode
+   * - 27
+     - The mode's rows add about 2,300 whole-circuit cycles to about 2,350.
+     - moderate
+     - 39.6875 and 9.6875 MHz at every corner, the band's two other tones at
+       tt and ss_hot, longer sweeps as make targets, and the cycle table
+       kept current.
+     - the cycle table and the CI time in the README

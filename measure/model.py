@@ -45,7 +45,7 @@ HF_HALF_TONES = (24.6875e6, 34.6875e6)
 # high-frequency one.
 SWEEP_SAMPLES = 1024
 SWEEP_BINS = (25, 77, 127, 179, 229, 281, 331, 383, 433, 485, 511)
-SWEEP_HIGH_BINS = (641, 769, 897, 1025, 1153, 1281, 1409, 1537, 1665, 1793, 1921, 2047)
+SWEEP_HIGH_BINS = (1025, 1281, 1409, 1537, 1665, 1793, 1921, 2047)
 # The high-frequency set is judged from 20 MHz, so it takes fewer tones below 10 MHz.
 HF_SWEEP_LOW_BINS = (25, 179, 331, 511)
 SWEEP_STEP_PS = 50
