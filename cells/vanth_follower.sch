@@ -133,7 +133,7 @@ LVT, W = 200 um, L = 0.15 um: Vgs of 0.42 to 0.65 V over
 the corners, so drain stays 0.17 V above vss at the bottom
 at ff_hot. Body on its source in its own p-well (deep
 n-well), which flattens Vgs across the swing. A wider one
-loads level_gate more and lost 1 to 3 dB at 40 MHz.} 340 145 0 0 0.15 0.15 {}
+loads level_gate more: 280 um lost 2.7 dB at 40 MHz at ff_hot.} 340 145 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M6
 W=300
 L=0.15
@@ -299,9 +299,10 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=lM11t lab=src}
 C {devices/lab_pin.sym} 420 330 0 1 {name=lM11u lab=level_gate}
 C {devices/lab_pin.sym} 420 300 0 1 {name=lM11b lab=src}
 T {Gate switch for M4. PMOS only, LVT, well on src, so its
-resistance barely moves with the swing; with an NMOS half
-or a well at vdd the switch cost 3 to 20 dB at 40 MHz.
-Wider ones load src more, so 14 um.} 340 345 0 0 0.15 0.15 {}
+resistance moves little with the swing. A well at vdd cost
+2.8 dB at ff_hot and 5 dB at ff_cold at 40 MHz, and an NMOS
+half 5 to 14 dB at tt, ss_hot and ff_cold. Wider ones load
+src more, so 14 um.} 340 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M12
 W=1
 L=1
