@@ -915,6 +915,98 @@ agreed: the sfdr deck at 9.6875 MHz in high-frequency mode at ff_hot gave
 52.4 dBc, with the follower's VSD moving from 0.38 to 0.60 V (study copy that
 saves src and the drain).
 
+Drain buffer: second round
+--------------------------
+
+The second round kept the loop's form and changed four things, each against
+a measured term (follower_tone and followers benches, schematic, and study
+copies under build/).
+
+* The gate switch was the main 40 MHz term. Driving M4's gate from an ideal
+  copy of src took ss_cold from -65.6 to -78.3 dBc at 9.6875 MHz and tt from
+  about -75 to -89.5 dBc at 39.6875 MHz. With src from 0.92 to 1.42 V at
+  ss_cold the switch's NMOS half was off and its PMOS half, with the well at
+  vdd, was weak at the bottom of the swing, so M4's gate lagged src
+  nonlinearly. The switch is now one LVT PMOS (M11, 14 um) with its well on
+  src. A well at vdd cost 2.8 dB at ff_hot and 5 dB at ff_cold, adding the
+  NMOS half back cost 5 to 14 dB, and wider switches (40 to 160 um) loaded src
+  with their channel and were worse. In base mode M16 drives M11's gate to
+  src, because a gate at vdd accumulated against src cost 0.05 to 0.08 dB.
+* The level shift gives headroom at both ends. M4's drain at sense, one Vgs of
+  M6 high, had left M4 0.10 to 0.14 V at the top at ss_cold, and an NMOS
+  follower from level to sense sat near 1.55 V and pushed M7 out of
+  saturation. R1 (res_high_po, bypassed by C2 and fed by M14) lifts level only
+  0.17 to 0.36 V above sense, which leaves M4 at least 0.09 V and M7 0.27 V
+  over Vdsat. R1 trades ss_hot against ff_hot: l = 10 um gave -78.6 dBc at
+  ss_hot but -71.6 dBc at ff_hot at 39.6875 MHz, l = 16 um -76.3 dBc at
+  ss_hot, and l = 12 um is kept.
+* M4's body is on its own source, which flattens V_K. With the body on vss
+  its Vgs rose about 70 mV across the swing, and in an ideal study at ff_hot a
+  0.16 V/V slope of VSD cost 7 dB at 9.6875 MHz. With the body on its source
+  VSD moves 6 to 13 mV. M4 therefore needs its own p-well in a deep n-well
+  when the follower is drawn.
+* The sink M6 is 300 / 0.15 um, with about 0.09 V Vdsat, so it stays
+  saturated with the drain at 0.175 V at the bottom at ff_hot.
+
+Three failures were met and fixed on the way. With C1 returned to vss, level
+lagged the drain by up to 0.53 V during the supply ramp and forward-biased
+M4's p-well, so C1 now returns to vdd and level rises with the supply. At the
+toggle from high-frequency to base mode at ff_cold, M4 pulled level down
+before its gate discharged and C2 dragged sense to -0.17 V, 2.07 V across M9,
+so M9 is now 10 um. With M13 tying level to vss while M9 held sense at vdd,
+R1 drew current in base mode, so M13 is now a PMOS to vdd. A toggle study at
+every corner, starting in each mode, then gave at most 1.923 V (M4, drain to
+gate, ff_cold) and 0.285 V of forward bias (M11's drain to its well during
+start-up at ss_cold).
+
+One more trap was met in the study copies. signoff appends the corner's
+``.param vdd`` at the end of run.sp, so a deck body copied out of the tt run
+ran every corner at 1.8 V. Every figure here was rerun without those lines and
+agrees with ``signoff sim``.
+
+.. list-table:: follower_tone, hd3_tone_dbc, second round
+   :header-rows: 1
+
+   * - tone and mode
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - 39.6875 MHz, high-frequency mode
+     - -88.8
+     - -86.5
+     - -77.9
+     - -72.6
+     - -91.6
+   * - 39.6875 MHz, base mode
+     - -85.6
+     - -80.5
+     - -78.3
+     - -70.9
+     - -88.2
+   * - 9.6875 MHz, high-frequency mode
+     - -81.9
+     - -73.7
+     - -78.6
+     - -75.8
+     - -83.6
+   * - 9.6875 MHz, base mode
+     - -80.8
+     - -76.1
+     - -77.1
+     - -68.1
+     - -82.9
+
+High-frequency mode is still 0.4 dB behind base mode at ss_hot at
+39.6875 MHz and 2.4 dB behind at ss_cold at 9.6875 MHz. An ideal drain
+buffer in a study copy shows both at or past the floor of any buffer that
+follows src: at ss_cold and 9.6875 MHz it gave -72.4 dBc with V_K = 0.35 V up
+to -75.1 dBc with 1.0 V, because the current source M2 sits near its knee,
+and at ss_hot and 39.6875 MHz -78.0 to -76.2 dBc for V_K from 0.25 to 0.55 V.
+An ideal drain held at vin + 0.45 V instead gave -89.0 dBc at ss_hot, so a
+buffer whose drain follows the follower's input is the next direction.
+
 Core tracking at 39.6875 MHz
 ----------------------------
 
