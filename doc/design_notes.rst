@@ -1079,3 +1079,39 @@ ss_cold the bottom of the swing (0.765 V) sits below that corner's Vboot of
 there in either mode. With src at the whole circuit's ss_cold level
 (1.155 V) a study copy gave 66.18 dBc in high-frequency mode against 60.56 dBc
 in base mode.
+
+Base-mode settling with the off fingers
+---------------------------------------
+
+With M7H drawn and the base S7 PMOS at 12 um, the settle bench in base mode
+gave 0.240 mV at ff_hot against 0.166 mV before (whole circuit, extracted
+core, ``signoff sim signoff/vanth.toml settle --corner ff_hot``), which leaves
+0.010 mV to the settling row. Study copies on the schematic core located the
+cause (settle bench, ff_hot, base mode).
+
+.. list-table::
+   :header-rows: 1
+
+   * - base S7 PMOS
+     - M7H
+     - error_mv
+   * - 10 um
+     - none (the core before the mode)
+     - 0.133
+   * - 10 um
+     - 1.68 um
+     - 0.150
+   * - 12 um
+     - 1.68 um
+     - 0.160
+   * - 10 um
+     - 20 um
+     - 0.205
+   * - 12 um
+     - 20 um
+     - 0.214
+
+The off fingers carry most of it. Their junctions and overlaps on boot_hi
+charge to vdd in hold and to src in track, so they take a signal-dependent
+charge from Cb, which adds to the bootstrap's memory after the full-scale
+step.
