@@ -1203,7 +1203,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 2200 0 0 {name=lMF1g lab=clk_hf_b}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=lMF1g lab=clk_hf_late_b}
 C {devices/lab_pin.sym} 20 2170 0 1 {name=lMF1d lab=vdd}
 C {devices/lab_pin.sym} 20 2230 0 1 {name=lMF1s lab=trk_hf_mid}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=lMF1b lab=vdd}
@@ -1239,7 +1239,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 2360 0 0 {name=lMF3g lab=clk_hf_b}
+C {devices/lab_pin.sym} -20 2360 0 0 {name=lMF3g lab=clk_hf_late_b}
 C {devices/lab_pin.sym} 20 2330 0 1 {name=lMF3d lab=trk_hf_en}
 C {devices/lab_pin.sym} 20 2390 0 1 {name=lMF3s lab=vss}
 C {devices/lab_pin.sym} 20 2360 0 1 {name=lMF3b lab=vss}
@@ -1263,11 +1263,11 @@ C {devices/lab_pin.sym} 140 2390 0 1 {name=lMF4s lab=vss}
 C {devices/lab_pin.sym} 140 2360 0 1 {name=lMF4b lab=vss}
 T {trk_hf_en is high in track after trk_b has
 fallen. It takes the end of track from its own
-copy of clk_b, four stages ahead of trk_b, so
-trk_hf_b rises before trk_b. trk_b, not
-trk_en_b, so the latch keeps its load. The
-early input is at the top of the PMOS stack,
-so MF2 discharges the stack node.} -30 2410 0 0 0.18 0.18 {}
+three inverters, so trk_hf_b is five stages
+from clk like trk_b and rises just before it.
+trk_b, not trk_en_b, so the latch keeps its
+load. The early input is at the top of the
+PMOS stack, so MF2 discharges the stack node.} -30 2410 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2200 0 0 {name=MF5
 W=10
 L=0.15
@@ -1383,3 +1383,81 @@ C {devices/lab_pin.sym} 820 2310 0 1 {name=lMF10s lab=vss}
 C {devices/lab_pin.sym} 820 2280 0 1 {name=lMF10b lab=vss}
 T {Own copy of the first stage, so
 clk_b keeps its load.} 770 2330 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2200 0 0 {name=MF11
+W=1
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 2200 0 0 {name=lMF11g lab=clk_hf_b}
+C {devices/lab_pin.sym} 1120 2170 0 1 {name=lMF11d lab=vdd}
+C {devices/lab_pin.sym} 1120 2230 0 1 {name=lMF11s lab=clk_hf}
+C {devices/lab_pin.sym} 1120 2200 0 1 {name=lMF11b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2280 0 0 {name=MF12
+W=0.5
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 2280 0 0 {name=lMF12g lab=clk_hf_b}
+C {devices/lab_pin.sym} 1120 2250 0 1 {name=lMF12d lab=clk_hf}
+C {devices/lab_pin.sym} 1120 2310 0 1 {name=lMF12s lab=vss}
+C {devices/lab_pin.sym} 1120 2280 0 1 {name=lMF12b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2200 0 0 {name=MF13
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 2200 0 0 {name=lMF13g lab=clk_hf}
+C {devices/lab_pin.sym} 1320 2170 0 1 {name=lMF13d lab=vdd}
+C {devices/lab_pin.sym} 1320 2230 0 1 {name=lMF13s lab=clk_hf_late_b}
+C {devices/lab_pin.sym} 1320 2200 0 1 {name=lMF13b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2280 0 0 {name=MF14
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 2280 0 0 {name=lMF14g lab=clk_hf}
+C {devices/lab_pin.sym} 1320 2250 0 1 {name=lMF14d lab=clk_hf_late_b}
+C {devices/lab_pin.sym} 1320 2310 0 1 {name=lMF14s lab=vss}
+C {devices/lab_pin.sym} 1320 2280 0 1 {name=lMF14b lab=vss}
+T {Delay to the end of track. The long first
+stage sets trk_hf_b about 36 ps ahead of
+trk_b at ss_hot. A longer lead leaves the
+gate on the base S7 alone as the sample is
+taken, and a lead near zero leaves the
+fingers' channel charge on Cb.} 1070 2330 0 0 0.18 0.18 {}
