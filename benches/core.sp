@@ -12,7 +12,7 @@ VANTH core: both sampling cores, 64-sample coherent record
 .param trk_rise=736p trk_fall=379p trk_b_fall=693p trk_b_rise=367p
 .param hld_fall=386p hld_rise=683p hld_b_rise=467p hld_b_fall=643p
 .param well_b_rise=893p well_b_fall=1288p
-.param trk_hf_b_fall=1026p trk_hf_b_rise=336p
+.param trk_hf_b_fall=1026p trk_hf_b_rise=341p
 
 * Take the bias currents from the bias bench at tt (ibias_ua, irefa_ua).
 .param ibias=25.04u iref=204.56u

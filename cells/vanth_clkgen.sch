@@ -1385,7 +1385,7 @@ T {Own copy of the first stage, so
 clk_b keeps its load.} 770 2330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 2200 0 0 {name=MF11
 W=1
-L=0.3
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1403,7 +1403,7 @@ C {devices/lab_pin.sym} 1120 2230 0 1 {name=lMF11s lab=clk_hf}
 C {devices/lab_pin.sym} 1120 2200 0 1 {name=lMF11b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 2280 0 0 {name=MF12
 W=0.5
-L=0.3
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1455,9 +1455,49 @@ C {devices/lab_pin.sym} 1280 2280 0 0 {name=lMF14g lab=clk_hf}
 C {devices/lab_pin.sym} 1320 2250 0 1 {name=lMF14d lab=clk_hf_late_b}
 C {devices/lab_pin.sym} 1320 2310 0 1 {name=lMF14s lab=vss}
 C {devices/lab_pin.sym} 1320 2280 0 1 {name=lMF14b lab=vss}
-T {Delay to the end of track. The long first
-stage sets trk_hf_b about 36 ps ahead of
-trk_b at ss_hot. A longer lead leaves the
-gate on the base S7 alone as the sample is
-taken, and a lead near zero leaves the
-fingers' channel charge on Cb.} 1070 2330 0 0 0.18 0.18 {}
+T {Delay to the end of track, so trk_hf_b
+leads trk_b by 19 to 39 ps over the corners.
+A longer lead leaves the gate on the base S7
+alone as the sample is taken, and a lead
+near zero leaves the fingers' channel
+charge on Cb.} 1070 2330 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=MF15
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 2200 0 0 {name=lMF15g lab=clk_hf}
+C {devices/lab_pin.sym} 1520 2170 0 1 {name=lMF15d lab=vss}
+C {devices/lab_pin.sym} 1520 2230 0 1 {name=lMF15s lab=vss}
+C {devices/lab_pin.sym} 1520 2200 0 1 {name=lMF15b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2280 0 0 {name=MF16
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 2280 0 0 {name=lMF16g lab=clk_hf}
+C {devices/lab_pin.sym} 1520 2250 0 1 {name=lMF16d lab=vdd}
+C {devices/lab_pin.sym} 1520 2310 0 1 {name=lMF16s lab=vdd}
+C {devices/lab_pin.sym} 1520 2280 0 1 {name=lMF16b lab=vdd}
+T {Gate load on clk_hf. It sets the
+lead, and without it the minimum
+inverter's output is kicked 0.27 V past
+the rails by its input edge.} 1470 2330 0 0 0.18 0.18 {}
