@@ -1456,7 +1456,7 @@ C {devices/lab_pin.sym} 1320 2250 0 1 {name=lMF14d lab=clk_hf_late_b}
 C {devices/lab_pin.sym} 1320 2310 0 1 {name=lMF14s lab=vss}
 C {devices/lab_pin.sym} 1320 2280 0 1 {name=lMF14b lab=vss}
 T {Delay to the end of track, so trk_hf_b
-leads trk_b by 19 to 39 ps over the corners.
+leads trk_b by 20 to 40 ps at every corner.
 A longer lead leaves the gate on the base S7
 alone as the sample is taken, and a lead
 near zero leaves the fingers' channel
