@@ -363,3 +363,27 @@ C {devices/lab_pin.sym} 1520 300 0 1 {name=lM16b lab=src}
 T {Ties M11's gate to src in base mode rather than to vdd, so
 M11's gate is not accumulated against src and base mode
 keeps its figures.} 1440 345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=M17
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=lM17g lab=hf_on}
+C {devices/lab_pin.sym} 1820 270 0 1 {name=lM17t lab=vdd}
+C {devices/lab_pin.sym} 1820 330 0 1 {name=lM17u lab=switch_gate}
+C {devices/lab_pin.sym} 1820 300 0 1 {name=lM17b lab=vdd}
+T {Weak pull-up on M11's gate in base mode, about 1 uA.
+While vdd ramps, src sits near 0.1 V and M16 is off, so M11's
+gate floated at src and its leakage into M12 pulled src low
+enough that the hold edge took the gate node to -1.5 mV at
+ff_hot. With this device M11's gate sits 50 mV above src there.
+Once src is up, M16 holds the gate within a few mV of src.} 1740 345 0 0 0.15 0.15 {}
