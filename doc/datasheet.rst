@@ -37,6 +37,19 @@ and well_b (S2). One bias cell, a res_high_po reference of 25 uA with no
 self-biased loop, gives vbp for the follower current sources, vbn for the OTA
 tails and a 200 uA sink for each half's reference diode.
 
+The pin hf selects one of two modes. In base mode (hf low) the follower's
+drain sits at vss through an NMOS that is on, which is the design of the
+specification, and every locked row judges it. In high-frequency mode
+(hf high), for 20 to 40 MHz inputs sampled at 20 MS/s in the third and fourth
+Nyquist zones, a drain buffer holds each follower's drain a constant voltage
+below src, so the follower's VSD barely moves with the signal. The buffer
+is a loop. An LVT NMOS level follower from src, with its body on its own
+source, sets the drain, and an NMOS sink under the drain closes the loop. S7
+gains 20 um of PMOS fingers on their own phase, trk_hf_b, which the clock
+generator drives only in high-frequency mode, so the switch's gate follows src
+faster. The follower's current and the reference current are the same in
+both modes, so Vboot does not step when hf changes.
+
 The switch, bootstrap, well buffer and hold capacitor of one half are drawn as
 one cell, vanth_core (112.7 um by 127.7 um). Its source and drain stripes
 couple src to the held output by 9.9 fF, so each core also carries a drawn
@@ -53,6 +66,7 @@ Ports
 
    "vinp, vinn", "input", "differential input pins, after the off-chip 1 kOhm per side"
    "clk", "input", "sampling clock, high to track, low to hold, CMOS levels"
+   "hf", "input", "mode, low for base mode and high for high-frequency mode, CMOS levels, may change at any time"
    "outp, outn", "output", "held differential output, valid from t_valid after clk falls until clk rises"
    "vdd", "supply", "1.71 to 1.89 V"
    "vss", "supply", "ground"
@@ -231,37 +245,40 @@ core. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
    :widths: 18, 16, 16, 12, 14, 24
 
    "function_typical", "0.8 to 1.0 V/V", "0.943", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
-   "function", "0.8 to 1.0 V/V", "0.937 to 0.946", "ff_hot, ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
-   "sfdr", "at least 64 dBc", "69.8 dBc", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "sfdr_mismatch", "at least 64 dBc", "78.1 dBc", "tt, worst of 10 samples", "extracted core", "``signoff run signoff/vanth.toml``"
-   "sfdr_stretch", "at least 72 dBc", "69.8 dBc, missed", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "thd", "at most -68 dB", "-83.5 dB", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
-   "settling", "at most 0.25 mV", "0.173 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "function", "0.8 to 1.0 V/V", "0.937 to 0.947", "ff_hot, ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr", "at least 64 dBc", "69.2 dBc", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr_mismatch", "at least 64 dBc", "77.2 dBc", "tt, worst of 10 samples", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr_stretch", "at least 72 dBc", "69.2 dBc, missed", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "thd", "at most -68 dB", "-82.2 dB", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
+   "settling", "at most 0.25 mV", "0.241 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "device_voltage", "at most 1.98 V", "1.969 V", "ff_cold", "extracted core", "``signoff run signoff/vanth.toml``"
-   "junction_forward", "at most 0.3 V", "0.257 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
+   "junction_forward", "at most 0.3 V", "0.253 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
    "gate_floor", "at least 0 V", "0 V", "every corner", "extracted core", "``signoff run signoff/vanth.toml``"
-   "bootstrap_startup", "at most 2 %", "0.154 %", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "noise", "at most 110 uV rms", "74.4 uV rms (estimate)", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "power", "at most 12.5 mW", "4.73 mW", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
-   "well_buffer_stability", "at least 60 deg", "89.3 deg", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "gate_floor_running", "at least 0 V", "0.059 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
+   "bootstrap_startup", "at most 2 %", "0.155 %", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "noise", "at most 110 uV rms", "74.3 uV rms (estimate)", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "power", "at most 12.5 mW", "4.74 mW", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
+   "well_buffer_stability", "at least 60 deg", "89.2 deg", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "output_valid", "at most 0.12 mV", "0.0022 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "phase_chain", "at most 4.5 ns", "3.04 ns", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "model_agreement", "at most 3 dB", "0.70 dB", "tt", "model against extracted core", "``signoff run signoff/vanth.toml``"
-   "model_sweep (stretch)", "at least 66 dBc", "77.47 dBc", "tt, 9.98 MHz", "model", "``signoff run signoff/vanth.toml``"
-   "model_sfdr", "at least 64 dBc", "77.65 dBc", "tt", "model", "``signoff run signoff/vanth.toml``"
-   "core_sfdr", "at least 64 dBc", "74.8 dBc", "ss_cold", "extracted core", "``signoff run signoff/vanth_core.toml``"
+   "model_agreement", "at most 3 dB", "0.45 dB", "tt", "model against extracted core", "``signoff run signoff/vanth.toml``"
+   "model_sweep (stretch)", "at least 66 dBc", "76.87 dBc", "tt, 9.98 MHz", "model", "``signoff run signoff/vanth.toml``"
+   "model_sfdr", "at least 64 dBc", "77.03 dBc", "tt", "model", "``signoff run signoff/vanth.toml``"
+   "core_sfdr", "at least 64 dBc", "76.2 dBc", "ss_cold", "extracted core", "``signoff run signoff/vanth_core.toml``"
 
 SFDR and THD use a 64-sample coherent record at 20 MS/s with a full-scale
 tone at 9.6875 MHz and 1.5625 MHz. THD, power and the mismatch run are rows at
 tt alone, and noise at ss_hot alone. The gate_floor figure of 0 V is the
 all-zero state at t = 0, before the supply ramps. After the ramp the gate
-stays at or above 57 mV at every corner (previous section). The largest
+stays at or above 59 mV at every corner (gate_floor_running). The largest
 terminal voltage at ff_cold is on S3, from the gate node to its body.
 
-The stretch row of 72 dBc is missed at ff_hot with 69.8 dBc. The third
+The stretch row of 72 dBc is missed at ff_hot with 69.2 dBc. The third
 harmonic sets SFDR at every corner, and at ff_hot it comes mainly from the
 input follower's own output conductance at 125 C. A DC sweep of both followers
-gives a static third-order term of -68.4 dBc there. The stretch row gates
+gives a static third-order term of -68.3 dBc there. High-frequency mode
+removes that term (91.9 dBc at ff_hot, next section), so use it where the
+72 dBc matters at ff_hot. The stretch row gates
 nothing, and the case stays on the pending list.
 
 The figures at every corner are these.
@@ -270,17 +287,86 @@ The figures at every corner are these.
    :header: "figure", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
    :widths: 26, 10, 10, 10, 10, 10
 
-   "SFDR at 9.6875 MHz (dBc)", "78.4", "82.4", "74.2", "69.8", "81.1"
-   "core SFDR at 9.6875 MHz (dBc)", "81.9", "74.8", "79.8", "87.6", "83.0"
-   "settling error (mV)", "0.101", "0.105", "0.079", "0.173", "0.093"
-   "largest terminal voltage (V)", "1.871", "1.800", "1.780", "1.953", "1.969"
-   "largest forward bias (V)", "0.144", "0.257", "0.130", "0.063", "0.136"
-   "power (mW)", "4.73", "3.55", "3.60", "6.11", "6.24"
-   "well buffer phase margin (deg)", "93.0", "100.9", "95.2", "89.3", "89.9"
+   "SFDR at 9.6875 MHz (dBc)", "77.5", "80.1", "72.9", "69.2", "81.0"
+   "core SFDR at 9.6875 MHz (dBc)", "82.6", "76.2", "81.1", "87.3", "82.4"
+   "settling error (mV)", "0.102", "0.111", "0.083", "0.241", "0.092"
+   "largest terminal voltage (V)", "1.884", "1.835", "1.797", "1.956", "1.969"
+   "largest forward bias (V)", "0.176", "0.253", "0.125", "0.088", "0.208"
+   "power (mW)", "4.74", "3.55", "3.61", "6.15", "6.25"
+   "well buffer phase margin (deg)", "92.9", "100.8", "95.1", "89.2", "89.8"
 
 The core bench drives both cores from the bench through the follower's output
 resistance, with the clock generator's phase timing and the bias currents at
 tt from ideal sources, so core_sfdr judges the drawn core alone.
+
+High-frequency mode
+-------------------
+
+Drive hf high to sample 20 to 40 MHz inputs at 20 MS/s, for example the
+third and fourth Nyquist zones of an ultrasonic burst. Keep hf low for inputs
+up to Nyquist, where base mode is the specified design.
+
+.. csv-table::
+   :header: "", "base mode", "high-frequency mode"
+   :widths: 26, 30, 30
+
+   "hf", "low", "high"
+   "follower's drain", "at vss through the mode switch (1.8 mV at most)", "held a constant voltage below src by the drain buffer"
+   "S7", "base fingers (12 um PMOS)", "base fingers and 20 um more on trk_hf_b"
+   "follower and reference current", "0.89 mA and 0.20 mA per half at tt", "the same"
+   "power at tt", "4.74 mW", "5.82 mW"
+   "use", "0 to 10 MHz, the specification's rows", "20 to 40 MHz, and 10 MHz where 72 dBc is needed at ff_hot"
+
+The figures in high-frequency mode are these (``signoff run
+signoff/vanth.toml``, rows with hf = 1, extracted core). Bold figures miss
+their limit and stand in the project's pending list.
+
+.. csv-table::
+   :header: "figure", "limit", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
+   :widths: 30, 14, 9, 9, 9, 9, 9
+
+   "SFDR at 39.6875 MHz (dBc)", "at least 64", "72.5", "66.0", "65.9", "68.8", "72.9"
+   "SFDR at 29.6875 MHz (dBc)", "at least 64", "70.4", "", "71.9", "", ""
+   "SFDR at 19.6875 MHz (dBc)", "at least 64", "78.6", "", "70.5", "", ""
+   "SFDR at 9.6875 MHz (dBc)", "at least 72", "76.8", "**71.4**", "75.8", "91.9", "75.5"
+   "SFDR at 39.6875 MHz, worst of 10 mismatch samples (dBc)", "at least 64", "72.1", "", "", "", ""
+   "settling error (mV)", "at most 0.25", "0.110", "0.110", "0.069", "**0.265**", "0.103"
+   "largest terminal voltage (V)", "at most 1.98", "1.884", "1.832", "1.797", "1.956", "1.970"
+   "largest forward bias (V)", "at most 0.3", "**0.444**", "**0.548**", "**0.391**", "0.124", "**0.466**"
+   "lowest gate after the supply ramp (V)", "at least 0", "0.080", "0.079", "0.082", "0.098", "0.082"
+   "Cb at cycle 10 against cycle 40 (%)", "at most 2", "0.065", "0.054", "0.156", "0.160", "0.025"
+
+Tones above Nyquist are read from their alias. 39.6875 MHz is bin 127 of the
+64-sample record and folds to bin 1, with its second and third harmonics in
+bins 2 and 3. 29.6875 MHz folds to bin 31 and 19.6875 MHz to bin 1.
+
+Three figures miss. At ss_cold and 9.6875 MHz the follower's current source
+sits near its knee, and no drain buffer that follows src recovers the base
+mode's figure there (design notes). At ff_hot the settling error is 0.265 mV,
+of which the off S7 fingers cost base mode most of the same margin. The
+largest forward bias is on the drain buffer's level follower, body to drain,
+for about 20 ns after the supply ramp while the buffer's loop starts, so
+power up with hf low where that matters, and raise hf once the supply has
+settled.
+
+**Mode change.** hf may change at any time, also while a tone runs. The held
+samples from the fourth rising edge of clk after hf changes agree with a run
+that stayed in the new mode within 0.018 mV at every corner in both
+directions (mode_change row, 9.6875 MHz full-scale tone). The follower's and
+the reference's currents do not change with the mode, so Vboot does not step.
+
+**Top of the swing.** Holding VSD raises the follower's VSG a little, so src
+tops out at 1.418 V at ss_cold in high-frequency mode against 1.391 V in base
+mode, and the current source keeps 0.154 V above its Vdsat there (followers
+bench, src_top_hf and source_margin_hf rows). Both stay within the
+specification's 1.51 V and the plan's 0.1 V. The follower's gain rises from
+0.950 to 0.984 at tt (model bench's DC sweep), because the drain no longer
+modulates the follower's current.
+
+**Drain buffer.** Its loop keeps 70.3 degrees of phase margin or more at
+every corner over the swing, and the drain settles within 1 % of its final
+VSD 15 to 38 ns after the supply ramp (followers bench). In base mode the
+mode switch holds the drain 0.84 to 1.77 mV above vss.
 
 Typical curves
 --------------
@@ -300,9 +386,11 @@ about 3.7 mV (-0.8 % of the step), and it is 0.101 mV at the sample.
 
 .. image:: sfdr_sweep.png
 
-SFDR against input frequency at tt (``make sweep``): the model's
-1024-sample sweep, and the sfdr bench with the extracted core at 2.8125,
-6.5625 and 9.6875 MHz.
+SFDR against input frequency at tt in both modes (``make sweep``): the
+model's 1024-sample sweeps of both parameter sets to 40 MHz, the sfdr bench
+in base mode at 2.8125, 6.5625 and 9.6875 MHz, and the sfdr_hf bench in
+high-frequency mode at 9.6875, 19.6875, 29.6875 and 39.6875 MHz, all with the
+extracted core.
 
 .. image:: vanth_core_layout.png
 
@@ -355,13 +443,18 @@ extracted core. The figures below are from that run.
    :widths: 16, 16, 60
 
    "VCM", "0.37 V", "the bench frame's common mode"
-   "A0, A1", "0.9994 V, 0.9499", "DC sweep of one follower, projected on a full-scale sine"
-   "A2, A3", "0.00133 /V, -0.00554 /V^2", "the same sweep (third harmonic -80.8 dBc)"
-   "TAU", "1.113 ns", "Elmore delay of a 5 mV step on both pins, in track"
-   "PED_OFFSET, PED_GAIN", "19.3 mV, -0.795 %", "held against tracked values at five DC levels"
-   "P3", "+0.00158 /V^2", "the cubic of held against tracked values at the same levels"
-   "Q3, R3", "5.59e-11 s/V^2, 1.11e-18 s^2/V^2", "both halves at 4.6875 and 7.8125 MHz, less the follower's static term"
-   "NOISE_RMS", "68.7 uV", "the noise bench at tt (an estimate from .noise)"
+   "A0, A1", "0.9996 V, 0.9499", "DC sweep of one follower, projected on a full-scale sine"
+   "A2, A3", "0.00123 /V, -0.00581 /V^2", "the same sweep"
+   "TAU", "1.117 ns", "Elmore delay of a 5 mV step on both pins, in track"
+   "PED_OFFSET, PED_GAIN", "19.4 mV, -0.755 %", "held against tracked values at five DC levels"
+   "P3", "+0.00105 /V^2", "the cubic of held against tracked values at the same levels"
+   "Q3, R3", "4.60e-11 s/V^2, 1.13e-18 s^2/V^2", "both halves at 4.6875 and 7.8125 MHz, less the follower's static term"
+   "NOISE_RMS", "68.6 uV", "the noise bench at tt (an estimate from .noise)"
+
+In high-frequency mode the bench fits a second set the same way with hf high.
+Its follower is the cascoded one (A1 0.9842, A3 -0.00495 /V^2), and its core
+terms come from both halves at 34.6875 and 37.8125 MHz (Q3 and R3 in
+``fit_hf.txt`` of the run). Pass the set that matches hf to the model.
 
 The pedestal's static cubic (P3) has the opposite sign to the follower's, so
 at low frequency the held samples are more linear than the follower alone.
@@ -375,9 +468,18 @@ driving the core, because a linear resistor in its place gave a third harmonic
    :header: "row", "limit", "figure", "run"
    :widths: 20, 18, 30, 30
 
-   "model_agreement", "at most 3 dB", "0.70 dB (model 77.65 dBc, transistors 78.35 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
-   "model_sfdr", "at least 64 dBc", "77.65 dBc", "model bench, tt"
-   "model_sweep (stretch)", "at least 66 dBc", "77.47 dBc at 9.98 MHz", "model bench, tt, 1024-sample records from 0.49 to 9.98 MHz"
+   "model_agreement", "at most 3 dB", "0.45 dB (model 77.03 dBc, transistors 77.49 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
+   "model_agreement_hf", "at most 3 dB", "1.10 dB (model 71.39 dBc, transistors 72.50 dBc)", "model bench, tt, high-frequency set, 64 samples at 39.6875 MHz"
+   "model_sfdr", "at least 64 dBc", "77.03 dBc", "model bench, tt"
+   "model_sweep (stretch)", "at least 66 dBc", "76.87 dBc at 9.98 MHz", "model bench, tt, 1024-sample records from 0.49 to 9.98 MHz"
+
+The bench also sweeps both sets to 40 MHz in 1024-sample records. The worst
+of the high-frequency set from 20 to 40 MHz is 71.36 dBc (sweep_hf_sfdr_dbc).
+In that mode the transistors' third harmonic is not monotonic in frequency
+(78.6, 70.4 and 72.5 dBc at 19.6875, 29.6875 and 39.6875 MHz), and the model
+is 1.8 dB pessimistic at 19.6875 MHz and 3.2 dB optimistic at 29.6875 MHz
+(design notes), so use the model for trends in that band and the transistor
+figures for margins.
 
 9.6875 MHz lies outside the fit, so model_agreement is a prediction. The sfdr
 bench at two more tones checks the model across the band (``make sweep``,
@@ -388,9 +490,9 @@ tones on the same 64-sample record.
    :header: "tone", "transistors (sfdr bench)", "model (64 samples)", "difference"
    :widths: 16, 24, 24, 16
 
-   "2.8125 MHz", "83.07 dBc", "82.53 dBc", "-0.54 dB"
-   "6.5625 MHz", "79.98 dBc", "80.09 dBc", "+0.11 dB"
-   "9.6875 MHz", "78.35 dBc", "77.65 dBc", "-0.70 dB"
+   "2.8125 MHz", "@T28@ dBc", "81.28 dBc", "@D28@ dB"
+   "6.5625 MHz", "@T65@ dBc", "79.22 dBc", "@D65@ dB"
+   "9.6875 MHz", "77.49 dBc", "77.03 dBc", "-0.46 dB"
 
 The model covers the third harmonic, the tracking pole, the pedestal and
 white noise per sample. It does not cover the fifth and higher harmonics, the

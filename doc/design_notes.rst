@@ -1115,3 +1115,176 @@ The off fingers carry most of it. Their junctions and overlaps on boot_hi
 charge to vdd in hold and to src in track, so they take a signal-dependent
 charge from Cb, which adds to the bootstrap's memory after the full-scale
 step.
+
+Core bench against the whole circuit at ss_hot
+----------------------------------------------
+
+With the first S7 fingers the core bench gave 70.4 dBc at ss_hot at
+39.6875 MHz in high-frequency mode, but the whole circuit gave 61.2 dBc
+(study copy with the follower held in base mode, extracted core). The core
+bench drives the phases with tt timing, holds src at its tt level and takes
+the bias currents at tt. Each of these was moved to its ss_hot value in turn
+(core bench, ss_hot, 39.6875 MHz, high-frequency mode, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change from the committed core bench
+     - SFDR (dBc)
+   * - none (tt timing)
+     - 70.4
+   * - ss_hot clock timing
+     - 79.3
+   * - and src at the whole circuit's level and swing (0.918 V, 0.207 V)
+     - 69.4
+   * - and the ss_hot bias currents (ibias 19.76 uA, iref 162.9 uA)
+     - 65.6
+   * - and an ideal well buffer
+     - 65.2
+   * - iref back at tt, ibias at ss_hot
+     - 69.8
+
+The follower's own third harmonic on src at ss_hot is -81.7 dBc, and the
+ideal well buffer changed nothing. The lower src level and the lower Vboot
+that the smaller reference current gives make the core far more sensitive to
+the gate's tracking, and the lead of trk_hf_b over trk_b decides how much of
+that reaches the sample. trk_hf_b came three stages from clk against trk_b's
+five, so it led by 100 to 166 ps, and during the lead the gate rides on the
+base S7 alone just before the sample. A sweep of the lead on the core bench
+at ss_hot (whole circuit's level and bias) gave 66.0, 69.1, 68.0, 65.6 and
+64.7 dBc at 0, 30, 60, 162 and 250 ps.
+
+The attempts on the whole circuit (ss_hot, 39.6875 MHz, high-frequency mode,
+follower in base mode, extracted core unless marked) were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - lead (ps)
+     - SFDR (dBc)
+   * - first round
+     - 166
+     - 61.19
+   * - first round, schematic core
+     - 162
+     - 68.08
+   * - M7H at 40 um, drawn and extracted
+     - 126
+     - 62.21
+   * - M7H at 80 um, schematic core
+     - 53
+     - 59.19
+   * - two more minimum inverters on trk_hf_b's end of track
+     - 95
+     - 62.32
+   * - the same at half the width
+     - 64
+     - 63.75
+   * - the first of them at L = 0.3 um
+     - 36
+     - 66.00
+   * - both at L = 0.3 um
+     - -79
+     - 61.71
+   * - an NMOS gate load on clk_hf
+     - 43
+     - 65.46
+   * - NMOS and PMOS gate loads on clk_hf (kept)
+     - 29
+     - 66.13
+
+The schematic core read 7 dB too good at ss_hot (68.1 against 61.2 dBc),
+because Cb's 81 fF bottom plate and the wiring load S7 only in the extracted
+core, so every lead and size was judged on the extracted core. The inverter
+at L = 0.3 um with almost no load had its output kicked 0.27 V past both
+rails by its input edge, 2.147 V on MF11 at ff_cold, so the kept version uses
+L = 0.15 um with the two gate loads (1.970 V there). The lead is now 21 to
+37 ps over the corners in the whole circuit, and the same study copy gave
+73.83, 66.22, 66.13, 68.65 and 74.56 dBc at 39.6875 MHz at tt, ss_cold,
+ss_hot, ff_hot and ff_cold. At 9.6875 MHz it gave 72.10 dBc at ss_cold and
+70.81 dBc at ff_hot, where base mode on the same circuit gives 69.24 dBc and
+the core bench alone 78.72 dBc, so that corner is set by the follower.
+
+The core bench's base-mode figures moved by up to 0.47 dB when trk_hf_b's tt
+timing in the deck changed, although trk_hf_b sits at vdd in base mode. The
+old deck gave 87.796 dBc at ff_hot and the new one 87.346 dBc with the same
+gain and gate floor, so the difference comes from the time-step breakpoints
+of the pulse source, not from the circuit.
+
+Gate below vss during the supply ramp
+-------------------------------------
+
+With the second drain buffer the stress bench gave -1.47 mV on xdut.xp.gate
+at 77.7 ns at ff_hot in base mode, which fails the gate_floor row (whole
+circuit, extracted core). While vdd ramps the clock generator holds hf_on high
+for the first 50 ns, and afterwards src sits near 0.1 V with M2 barely on, so
+M16 is off and M11's gate floated within a few mV of src. The LVT device then
+leaked a few uA from src into M12, which held src about 11 mV low as trk fell
+at 77.4 ns, and the falling hld_b coupled the gate node below ground. With
+M11's channel shorted out in a study copy the low point was +8.03 mV. M17, a
+0.42 / 8 um PMOS on hf_on, now pulls M11's gate about 50 mV above src during
+the ramp, and the low point is +4.98 mV. Changing M11 itself (standard Vt, or
+LVT at L = 0.5 um) also removed the dip but cost 2.8 to 6.7 dB of the
+high-frequency tone at ff_hot and ff_cold, so it was rejected.
+
+Drain buffer start-up forward bias
+----------------------------------
+
+In high-frequency mode the stress bench gives 0.444 V of forward bias at tt
+on M4's body-to-drain junction (xdut.xn.xfollow.xm4, 109.7 ns) and 0.545 V at
+ss_cold, against the 0.3 V of junction_forward_hf. At the end of the supply
+ramp vbp falls from 0.89 to 0.66 V in about 20 ns, so M1's current rises
+faster than the drain loop follows. Level must climb about 0.4 V on about
+5 pF from M7, whose current is still low, while M4 is cut off and the drain
+rises with src (src 1.21 V, drain 1.19 V, level 0.76 V at 110 ns at tt). The
+attempts, all on the stress bench in high-frequency mode, were these.
+
+* C1 returned to the drain instead of vdd: 0.048 V on M4 and 0.147 V worst
+  at tt, but the loop's crossover moved from about 0.2 to 1.5 GHz, its margin
+  fell to 62.2 degrees and the 39.6875 MHz tone at tt fell from -88.8 to
+  -62.1 dBc. Rejected.
+* 1 pF more from level to the drain, C1 kept: 0.248 V at tt but 0.455 V at
+  ss_cold.
+* 2 pF more from level to the drain: 0.029 V on M4 at tt, but M1's
+  drain-to-body junction reached 0.260 V at 26 ns.
+* 1.5 pF from level to the drain with C1 at 2.4 pF: 0.461 V at ss_cold.
+* M4's body on vss: 0.147 V at tt, the cleanest, but the 39.6875 MHz tone
+  lost 1.15 dB at ff_hot and 3.1 dB at ff_cold. Rejected for now.
+
+None was kept, and junction_forward_hf stays open with 0.545 V at ss_cold.
+A capacitor cannot carry a slew that lasts about 20 ns at ss_cold, so the
+next attempt is a fast large-signal pull-up on level, or more M7 current
+during start-up.
+
+Model's high-frequency set
+--------------------------
+
+The high-frequency parameter set is fitted like the base set, from both halves
+at two tones less the follower's static term, and compared with the sfdr
+deck at 39.6875 MHz in high-frequency mode (model bench, tt, extracted core,
+transistors 72.50 dBc). Two fits were run on the final circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fitted at
+     - model at 19.6875 MHz
+     - 29.6875 MHz
+     - 39.6875 MHz
+   * - 24.6875 and 34.6875 MHz
+     - 74.97 dBc (-3.66 dB)
+     - 71.56 dBc (+1.18 dB)
+     - 69.25 dBc (-3.24 dB)
+   * - 34.6875 and 37.8125 MHz (kept)
+     - 76.81 dBc (-1.82 dB)
+     - 73.56 dBc (+3.18 dB)
+     - 71.39 dBc (-1.10 dB)
+
+The transistors give 78.63, 70.38 and 72.50 dBc at the three tones (sfdr_hf
+rows, tt), so the third harmonic in high-frequency mode is not monotonic in
+frequency, while the model's two frequency terms are. The kept fit is closer
+at the compared tone and over the band as a whole (worst 3.18 dB against
+3.66 dB), and it is 3.2 dB optimistic at 29.6875 MHz, which the datasheet
+says. The first fit ran on the circuit before the mode's design, where hf
+changed nothing, and gave 0.40 dB there.

@@ -34,11 +34,13 @@ CHECK_TONES = (2.8125e6, 6.5625e6)
 # tones of the halves' records that the core's terms are fitted from
 HALF_TONES = (4.6875e6, 7.8125e6)
 
-# The high-frequency set is compared at 39.6875 MHz and fitted away from it, at bins 79
-# and 111 of the 64-sample record, which fold to bins 15 and 17.
+# The high-frequency set is compared at 39.6875 MHz and fitted below it, at bins 111
+# and 121 of the 64-sample record, which fold to bins 17 and 7. A fit at 24.6875 and
+# 34.6875 MHz missed the transistors by up to 3.7 dB over the band, because the third
+# harmonic in that mode is not monotonic in frequency.
 HF_RECORD_TONE = 39.6875e6
 HF_CHECK_TONES = (19.6875e6, 29.6875e6)
-HF_HALF_TONES = (24.6875e6, 34.6875e6)
+HF_HALF_TONES = (34.6875e6, 37.8125e6)
 
 # Coherent bins of the 1024-sample sweep, odd so that no harmonic lands on the carrier
 # or on DC. Those up to 10 MHz give the base figure and those from 20 MHz the

@@ -9,13 +9,22 @@ bootstrap holds the switch's gate a constant voltage below its source, and a
 back-gate follower drives the switch's n-well from the source while it tracks.
 In hold the gate and the well return to vdd.
 
+The pin hf selects the mode. With hf low VANTH is the design of its
+specification, and every locked row judges that base mode. With hf high,
+high-frequency mode for 20 to 40 MHz inputs sampled at 20 MS/s, a drain buffer
+holds each follower's drain a constant voltage below src, so the follower
+works as a cascoded follower, and extra fingers of S7 on their own phase
+(trk_hf_b) let the switch's gate follow src faster. The follower's and the
+bootstrap reference's currents are the same in both modes.
+
 ```
             1 kOhm
   vinp ───/\/\/──┬──► vanth_follower ──src──┬──────── vanth_switch ─────┬──► outp
                  │   (pfet_01v8_lvt,        │          gate │  │ well   │
-                2 pF  body on src)          │               │  │       2 pF hold
-                pad                         ├─► vanth_bootstrap  │      (MIM)
-                                            │   (Cb 10 pF, S3-S7,│
+                2 pF  body on src,          │               │  │       2 pF hold
+                pad   drain buffer in       ├─► vanth_bootstrap  │      (MIM)
+                      high-frequency mode)  │   (Cb 10 pF, S3-S7,│
+                                            │    S7's HF fingers,│
                                             │    reference diode)│
                                             ├─► vanth_wellbuf ───┘
                                             │   (OTA follower, S1, S2)
@@ -24,6 +33,7 @@ In hold the gate and the well return to vdd.
   vinn ── the same half ──────────────────────────────────────────────────► outn
 
   clk ──► vanth_clkgen ──► trk trk_b hld hld_b well_b   (both halves)
+  hf  ──►              ──► hf_on hf_off trk_hf_b        (both halves)
           vanth_bias   ──► vbp vbn refa refb            (both halves)
 ```
 
@@ -55,47 +65,84 @@ estimated loads of their wires in `netlist/`. signoff therefore labels each
 row "met on the schematic". The corners are tt (1.80 V, 27 C), ss_cold
 (1.71 V, -40 C), ss_hot (1.71 V, 125 C), ff_hot (1.89 V, 125 C) and ff_cold
 (1.89 V, -40 C). Slow corners take high resistance and capacitance, fast ones
-low. Every binding row is met, and the stretch SFDR row of 72 dBc is missed at
-ff_hot. `signoff/pending` holds one item of the project's own,
-the followers' static third-order budget from the plan, which is not a row.
+low.
+
+Base mode (hf low) is the specification's design, and the locked rows judge
+it. Every binding row is met, and the stretch SFDR row of 72 dBc is missed at
+ff_hot.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| held gain | function | 0.8 to 1.0 V/V | 0.943 | 0.946 | 0.943 | 0.937 | 0.943 |
-| SFDR at 9.6875 MHz | sfdr | at least 64 dBc | 78.4 | 82.4 | 74.2 | 69.8 | 81.1 |
-| SFDR, 10 mismatch samples | sfdr | at least 64 dBc | 78.1 (worst) | | | | |
-| THD at 1.5625 MHz | thd | at most -68 dB | -83.5 | | | | |
-| settling after a full-scale step | settle | at most 0.25 mV | 0.101 | 0.105 | 0.079 | 0.173 | 0.093 |
-| largest terminal voltage | stress | at most 1.98 V | 1.871 | 1.800 | 1.780 | 1.953 | 1.969 |
-| largest forward bias | stress | at most 0.3 V | 0.144 | 0.257 | 0.130 | 0.063 | 0.136 |
+| held gain | function | 0.8 to 1.0 V/V | 0.943 | 0.947 | 0.943 | 0.937 | 0.943 |
+| SFDR at 9.6875 MHz | sfdr | at least 64 dBc | 77.5 | 80.1 | 72.9 | 69.2 | 81.0 |
+| SFDR, 10 mismatch samples | sfdr | at least 64 dBc | 77.2 (worst) | | | | |
+| THD at 1.5625 MHz | thd | at most -68 dB | -82.2 | | | | |
+| settling after a full-scale step | settle | at most 0.25 mV | 0.102 | 0.111 | 0.083 | 0.241 | 0.092 |
+| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.835 | 1.797 | 1.956 | 1.969 |
+| largest forward bias | stress | at most 0.3 V | 0.176 | 0.253 | 0.125 | 0.088 | 0.208 |
 | lowest gate voltage | stress | at least 0 V | 0 | 0 | 0 | 0 | 0 |
-| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.065 | 0.046 | 0.154 | 0.121 | 0.019 |
-| sampled noise (estimate from .noise) | noise | at most 110 uV rms | | | 74.4 | | |
-| power | function | at most 12.5 mW | 4.73 | 3.55 | 3.60 | 6.11 | 6.24 |
-| well buffer phase margin | stability | at least 60 deg | 93.0 | 100.9 | 95.2 | 89.3 | 89.9 |
-| held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.0005 | 0.0007 | 0.0005 | 0.0022 | 0.0002 |
-| phase chain to a settled well | function | at most 4.5 ns | 2.37 | 2.81 | 3.04 | 2.01 | 1.87 |
-| model SFDR at 9.6875 MHz (model) | model | at least 64 dBc | 77.65 | | | | |
-| model against the transistors | model | at most 3 dB | 0.70 | | | | |
-| worst model SFDR to 10 MHz, 1024 samples (stretch) | model | at least 66 dBc | 77.47 | | | | |
+| lowest gate voltage after the supply ramp | stress | at least 0 V | 0.061 | 0.059 | 0.065 | 0.075 | 0.060 |
+| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.067 | 0.050 | 0.155 | 0.147 | 0.021 |
+| sampled noise (estimate from .noise) | noise | at most 110 uV rms | | | 74.3 | | |
+| power | function | at most 12.5 mW | 4.74 | 3.55 | 3.61 | 6.15 | 6.25 |
+| well buffer phase margin | stability | at least 60 deg | 92.9 | 100.8 | 95.1 | 89.2 | 89.8 |
+| held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.0004 | 0.0007 | 0.0005 | 0.0022 | 0.0005 |
+| phase chain to a settled well | function | at most 4.5 ns | 2.37 | 2.81 | 3.04 | 2.00 | 1.87 |
+| model SFDR at 9.6875 MHz (model) | model | at least 64 dBc | 77.03 | | | | |
+| model against the transistors | model | at most 3 dB | 0.45 | | | | |
+| worst model SFDR to 10 MHz, 1024 samples (stretch) | model | at least 66 dBc | 76.87 | | | | |
 
 Power is a row at tt alone, and noise at ss_hot alone. The model rows run at
 tt. Their figures come from the real-number model `model/vanth_th.sv`, which
 the model bench fits from its own block simulations at the corner (the
 follower's DC sweep, a small step and five DC levels on both halves, both
-halves at 4.6875 and 7.8125 MHz, and the noise bench) and runs in Icarus. The
-bench also runs the sfdr deck once on transistors (78.35 dBc at tt), and the
-model's 77.65 dBc is 0.70 dB from it. The figures at the
-other corners come from the same run, which prints them there too. The drawn
-core alone is judged by `signoff run signoff/vanth_core.toml`: DRC in
-KLayout's and Magic's rules, LVS, extraction, and core_sfdr from the core
-bench (both cores driven through the follower's output resistance at
-9.6875 MHz, with the clock generator's phase timing and the bias currents at
-tt from ideal sources).
+halves at two tones, and the noise bench) and runs in Icarus. The bench also
+runs the sfdr deck once on transistors (77.49 dBc at tt), and the model's
+77.03 dBc is 0.45 dB from it. The figures at the other corners come from the
+same run, which prints them there too.
+
+High-frequency mode (hf high) has rows of the project's own, with the
+specification's limits where it has one. They run the same benches with
+`hf = 1`. Three of them are missed and stand in `signoff/pending` with their
+best figures: SFDR at 9.6875 MHz at ss_cold, settling at ff_hot, and the
+forward bias of the drain buffer's level follower just after the supply ramp.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| core SFDR at 9.6875 MHz (extracted) | core | at least 64 dBc | 81.9 | 74.8 | 79.8 | 87.6 | 83.0 |
+| SFDR at 39.6875 MHz | sfdr_hf | at least 64 dBc | 72.5 | 66.0 | 65.9 | 68.8 | 72.9 |
+| SFDR at 19.6875 / 29.6875 MHz | sfdr_hf | at least 64 dBc | 78.6 / 70.4 | | 70.5 / 71.9 | | |
+| SFDR at 9.6875 MHz | sfdr_hf | at least 72 dBc | 76.8 | **71.4** | 75.8 | 91.9 | 75.5 |
+| SFDR at 39.6875 MHz, 10 mismatch samples | sfdr_hf | at least 64 dBc | 72.1 (worst) | | | | |
+| settling after a full-scale step | settle | at most 0.25 mV | 0.110 | 0.110 | 0.069 | **0.265** | 0.103 |
+| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.832 | 1.797 | 1.956 | 1.970 |
+| largest forward bias | stress | at most 0.3 V | **0.444** | **0.548** | **0.391** | 0.124 | **0.466** |
+| lowest gate voltage after the supply ramp | stress | at least 0 V | 0.080 | 0.079 | 0.082 | 0.098 | 0.082 |
+| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.065 | 0.054 | 0.156 | 0.160 | 0.025 |
+| power | function | at most 12.5 mW | 5.82 | | | | |
+| held samples from the fourth edge after hf toggles | mode_change | at most 0.25 mV | 0.006 | 0.018 | 0.008 | 0.002 | 0.002 |
+| model against the transistors at 39.6875 MHz | model | at most 3 dB | 1.10 | | | | |
+
+The follower's drain buffer has rows of its own on the followers bench, a DC
+sweep of both followers with an AC run of the buffer's loop and a start-up
+transient.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| drain loop phase margin | at least 60 deg | 72.8 | 71.1 | 70.3 | 76.9 | 75.5 |
+| drain start-up after the supply ramp | at most 100 ns | 24.1 | 38.0 | 35.1 | 15.0 | 14.7 |
+| drop across the mode switch in base mode | at most 10 mV | 1.16 | 0.84 | 1.30 | 1.77 | 0.91 |
+| top of src in high-frequency mode | at most 1.51 V | | 1.418 | | | |
+| current source above Vdsat at the top, high-frequency mode | at least 0.1 V | | 0.154 | | | |
+
+The drawn core alone is judged by `signoff run signoff/vanth_core.toml`: DRC
+in KLayout's and Magic's rules, LVS, extraction, and core_sfdr from the core
+bench (both cores driven through the follower's output resistance at
+9.6875 MHz in base mode, with the clock generator's phase timing and the bias
+currents at tt from ideal sources).
+
+| row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| core SFDR at 9.6875 MHz (extracted) | core | at least 64 dBc | 82.6 | 76.2 | 81.1 | 87.3 | 82.4 |
 
 ![Held-sample spectrum of the sfdr bench at tt](doc/sfdr_tt.png)
 
@@ -106,7 +153,7 @@ follower's output conductance (design notes), so the stretch row of 72 dBc is
 missed there.
 
 The lowest gate voltage is 0 V at t = 0, before the supply ramps. After the
-ramp the gate stays at or above 57 mV at every corner. At the 1.89 V corners
+ramp the gate stays at or above 59 mV at every corner (gate_floor_running). At the 1.89 V corners
 the switch's gate still rises above vdd while it floats at the start of track,
 and the largest terminal voltage (1.969 V at ff_cold) is on S3's drain to its
 body. The design notes give the mechanism and the attempts made.
@@ -119,7 +166,8 @@ project. Its first lines say that it is a deliberate test bug.
 | fault | slip | caught by |
 |---|---|---|
 | `half_hold_phases_swapped.patch` | hld and hld_b swapped on the half's core instance | function_typical in `signoff/vanth.toml` |
-| `follower_source_width_slip.patch` | the follower's current source drawn 4000 um wide in place of 400 um | model_sfdr in `signoff/vanth.toml` (40.3 dBc) |
+| `follower_source_width_slip.patch` | the follower's current source drawn 4000 um wide in place of 400 um | model_sfdr in `signoff/vanth.toml` (40.0 dBc) |
+| `follower_mode_switch_inverted.patch` | the follower's mode switch M3 driven by hf_on in place of hf_off, so it shorts the drain in high-frequency mode | drain_loop_stability in `signoff/vanth.toml` (the drain loop has no crossover at any corner) |
 | `core_well_via_missing.patch` | the via from the switch's well ring to the well net left out of the layout | lvs in `signoff/vanth_core.toml` |
 
 ## Use
@@ -146,14 +194,14 @@ The other targets are these.
 | `make netlist` | leaf-cell schematics to SPICE in `build/spice/` |
 | `make layout` | the drawn core's GDS in `build/layout/` from `layout/vanth_core.tcl` |
 | `make layout-png` | the layout picture `doc/vanth_core_layout.png` |
-| `make followers` | DC sweep of both followers at the five corners |
+| `make followers` | DC sweep of both followers in both modes, the drain loop and its start-up, at the five corners |
 | `make switches` | on-resistance of every switch at both ends of the swing, five corners, schematic |
 | `make blocks` | clock phases and bias currents at the five corners |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make overdrive` | the stress bench with the pins driven to the rails, at the five corners and at ss 1.89 V 125 C |
 | `make tolerance` | the sfdr bench at tt against a copy with reltol and the maximum step halved |
 | `make model-check` | the model's self-checking Icarus testbench (also part of `make test`) |
-| `make sweep` | SFDR against input frequency at tt: the model bench's 1024-sample sweep and the sfdr bench at 2.8125, 6.5625 and 9.6875 MHz, plotted to `doc/sfdr_sweep.png` |
+| `make sweep` | SFDR against input frequency at tt in both modes: the model bench's 1024-sample sweeps to 40 MHz, the sfdr bench at 2.8125, 6.5625 and 9.6875 MHz, and the sfdr_hf bench at 9.6875, 19.6875, 29.6875 and 39.6875 MHz, plotted to `doc/sfdr_sweep.png` |
 | `make settle-png` | the settle bench at tt, plotted to `doc/settle_tt.png` |
 
 The block targets, the crossings, the overdrive runs, the tolerance check,
@@ -179,32 +227,32 @@ SIGNOFF OPEN, and any other failure SIGNOFF FAIL.
 
 ## Simulation cost
 
-One whole-circuit clock cycle is 50 ns. The run times are those of one
-`signoff sim` run at tt on one ngspice thread with the extracted core, while
-the eight benches ran at once on 8 cores, so they are upper figures.
+One whole-circuit clock cycle is 50 ns. The run times are those of the tt run
+in one `signoff run signoff/vanth.toml` on 8 cores, one ngspice thread a run,
+while up to eight runs and the model bench's own three decks ran at once, so
+they are upper figures. The same sfdr record took 51 s alone.
 
 | bench | cycles a run | runs in CI | cycles in CI | run time at tt |
 |---|---|---|---|---|
-| function | 21 | 5, and 1 for the planted phase swap | 126 | 19 s |
-| sfdr | 68 | 5 + 10 mismatch | 1020 | 51 s |
-| thd | 68 | 1 | 68 | 48 s |
-| settle | 11 | 5 | 55 | 19 s |
-| stress | 45 | 5 | 225 | 38 s |
-| noise (its transient) | 9 | 1 | 9 | 10 s |
-| stability (its transient) | 9 | 5 | 45 | 10 s |
-| core (two cores alone) | 68 | 5 | 340 | 24 s |
-| model (sfdr deck, both halves at two tones, step and levels, noise transient) | 228 | 1, and 1 for the planted width slip | 456 | 116 s |
-| total | | | 2344 | |
+| function | 21 | 5, 1 in high-frequency mode, and 1 for the planted phase swap | 147 | 47 s |
+| sfdr | 68 | 5 + 10 mismatch | 1020 | 129 s |
+| sfdr_hf | 68 | 5 at 39.6875 MHz, 5 at 9.6875 MHz, 4 at 19.6875 and 29.6875 MHz, 10 mismatch | 1632 | 131 s |
+| thd | 68 | 1 | 68 | 131 s |
+| settle | 11 | 5 in each mode | 110 | 35 s |
+| stress | 45 | 5 in each mode | 450 | 112 s |
+| mode_change | 3 x 22 | 5 | 335 | 101 s |
+| noise (its transient) | 9 | 1 | 9 | 20 s |
+| stability (its transient) | 9 | 5 | 45 | 20 s |
+| followers (one follower pair alone) | none | 5, and 5 for the planted mode switch | | 8 s |
+| core (two cores alone) | 68 | 5 | 340 | |
+| model (both parameter sets: sfdr deck in each mode, both halves at two tones in each mode, step and levels in each mode, noise transient, and 31 Icarus records of 1024 samples) | about 460 | 1, and 1 for the planted width slip | about 920 | 596 s |
+| total | | | about 5080 | |
 
-The model bench runs three ngspice decks at once and then its Icarus records,
-75 s and 41 s of its 116 s in the CI run below.
+The mode's rows add about 2,740 cycles to the 2,344 of base mode alone.
 
-A whole CI run (`.ci/run` on a clean clone of this commit's parent, with an
-empty HOME and `PATH=/usr/local/bin:/usr/bin:/bin`) took 447 s on 8 cores.
-The spec check of `signoff run signoff/vanth.toml` took 254 s of it and the
-planted faults 134 s, and it ended SIGNOFF PASS. `signoff run
-signoff/vanth_core.toml` ended SIGNOFF PASS too. It printed the same figures
-as the tables above.
+A whole CI run (`.ci/run` on a clean clone of @CI_COMMIT@, with an empty HOME
+and `PATH=/usr/local/bin:/usr/bin:/bin`) took @CI_TIME@ on 8 cores, longer
+than the 20 minutes aimed at. @CI_DETAIL@
 
 ## Layout of the repository
 
