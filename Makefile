@@ -130,16 +130,17 @@ sweep: netlist layout deps
 	done
 	signoff sim benches/sweep.toml sfdr --corner tt --samples 0
 	signoff sim benches/sweep.toml sfdr_tone --corner tt --samples 0 --at tone=2.8125e6,6.5625e6
-	signoff sim signoff/vanth.toml sfdr_hf --corner tt --samples 0 --at hf=1 --at tone=$(HF_TONES)
+	signoff sim benches/sweep.toml sfdr_tone --corner tt --samples 0 --at hf=1 --at tone=$(HF_TONES) \
+	  --out build/signoff/sweep.sim.sfdr_hf_tone
 	@mkdir -p build/sweep
 	@echo "freq_hz,sfdr_dbc,run" > build/sweep/transistor.csv
 	@echo "freq_hz,sfdr_dbc,run" > build/sweep/transistor_hf.csv
 	@for run in build/signoff/sweep.sim.sfdr/spec/sfdr/tt build/signoff/sweep.sim.sfdr_tone/spec/sfdr_tone/tt_tone_* \
-	    build/signoff/vanth.sim.sfdr_hf/spec/sfdr_hf/tt_hf_*; do \
+	    build/signoff/sweep.sim.sfdr_hf_tone/spec/sfdr_tone/tt_hf_*; do \
 	  tone=$$(sed -n 's/^\.param tone=//p' $$run/run.sp | tail -n 1); \
 	  sfdr=$$(sed -n 's/^sfdr_dbc = //p' $$run/post.log); \
 	  test -n "$$tone" && test -n "$$sfdr" || { echo "no tone in $$run/run.sp or no sfdr_dbc in $$run/post.log"; exit 1; }; \
-	  case $$run in *sfdr_hf*) csv=build/sweep/transistor_hf.csv;; *) csv=build/sweep/transistor.csv;; esac; \
+	  case $$run in *sfdr_hf_tone*) csv=build/sweep/transistor_hf.csv;; *) csv=build/sweep/transistor.csv;; esac; \
 	  echo "$$tone,$$sfdr,$$run" >> $$csv; \
 	done
 	@test $$(wc -l < build/sweep/transistor.csv) -eq 4 \

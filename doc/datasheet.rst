@@ -79,7 +79,11 @@ Timing
 ------
 
 The switch opens 0.5 to 0.8 ns after clk falls, when hld_b pulls the gate to
-vdd through S4 (clkgen bench, table below). The held output is valid from
+vdd through S4 (clkgen bench, table below). In high-frequency mode trk_hf_b
+opens S7's extra fingers 21 to 37 ps before trk_b opens the base S7 (whole
+circuit, every corner), so their charge lands on Cb while the base S7 still
+conducts, and it closes them 0.25 to 0.42 ns after trk_b at the start of
+track. The held output is valid from
 t_valid = 4.5 ns after clk falls until clk rises, a window of 23.5 ns. Your
 ADC should take its sample inside that window. Every whole-circuit bench
 reads the held sample 1 ns before clk rises.
@@ -382,7 +386,8 @@ bin 29.
 The held output after the full-scale steps of the settle bench at tt, with
 the extracted core (``make settle-png``). The error is taken against the
 settled held value, so while the switch tracks it includes the pedestal of
-about 3.7 mV (-0.8 % of the step), and it is 0.101 mV at the sample.
+about 3.6 mV (-0.75 % of the step, the model bench's PED_GAIN), and it is
+0.102 mV at the sample.
 
 .. image:: sfdr_sweep.png
 
@@ -479,7 +484,8 @@ In that mode the transistors' third harmonic is not monotonic in frequency
 (78.6, 70.4 and 72.5 dBc at 19.6875, 29.6875 and 39.6875 MHz), and the model
 is 1.8 dB pessimistic at 19.6875 MHz and 3.2 dB optimistic at 29.6875 MHz
 (design notes), so use the model for trends in that band and the transistor
-figures for margins.
+figures for margins. The high-frequency set is fitted in its own band and
+reads about 5 dB optimistic at 9.6875 MHz, where the base set applies.
 
 9.6875 MHz lies outside the fit, so model_agreement is a prediction. The sfdr
 bench at two more tones checks the model across the band (``make sweep``,
@@ -490,8 +496,8 @@ tones on the same 64-sample record.
    :header: "tone", "transistors (sfdr bench)", "model (64 samples)", "difference"
    :widths: 16, 24, 24, 16
 
-   "2.8125 MHz", "@T28@ dBc", "81.28 dBc", "@D28@ dB"
-   "6.5625 MHz", "@T65@ dBc", "79.22 dBc", "@D65@ dB"
+   "2.8125 MHz", "82.04 dBc", "81.28 dBc", "-0.76 dB"
+   "6.5625 MHz", "79.26 dBc", "79.22 dBc", "-0.04 dB"
    "9.6875 MHz", "77.49 dBc", "77.03 dBc", "-0.46 dB"
 
 The model covers the third harmonic, the tracking pole, the pedestal and
@@ -524,7 +530,7 @@ that form as listed below.
    "switch well", "a differential pair with a mirror load buffers the source onto the well, which returns to the supply when the switch is off (sections 2.2, bootstrapped switch, 3.2, switch buffer limitations, and 4.2, switch back gate buffer)", "the same scheme, with S1 a transmission gate and S2 a weak 2 um PMOS that turns on only after the gate has reached vdd"
    "dummy switch", "a dummy PMOS driven in antiphase cancels part of the switch's charge (section 4.3, dummy switch)", "none. A drawn comb from src to the other half's output cancels the switch's src-to-out coupling in the differential output."
    "buffer's back gate", "driven by a second PMOS follower, shifted above the source (section 4.4.1, source follower back gate buffer)", "tied to its own source in its own n-well"
-   "buffer's drain", "buffered by a cascoded follower or an amplifier (sections 2.6.1, source follower buffer, and 4.4.2, source follower drain buffer)", "at vss, not buffered. Its output conductance sets the third harmonic at ff_hot."
+   "buffer's drain", "buffered by a cascoded follower or an amplifier (sections 2.6.1, source follower buffer, and 4.4.2, source follower drain buffer)", "at vss in base mode, where its output conductance sets the third harmonic at ff_hot. In high-frequency mode an NMOS sink in a loop from src holds it below src, because the thesis' PMOS drain follower would need its gate below ground at 1.8 V."
    "buffer device", "a PMOS of 800/0.6 at 4 mA (section 4.4, source follower buffer)", "pfet_01v8_lvt, 280 um at L = 0.5 um, about 0.9 mA. At L = 0.35 um an early sizing run gave -62 dBc at ff_hot from drain-induced barrier lowering (design notes)."
    "current source", "impedance-enhanced with amplifiers (sections 3.3 and 4.5, impedance enhanced current source)", "a plain pfet_01v8, 400 um at L = 0.5 um"
    "pad", "pad model with ESD protection and capacitor compensation (sections 3.4, ESD protection and pad model, and 3.5, capacitor compensation)", "a linear 2 pF in every bench, with no ESD structure"
@@ -538,7 +544,11 @@ What was not run
 * THD ran only at tt, and power is a row at tt alone.
 * The follower, the clock generator and the bias cell are not drawn. They run
   as schematics with junction areas and estimated wire loads, and no DRC, LVS
-  or extraction applies to them.
+  or extraction applies to them. The follower's drain buffer needs its level
+  follower in its own p-well, which no layout shows yet.
+* High-frequency mode ran at the five corners with the benches named above.
+  Its noise, THD, well buffer stability and overdrive were not run, and the
+  model's high-frequency set was fitted at tt alone.
 * The core's extraction is capacitance only. Wire resistance is not extracted.
 * The pad is a linear 2 pF. No ESD structure or pad junction was simulated.
 * The crossings of the specification's ranges, the overdrive runs, the

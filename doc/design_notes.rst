@@ -1288,3 +1288,13 @@ at the compared tone and over the band as a whole (worst 3.18 dB against
 3.66 dB), and it is 3.2 dB optimistic at 29.6875 MHz, which the datasheet
 says. The first fit ran on the circuit before the mode's design, where hf
 changed nothing, and gave 0.40 dB there.
+
+Sweep target judged the mode's rows
+-----------------------------------
+
+``make sweep`` first ran the high-frequency transistor points through the
+sfdr_hf bench of ``signoff/vanth.toml``. With ``--at tone=`` every row on that
+bench was judged at all four tones, so sfdr_hf_nyquist (72 dBc) read as missed
+at 29.6875 MHz, ``signoff sim`` exited non-zero and the target stopped before
+its plot. The points now come from the sfdr_tone bench of
+``benches/sweep.toml``, which no row judges, in a folder of their own.

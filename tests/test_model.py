@@ -66,15 +66,17 @@ def test_follower_fit_rejects_a_short_file(tmp_path):
         model.fit_follower(tmp_path, 0.25, lambda message: None)
 
 
-def test_core_fit_recovers_its_two_terms():
-    q3, r3, p3 = 6e-11, 1.2e-18, 1.5e-3
-    follower = (1.0, 0.95, 0.0, -0.005)
+@pytest.mark.parametrize("tones, q3, r3, p3, a3, held", [
+    (model.HALF_TONES, 6e-11, 1.2e-18, 1.5e-3, -0.005, 0.234),
+    (model.HF_HALF_TONES, 4e-11, 3e-19, 1e-3, -0.004, 0.2),
+], ids=["base", "high-frequency"])
+def test_core_fit_recovers_its_two_terms(tones, q3, r3, p3, a3, held):
+    follower = (1.0, 0.95, 0.0, a3)
     records = {}
-    for freq in model.HALF_TONES:
+    for freq in tones:
         omega = 2 * np.pi * freq
         pin = model.pin_tone(freq, 0.25)[0]
-        static = (-0.005 * pin ** 3 / 4) / (0.95 * pin + 0.75 * -0.005 * pin ** 3)
-        held = 0.234
+        static = (a3 * pin ** 3 / 4) / (0.95 * pin + 0.75 * a3 * pin ** 3)
         ratio = static + held ** 2 / 4 * complex(p3 - omega ** 2 * r3, omega * q3)
         records[freq] = (ratio, held)
     fitted = model.fit_core(records, follower, p3, 0.25, lambda message: None)
@@ -123,19 +125,6 @@ def test_high_frequency_tones_fit_away_from_the_comparison():
         assert 20e6 <= freq <= 40e6
     assert model.HF_RECORD_TONE not in model.HF_HALF_TONES
     assert not set(model.HF_CHECK_TONES) & set(model.HF_HALF_TONES)
-
-
-def test_core_fit_recovers_its_terms_in_the_high_frequency_band():
-    q3, r3, p3 = 4e-11, 3e-19, 1e-3
-    follower = (1.0, 0.95, 0.0, -0.004)
-    records = {}
-    for freq in model.HF_HALF_TONES:
-        omega = 2 * np.pi * freq
-        pin = model.pin_tone(freq, 0.25)[0]
-        static = (-0.004 * pin ** 3 / 4) / (0.95 * pin + 0.75 * -0.004 * pin ** 3)
-        records[freq] = (static + 0.2 ** 2 / 4 * complex(p3 - omega ** 2 * r3, omega * q3), 0.2)
-    fitted = model.fit_core(records, follower, p3, 0.25, lambda message: None)
-    assert fitted == pytest.approx((q3, r3), rel=1e-9)
 
 
 @pytest.mark.parametrize("mode", model.MODES, ids=lambda mode: mode.name)

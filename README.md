@@ -250,9 +250,16 @@ they are upper figures. The same sfdr record took 51 s alone.
 
 The mode's rows add about 2,740 cycles to the 2,344 of base mode alone.
 
-A whole CI run (`.ci/run` on a clean clone of @CI_COMMIT@, with an empty HOME
-and `PATH=/usr/local/bin:/usr/bin:/bin`) took @CI_TIME@ on 8 cores, longer
-than the 20 minutes aimed at. @CI_DETAIL@
+A whole CI run (`.ci/run` on a clean clone of f743576, which differs from
+this commit only in the documents, the sweep target and one test folded into
+a parametrized one, with an empty HOME and `PATH=/usr/local/bin:/usr/bin:/bin`)
+took 1409 s on 8 cores, longer than the 20 minutes aimed at. `make sweep` ran
+beside it at the lowest priority for most of that time. The spec check of
+`signoff run signoff/vanth.toml` took 961 s and the planted faults 362 s, and
+it ended SIGNOFF OPEN, with the three rows of `signoff/pending` open and
+every other row met. `signoff run signoff/vanth_core.toml` ended SIGNOFF PASS.
+The model bench is the longest single run (596 s at tt, and again for its
+planted fault).
 
 ## Layout of the repository
 
