@@ -1298,3 +1298,116 @@ bench was judged at all four tones, so sfdr_hf_nyquist (72 dBc) read as missed
 at 29.6875 MHz, ``signoff sim`` exited non-zero and the target stopped before
 its plot. The points now come from the sfdr_tone bench of
 ``benches/sweep.toml``, which no row judges, in a folder of their own.
+
+Third harmonic against amplitude at 39.6875 MHz
+-----------------------------------------------
+
+At 39.6875 MHz the third harmonic falls much less than a weak cubic would as
+the amplitude drops. The sfdr deck (whole circuit, extracted core, ss_hot,
+study copy that also saves src, gate, boot_hi, well, the follower's drain and
+the currents of S7, M7H, S3, the OTA's tail, M1, M2, M4 and M6) gave these
+figures. The core bench (two extracted cores driven through 137.5 Ohm at the
+whole circuit's ss_hot level of 0.918 V, high-frequency mode) and the
+follower_tone bench (both followers with a linear load, high-frequency mode)
+ran at the same three amplitudes.
+
+.. list-table:: SFDR (dBc) at 39.6875 MHz, ss_hot
+   :header-rows: 1
+
+   * - run
+     - 0 dBFS
+     - -6 dBFS
+     - -12 dBFS
+   * - sfdr deck, high-frequency mode
+     - 65.90
+     - 67.29
+     - 71.29
+   * - sfdr deck, base mode
+     - 59.75
+     - 65.08
+     - 71.04
+   * - core bench, high-frequency mode
+     - 69.65
+     - 70.85
+     - 75.44
+   * - follower_tone, high-frequency mode (third harmonic at src)
+     - 77.9
+     - 88.9
+     - 100.4
+
+The follower with a linear load is a clean cubic (11 dB for each 6 dB). The
+core alone shows the same flat fall as the whole circuit, so the term sits in
+the core's tracking, not in the follower or its drain buffer. In the whole
+circuit the third harmonic of src sampled at the end of track stays at -78 to
+-81 dBc at all three amplitudes, because the core's load current reaches src,
+but it is 12 dB below the held output's. The held output's third harmonic
+against src (single-ended, outp less src at the instant trk falls) is -65.6,
+-66.0 and -69.7 dBc, so almost all of it arises between src and the hold
+capacitor.
+
+At the sampling instant the errors of the tracking nodes against src carry
+these third harmonics (dBc of the src fundamental, high-frequency mode, 0 /
+-6 / -12 dBFS): well less src -50.5 / -66.6 / -62.2, src less gate -59.5 /
+-66.9 / -71.0, boot_hi less src -58.8 / -68.3 / -70.5. The gate path scales
+close to a cubic, and the well error is large at full scale and does not fall
+monotonically. The OTA's tail current swings from 72 to 125 uA over a cycle
+at full scale and from 97 to 123 uA at -6 dBFS, because the tail device nears
+triode at the bottom of the swing, where the pair's common source follows src
+down. S7's PMOS peaks at 0.53 mA and S3 at 0.26 mA only at the start of track,
+and M4 (133 to 284 uA), M6 (0.72 to 1.07 mA) and the follower (0.52 to
+0.88 mA) never approach zero current.
+
+The review's kick of src at the start of track is Cb's plates and the
+switch's gate charge being moved from vdd to src through S7 and S3. It
+settles within a few nanoseconds and is gone by the end of track.
+
+No cheap fix was found. The tail current's dip and the well's large error at
+full scale point at the well buffer's input range at the bottom of the swing,
+whose repair (a tail device at a lower Vdsat, or a wider input pair) changes
+the drawn core and every locked row, so it was not tried in this round. The
+earlier study of an ideal well (core tracking at 39.6875 MHz above) moved the
+tone by less than 0.5 dB at full scale, which also argues that the well is
+not the whole story.
+
+Mode change under stress
+------------------------
+
+The mode_stress bench toggles hf up 3 ns into track, down 2 ns into hold, up
+4 ns before track and down 2 ns before the sample, under a full-scale
+9.6875 MHz tone, and the stress measurement judges it from 100 ns on (the run
+starts from an operating point, whose floating hold capacitors sit at a level
+that no sample gives: 0.288 V of forward bias on the switch at 5.9 ns at tt
+otherwise). On the committed circuit it gave 1.934 / 1.924 / 1.829 / 2.001 /
+2.083 V of largest terminal voltage at tt / ss_cold / ss_hot / ff_hot /
+ff_cold (mode_stress bench, extracted core). At ff_cold hf_off rises from the
+mode buffer's first stage about 2 ns before hf_on falls, so M3 pulls the
+follower's drain to vss while M4's gate is still high, level follows the
+drain down and C2 drags sense to -0.19 V, 2.08 V across M9. At ff_hot the
+stack node between MF7 and MF8 of the trk_hf_b gate floats in base mode and
+is coupled below vss.
+
+Study copies of the clock generator's netlist (mode_stress, ff_cold unless
+stated) gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode buffer
+     - largest terminal voltage (V)
+   * - cross-coupled NOR, hf_on pull-down 4 um
+     - 2.098 (M17, switch_gate coupled below vss by the fast fall of hf_on)
+   * - hf_on pull-down 1 um
+     - 2.032 (MF7)
+   * - and a 0.42 um PMOS keeper on trk_hf_low
+     - 2.024 ff_cold, 2.005 ff_hot
+   * - pull-down 0.42 um, 2 um keeper
+     - 2.002 (MF3, trk_hf_en lifted by trk_hf_b's rise)
+   * - pull-down 0.42 / 0.5 um, 2 um keeper, pull-up 16 um in series
+     - 1.967 (forward bias 0.279 V on M16)
+   * - pull-up 4 um in series
+     - 1.967 ff_cold, 1.956 ff_hot, 1.835 ss_cold (forward bias 0.237 /
+       0.189 / 0.244 V)
+
+The last form is the candidate. It is not yet in the schematic, and the lead
+of trk_hf_b, the 39.6875 MHz tone and the power-on gate have not been run with
+it.

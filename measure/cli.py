@@ -12,7 +12,8 @@ from measure import MeasureError
 from measure.netlist import flatten, parse
 from measure.sampling import Clock, differential, held_at_edges, value_at
 from measure.spectrum import Spectrum
-from measure.stress import bootstrap_error, forward_bias, lowest_node, terminal_voltage
+from measure.stress import (bootstrap_error, forward_bias, from_instant, lowest_node,
+                            terminal_voltage)
 from measure.waves import read_raw, read_table
 
 
@@ -227,15 +228,22 @@ def run_stress(args, log):
     waves = read_raw(path)
     log(f"read {path} ({len(waves)} points, {len(waves.vectors)} voltages)")
 
+    # Leave out the start of a run that begins from an operating point, where a
+    # floating hold capacitor sits at a level that no sample gives.
+    judged = waves
+    if args.from_ns is not None:
+        judged = from_instant(waves, args.from_ns * 1e-9)
+        log(f"devices and gates judged from {args.from_ns:g} ns on")
+
     # Judge devices and nodes
     substrate = args.substrate.lower()
     if substrate in ("gnd", "0"):
         substrate = "0"
-    across = terminal_voltage(waves, devices)
+    across = terminal_voltage(judged, devices)
     log(f"largest terminal voltage {across.value:.4f} V on {across.where}")
-    forward = forward_bias(waves, devices, substrate)
+    forward = forward_bias(judged, devices, substrate)
     log(f"largest forward bias {forward.value:.4f} V on {forward.where}")
-    gate = lowest_node(waves, args.gate_nodes)
+    gate = lowest_node(judged, args.gate_nodes)
     log(f"lowest gate node {gate.value:.4f} V on {gate.where}")
 
     # Take the gate floor again from the end of the supply ramp, because the gate
@@ -310,6 +318,8 @@ def build_parser():
     stress.add_argument("--boot-cycles", type=_integers, default=[10, 40])
     stress.add_argument("--ramp-end-ns", type=float,
                         help="end of the supply ramp, from which vgate_run_min_v is taken")
+    stress.add_argument("--from-ns", type=float,
+                        help="judge vmax_v, vfwd_v and vgate_min_v from this instant on")
 
     mode = kinds.add_parser("mode_change", parents=[wave],
                             help="mode_error_mv mode_error_up_mv mode_error_down_mv")

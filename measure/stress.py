@@ -7,6 +7,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.sampling import Clock, value_at
+from measure.waves import Waves
 
 
 @dataclass
@@ -65,6 +66,18 @@ def forward_bias(waves, devices, substrate):
     if worst is None:
         raise MeasureError("the netlist holds no MOS device")
     return worst
+
+
+def from_instant(waves, start):
+    """The record from the instant start on, its first point interpolated there."""
+    time = waves.time
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"{waves.source}: {start * 1e9:g} ns lies outside the record "
+                           f"({time[0] * 1e9:g} to {time[-1] * 1e9:g} ns)")
+    after = time > start
+    vectors = {name: np.concatenate((np.interp([start], time, values), values[after]))
+               for name, values in waves.vectors.items()}
+    return Waves(waves.source, np.concatenate(([start], time[after])), vectors)
 
 
 def lowest_node(waves, nodes, start=None):

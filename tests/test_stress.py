@@ -302,3 +302,54 @@ def test_gate_floor_after_the_ramp_on_a_garbled_raw(tmp_path, capsys):
 def test_gate_floor_after_the_ramp_needs_each_gate(tmp_path, capsys):
     root = run_folder(tmp_path, drop=("xdun.gate",))
     fails(capsys, stress_args(root, "--ramp-end-ns", "100"), "xdun.gate")
+
+
+# Judging from an instant, for runs that start from an operating point
+
+@pytest.mark.parametrize("early, late, value, where", [
+    (1.95, 1.9, 1.9, "at 600.000 ns"),
+    (1.9, 1.95, 1.95, "at 600.000 ns"),
+])
+def test_vmax_from_an_instant(tmp_path, capsys, early, late, value, where):
+    root = run_folder(tmp_path, [("xdut.gate", 50e-9, 1.8 - early), ("xdut.gate", 600e-9, 1.8 - late)])
+    values, log = figures(capsys, stress_args(root, "--from-ns", "100"))
+    assert values["vmax_v"] == pytest.approx(value, abs=1e-9)
+    assert f"xdut.xsw.xm1 g-b {where}" in log
+    assert "judged from 100 ns on" in log
+
+
+def test_vmax_counts_the_start_without_the_option(tmp_path, capsys):
+    root = run_folder(tmp_path, [("xdut.gate", 50e-9, -0.15), ("xdut.gate", 600e-9, -0.1)])
+    values, _ = figures(capsys, stress_args(root))
+    assert values["vmax_v"] == pytest.approx(1.95, abs=1e-9)
+
+
+@pytest.mark.parametrize("early, late, value", [
+    (0.4, 0.25, 0.25),
+    (0.25, 0.28, 0.28),
+])
+def test_vfwd_from_an_instant(tmp_path, capsys, early, late, value):
+    root = run_folder(tmp_path, [("xdun.well", 40e-9, 0.5 - early), ("xdut.well", 700e-9, 0.5 - late)])
+    values, log = figures(capsys, stress_args(root, "--from-ns", "100"))
+    assert values["vfwd_v"] == pytest.approx(value, abs=1e-9)
+    assert "xdut.xsw.xm1 s-b at 700.000 ns" in log
+
+
+def test_gate_floor_from_an_instant(tmp_path, capsys):
+    root = run_folder(tmp_path, [("xdut.gate", 30e-9, -0.2), ("xdun.gate", 500e-9, 0.1)])
+    values, log = figures(capsys, stress_args(root, "--from-ns", "100"))
+    assert values["vgate_min_v"] == pytest.approx(0.1, abs=1e-9)
+    assert "lowest gate node 0.1000 V on xdun.gate" in log
+
+
+@pytest.mark.parametrize("start", ["5000", "-1", "nan"])
+def test_from_an_instant_outside_the_record_fails(tmp_path, capsys, start):
+    root = run_folder(tmp_path)
+    fails(capsys, stress_args(root, f"--from-ns={start}"), "lies outside the record")
+
+
+def test_from_an_instant_on_a_garbled_raw(tmp_path, capsys):
+    root = run_folder(tmp_path)
+    path = root / "run" / "stress.raw"
+    path.write_text(path.read_text().replace("e-01", "e-0x", 1))
+    fails(capsys, stress_args(root, "--from-ns", "100"), "garbled")
