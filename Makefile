@@ -119,6 +119,9 @@ build/spice/%.spice: cells/%.sch cells/%.sym
 	  -o $(CURDIR)/build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# The core's netlist flattens its three leaf schematics
+build/spice/vanth_core.spice: cells/vanth_switch.sch cells/vanth_bootstrap.sch cells/vanth_wellbuf.sch
+
 # SFDR against input frequency at tt in both modes: the model's sweeps, the sfdr bench at
 # three base-mode tones, and the sfdr deck with hf high at four tones
 MODEL_DIR := build/signoff/vanth.sim.model/spec/model/tt

@@ -110,9 +110,9 @@ T {S5, NMOS half: passes ref near
 0.85 V at ss_cold, where the PMOS
 half is off.} 740 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M6
-W=10
+W=20
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,8 +127,10 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=lM6g lab=hld_b}
 C {devices/lab_pin.sym} 20 330 0 1 {name=lM6d lab=boot_hi}
 C {devices/lab_pin.sym} 20 270 0 1 {name=lM6s lab=vdd}
 C {devices/lab_pin.sym} 20 300 0 1 {name=lM6b lab=vdd}
-T {S6: with S5 recharges Cb with
-tau near 5 ns, five tau in hold.} -60 345 0 0 0.15 0.15 {}
+T {S6: 20 um holds boot_hi at vdd in
+hold against the off S7 fingers'
+leakage to src (10 um left 0.24 mV
+of settling error at ff_hot).} -60 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=M7P
 W=12
 L=0.35

@@ -129,8 +129,11 @@ proc gaterail {name} {
     set h [d $name padw]
     if {[d $name l] < 0.26} {
         # The generator alternates short gates' contacts between bottom and top
-        rect m1 $x0 $y1 [expr {[finger $name 0] + $h}] [expr {$y1 + 0.23}]
-        rect m1 $x0 [expr {$y2 - 0.23}] [expr {[finger $name 1] + $h}] $y2
+        set last [expr {[d $name nf] - 1}]
+        set even [expr {$last - $last % 2}]
+        set odd [expr {$last - ($last + 1) % 2}]
+        rect m1 $x0 $y1 [expr {[finger $name $even] + $h}] [expr {$y1 + 0.23}]
+        rect m1 $x0 [expr {$y2 - 0.23}] [expr {[finger $name $odd] + $h}] $y2
     } else {
         gatebar $name top $x0
         gatebar $name bottom $x0
@@ -257,7 +260,7 @@ set y 63.5
 mos s5p sky130_fd_pr__pfet_01v8_lvt 5 0.35 2 80.5 $y
 mos s4 sky130_fd_pr__pfet_01v8 5 0.15 2 86.62 $y
 mos s7p sky130_fd_pr__pfet_01v8_lvt 6 0.35 2 92.7 $y
-mos s6 sky130_fd_pr__pfet_01v8 5 0.15 2 98.5 $y
+mos s6 sky130_fd_pr__pfet_01v8 5 0.15 4 98.5 $y
 foreach m {s5p s4 s7p s6} { set rail($m) [gaterail $m] }
 rect nwell 78.0 57.8 100.5 68.3
 tap nsd 78.5 67.3 100.0 67.9
@@ -267,7 +270,7 @@ via 107.5 67.6 1 2
 # Join the PMOS row: vdd, hld_b, boot_lo, trk_b, boot_hi
 hwire m2 [expr {$y + 1.8}] [expr {[stripe s4 0] - 0.16}] 107.69
 taps s4 [expr {$y + 1.8}] 0 2
-taps s6 [expr {$y + 1.8}] 0 2
+taps s6 [expr {$y + 1.8}] 0 2 4
 via 107.5 [expr {$y + 1.8}] 2 2
 hwire m2 [expr {$y + 0.6}] [expr {$rail(s5p) - 0.16}] [expr {$rail(s6) + 0.16}]
 foreach m {s5p s4 s6} { via $rail($m) [expr {$y + 0.6}] 1 1 }
@@ -277,9 +280,9 @@ taps s5p [expr {$y - 0.6}] 0 2
 hwire m2 [expr {$y - 0.6}] [expr {$rail(s7p) - 0.16}] 106.16
 via $rail(s7p) [expr {$y - 0.6}] 1 1
 via 106.0 [expr {$y - 0.6}] 2 2
-hwire m2 [expr {$y - 1.8}] 75.4 [expr {[stripe s6 1] + 0.16}]
+hwire m2 [expr {$y - 1.8}] 75.4 [expr {[stripe s6 3] + 0.16}]
 taps s7p [expr {$y - 1.8}] 0 2
-taps s6 [expr {$y - 1.8}] 1
+taps s6 [expr {$y - 1.8}] 1 3
 
 # Place S7's high-frequency fingers above the PMOS row, in the same n-well
 set y 71.5
