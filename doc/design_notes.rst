@@ -1116,6 +1116,66 @@ charge to vdd in hold and to src in track, so they take a signal-dependent
 charge from Cb, which adds to the bootstrap's memory after the full-scale
 step.
 
+Settling margin restored
+------------------------
+
+High-frequency mode then gave 0.2647 mV at ff_hot, past the 0.25 mV row, and
+base mode 0.2405 mV. Both errors are largest at ff_hot, two to three times
+those at the other corners, which points to leakage at 125 C rather than to
+the fingers' charge alone. In hold, S6 is the only device that holds boot_hi
+at vdd, and the off LVT fingers of S7 leak from boot_hi to src, so the drop
+across S6 follows the signal and is left on Cb for the next sample. S6 went
+from 10 um in two fingers to 20 um in four, which halves its on-resistance.
+The drawn core grew no larger, and DRC and LVS stay clean
+(``signoff run signoff/vanth_core.toml --only drc,lvs``). The drawing needed
+one fix: the gate rail of a short-gate device joined only the first two
+fingers, because the generator alternates their contacts between top and
+bottom, so the rail now runs to the last finger of each row.
+
+The settle bench (``signoff sim signoff/vanth.toml settle``, extracted core)
+gives the following error in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - base, S6 at 10 um
+     - 0.102
+     - 0.111
+     - 0.083
+     - 0.2405
+     - 0.092
+   * - base, S6 at 20 um
+     - 0.0722
+     - 0.0671
+     - 0.0522
+     - 0.1682
+     - 0.0729
+   * - high-frequency, S6 at 10 um
+     - 0.110
+     - 0.110
+     - 0.069
+     - 0.2647
+     - 0.103
+   * - high-frequency, S6 at 20 um
+     - 0.0757
+     - 0.0647
+     - 0.0325
+     - 0.1815
+     - 0.0800
+
+Every corner is now at or below 0.2 mV in both modes. The 39.6875 MHz tone in
+high-frequency mode moved by at most 0.4 dB (sfdr_hf bench, 72.57, 66.37,
+65.84, 68.64 and 73.28 dBc at tt, ss_cold, ss_hot, ff_hot and ff_cold, against
+72.5, 66.0, 65.9, 68.8 and 72.9 dBc before), and base-mode SFDR at
+9.6875 MHz gives 72.71 dBc at ss_hot and 69.11 dBc at ff_hot (sfdr bench),
+against 72.9 and 69.2 dBc before.
+
 Core bench against the whole circuit at ss_hot
 ----------------------------------------------
 
