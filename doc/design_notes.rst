@@ -1411,3 +1411,128 @@ stated) gave these figures.
 The last form is the candidate. It is not yet in the schematic, and the lead
 of trk_hf_b, the 39.6875 MHz tone and the power-on gate have not been run with
 it.
+
+Nyquist tone in high-frequency mode at ss_cold
+----------------------------------------------
+
+sfdr_hf_nyquist asks for 72 dBc at 9.6875 MHz in high-frequency mode, and
+ss_cold gives 71.43 dBc (``signoff sim signoff/vanth.toml sfdr_hf --corner
+ss_cold --samples 0 --at hf=1 --at tone=9.6875e6``, extracted core). The
+second round's ideal studies had pointed at a drain that follows the
+follower's input instead of src. Before anything was built, that idea and
+the core's own limit were measured in study copies of this run. Each copy
+keeps run.sp with its corner lines and replaces only the vanth_follower
+subcircuit in cells.spice. A copy with the committed follower gave
+71.4283 dBc, the same as ``signoff sim``.
+
+The held output's third harmonic is split below into the part in phase with
+a static cubic and the part in quadrature, as fractions of the carrier
+referred to three times its phase. A negative in-phase part is compression.
+The row needs a magnitude of at most 2.51e-4 (72 dBc), and 72.3 dBc needs
+2.43e-4.
+
+.. list-table:: sfdr_hf at 9.6875 MHz, ss_cold, high-frequency mode, extracted core, study copies
+   :header-rows: 1
+
+   * - follower in the copy
+     - SFDR (dBc)
+     - in phase (1e-4)
+     - quadrature (1e-4)
+   * - committed follower and drain buffer
+     - 71.43
+     - -1.22
+     - 2.39
+   * - drain held at the pin plus 0.45 V
+     - 70.45
+     - -1.35
+     - 2.68
+   * - drain at the pin plus 0.30 V
+     - 70.70
+     - -1.16
+     - 2.68
+   * - drain at the pin plus 0.15 V
+     - 71.03
+     - -1.09
+     - 2.59
+   * - drain at the pin
+     - 71.09
+     - -1.02
+     - 2.60
+   * - drain at the pin less 0.20 V
+     - 71.22
+     - -0.90
+     - 2.60
+   * - drain at src less 0.35 V
+     - 70.24
+     - -1.48
+     - 2.69
+   * - drain at src less 0.70 V
+     - 71.05
+     - -1.16
+     - 2.55
+   * - drain at src less 1.0 V
+     - 71.51
+     - -0.91
+     - 2.50
+   * - committed follower, M2 ideally cascoded at 1.17 V
+     - 70.90
+     - 0.77
+     - 2.74
+   * - ideal follower through 1 Ohm
+     - 67.50
+     - 0.42
+     - 4.20
+   * - ideal follower through 140 Ohm
+     - 69.64
+     - 0.63
+     - 3.24
+   * - ideal follower through 200 Ohm
+     - 70.55
+     - 0.77
+     - 2.87
+   * - ideal follower through 280 Ohm
+     - 71.44
+     - 0.98
+     - 2.49
+
+The ideal drains are voltage sources on the follower's drain with the drain
+buffer removed, driven from the pin side of the follower's gate or from src.
+The ideal follower drives src from a copy of the pin 0.8026 V higher, the
+mean of src less the pin in the committed run, with M1, M2 and the drain
+buffer removed. The cascoded M2 keeps its gate on vbp with its drain held at
+1.17 V, the mean of src, and a current-controlled source copies its current
+into src.
+
+The core sets the limit. Driven from an ideal follower the whole circuit
+gives 67.50 dBc through 1 Ohm and 69.64 dBc through 140 Ohm, near the
+follower's own output resistance, and that term is almost all in quadrature,
+the slope-dependent tracking error of the core. It shrinks as the source
+resistance rises, which suggests that the core's load current through that
+resistance partly cancels it on src. Note that the ideal follower also takes
+M1's gate capacitance off the pin. The committed circuit reaches 71.43 dBc
+because the real follower lowers the quadrature part from 3.24e-4 to
+2.39e-4. Its compression adds -1.84e-4 in phase, which overshoots the core's
+own +0.63e-4 and leaves -1.22e-4. Most of that compression is M2 near its
+knee, and the knee moves both parts: with M2 ideally cascoded the in-phase
+part turns to +0.77e-4 but the quadrature part rises to 2.74e-4 (70.90 dBc).
+
+No drain that follows the input comes near the row. With the drain at the pin
+plus V_K, V_K from -0.20 to +0.45 V gives 70.45 to 71.22 dBc, every one below the committed buffer,
+because each leaves the quadrature part at 2.59e-4 or more. A lower drain
+does better in both forms, since a larger VSD takes some compression out of
+M1. The best case, the drain 0.20 V below the pin, would sit at -0.08 V at
+the bottom of the swing, where no NMOS sink can hold it. Drains that follow
+src gave at most 71.51 dBc (1.0 V below src, below vss at the bottom).
+The -89.0 dBc of the drain at the pin plus 0.45 V (second round) was read at
+ss_hot and 39.6875 MHz. At ss_cold and 9.6875 MHz the core's term sets the
+held output, and the same drain gives 70.45 dBc. No real buffer was built,
+because the ideal ceiling of 71.22 dBc is below the 72.3 dBc that a buffer
+needs to be worth drawing.
+
+Even with no in-phase part at all, the committed quadrature part of 2.39e-4
+gives only 72.4 dBc. The row therefore needs the core's quadrature term
+reduced at ss_cold, or the in-phase part held within about 0.4e-4 of zero
+(0.77e-4 for 72.0 dBc) without raising the quadrature part. The in-phase
+part is mostly M2's headroom at the top of src, and M2 and its bias serve
+base mode too, so every locked row would move with it. Neither was tried
+here.
