@@ -14,7 +14,11 @@ run on the extracted core, and findings 21 and 22 from the first runs of the
 model bench. Findings 23 to 27 came from a review of the high-frequency mode
 and the drawn macro in the plan, read and calculated against the
 specification with no simulation, after the built design had been measured
-at 19.6875 to 39.6875 MHz.
+at 19.6875 to 39.6875 MHz. Findings 28 to 32 came from a review of the first
+build of the mode and of the plan's repairs, read against the specification
+and the built netlists with no simulation, after the built design had been
+measured in a clean-clone CI run and at the stress bench's waveforms in
+high-frequency mode.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +262,56 @@ at 19.6875 to 39.6875 MHz.
        tt and ss_hot, longer sweeps as make targets, and the cycle table
        kept current.
      - the cycle table and the CI time in the README
+   * - 28
+     - A detector that compares two mirrors of one bias chain reads only
+       vbp's lag, because their ratio is fixed by sizes at any current. It
+       lets hf_on rise at about a third of the final current on a slow ramp,
+       toggles the mode on a 1.71 to 1.89 V step, and the hf buffer drove
+       hf_on high for the first 50 ns of every ramp.
+     - serious
+     - A power-on gate in the bias cell on an absolute condition, a supply
+       detector with hysteresis on the resistor reference followed by a delay
+       longer than the bias's settling, acting on the first and last stages
+       of the hf buffer so that hf_on starts low.
+     - ``stress`` bench in high-frequency mode at every corner
+       (junction_forward_hf, hf_before_steps), and the ``por`` bench rows
+       por_bias_share and por_toggles
+   * - 29
+     - The deep n-well diodes of the drain buffer break LVS and reach no
+       simulation, because Magic extracts no p-well to deep n-well diode and
+       signoff knows no model for them.
+     - serious
+     - The two junctions stay out of the LVS schematic, their voltages are
+       bounded from the stress bench's node voltages in the datasheet's
+       headroom table, and their capacitance is tried once in the drain
+       loop's stability run.
+     - not built yet, the follower is drawn with the macro
+   * - 30
+     - A solver and step study on SFDR alone cannot license every bench,
+       because several rows have margins near the trapezoidal error on the
+       input pole.
+     - serious
+     - Each bench's least-margin figure is studied at its worst corner and a
+       setting is kept only where it moves that figure by less than a tenth
+       of its margin.
+     - not built yet, every bench still runs the default solver at its
+       committed step
+   * - 31
+     - The 30-minute CI claim does not add up once the macro adds its
+       extraction, leaf configurations and cycles.
+     - moderate
+     - The configurations run side by side with the macro's extraction
+       first, one macro cycle is timed before the claim, and the README gives
+       the measured time.
+     - not built yet, the macro is not drawn. The README gives the measured
+       CI time of the current build.
+   * - 32
+     - No row judged device voltage, forward bias or the gate floor across an
+       hf toggle, and earlier toggle studies had come within 15 mV of the
+       forward-bias limit.
+     - moderate
+     - A mode-change stress bench toggles hf both ways, inside track and
+       inside hold, under a full-scale tone, and the stress measurement
+       judges it at the locked limits.
+     - ``mode_stress`` rows mode_change_voltage, mode_change_forward and
+       mode_change_gate_floor at every corner
