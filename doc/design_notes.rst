@@ -1411,3 +1411,48 @@ stated) gave these figures.
 The last form is the candidate. It is not yet in the schematic, and the lead
 of trk_hf_b, the 39.6875 MHz tone and the power-on gate have not been run with
 it.
+
+Mode buffer drawn with break-before-make
+----------------------------------------
+
+The candidate of the mode-change study above is now the clock generator's
+mode buffer. hf drives two inverters (hf_b, then hf_buf), and hf_on and hf_off
+are each a NOR of one of them and the other output, so hf_on falls before
+hf_off rises and hf_off falls before hf_on rises. hf_on's pull-down is two
+0.42 / 0.5 um devices and its pull-up two 4 um devices in series. MF17, a
+2 um PMOS on hf_on, holds trk_hf_low at vdd in base mode.
+
+The drawn buffer gave these figures (mode_stress bench, extracted core, hf
+toggled as in that bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest terminal voltage (V)
+     - largest forward bias (V)
+     - lowest gate voltage (V)
+   * - tt
+     - 1.884
+     - 0.230
+     - 0.070
+   * - ss_cold
+     - 1.835
+     - 0.244
+     - 0.069
+   * - ss_hot
+     - 1.797
+     - 0.207
+     - 0.074
+   * - ff_hot
+     - 1.956
+     - 0.192
+     - 0.083
+   * - ff_cold
+     - 1.967
+     - 0.237
+     - 0.068
+
+mode_change_voltage is met at every corner. The lead of trk_hf_b over trk_b
+is 27.1 ps at tt and 26.3 ps at ss_cold (clkgen bench, hf = 1), inside its
+20 to 40 ps.
