@@ -1176,6 +1176,15 @@ high-frequency mode moved by at most 0.4 dB (sfdr_hf bench, 72.57, 66.37,
 9.6875 MHz gives 72.71 dBc at ss_hot and 69.11 dBc at ff_hot (sfdr bench),
 against 72.9 and 69.2 dBc before.
 
+The wider S6 costs the open Nyquist row in high-frequency mode 0.5 dB at
+ss_cold, 70.92 dBc against 71.43 dBc (sfdr_hf bench, 9.6875 MHz). Its drain
+junction on boot_hi doubled, but a study copy of that run with the junction
+area and perimeter of the four boot_hi stripes halved, back to the 10 um
+device's, gave 70.38 dBc, so the junction is not the cause. At that corner
+the row is set by a near cancellation of the core's quadrature term against
+the follower's compression (Nyquist tone in high-frequency mode at ss_cold,
+below), and half a decibel either way follows small changes of either.
+
 Core bench against the whole circuit at ss_hot
 ----------------------------------------------
 
