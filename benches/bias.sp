@@ -7,7 +7,7 @@ Vload vload 0 PWL(0 0 10n {vdd})
 Vrefa sup_a 0 PWL(0 0 10n {vdd})
 Vrefb sup_b 0 PWL(0 0 10n {vdd})
 
-Xbias vbp vbn refa refb vdd 0 vanth_bias
+Xbias vbp vbn refa refb hf_en vdd 0 vanth_bias
 
 * follower current source into its output level
 XMfollow follow vbp vload vload sky130_fd_pr__pfet_01v8 L=0.5 W=400 nf=40

@@ -12,7 +12,8 @@ Vhf hf 0 {hf * vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 1n 100p 100p 21.9n 50n)
 Rclk clk_src clk 50
 
-Xclkgen clk hf trk trk_b hld hld_b well_b hf_on hf_off vdd 0 trk_hf_b vanth_clkgen
+* power-on gate released, since the bias cell is not here
+Xclkgen clk hf vdd trk trk_b hld hld_b well_b hf_on hf_off vdd 0 trk_hf_b vanth_clkgen
 
 * gate and wire load of both halves
 Ctrk trk 0 0.25p

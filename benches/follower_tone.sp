@@ -6,7 +6,7 @@ VANTH follower tone: both followers driven through the source network, third har
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xbias vbp vbn refa refb vdd vss vanth_bias
+xbias vbp vbn refa refb hf_en vdd vss vanth_bias
 xfollowp vinp srcp vbp hf_on hf_off vdd vss vanth_follower
 xfollown vinn srcn vbp hf_on hf_off vdd vss vanth_follower
 

@@ -5,7 +5,7 @@ VANTH followers: DC sweep of both input followers in both modes, drain loop and 
 * The DC value serves the sweeps and the loop, the ramp the start-up transient.
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vss vss 0 0
-xbias vbp vbn refa refb vdd vss vanth_bias
+xbias vbp vbn refa refb hf_en vdd vss vanth_bias
 xfollowp vinp srcp vbp hf_on hf_off vdd vss vanth_follower
 xfollown vinn srcn vbp hf_on hf_off vdd vss vanth_follower
 
@@ -30,13 +30,13 @@ cwiren srcn vss 0.5p
 * Two more copies of the positive half, each with its own bias cell and load, take
 * the loop's test currents, one into drain and one into sense, so a single AC run
 * gives all four impedances at the same operating point.
-xbiasdrive vbpdrive vbndrive refadrive refbdrive vdd vss vanth_bias
+xbiasdrive vbpdrive vbndrive refadrive refbdrive hf_endrive vdd vss vanth_bias
 xdrive vinp srcdrive vbpdrive hf_on hf_off vdd vss vanth_follower
 rholddrive srcdrive holddrive 40
 cholddrive holddrive vss 2.1p
 cwiredrive srcdrive vss 0.5p
 itestdrain vss xdrive.drain dc 0 ac 1
-xbiassense vbpsense vbnsense refasense refbsense vdd vss vanth_bias
+xbiassense vbpsense vbnsense refasense refbsense hf_ensense vdd vss vanth_bias
 xsense vinp srcsense vbpsense hf_on hf_off vdd vss vanth_follower
 rholdsense srcsense holdsense 40
 choldsense holdsense vss 2.1p

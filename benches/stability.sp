@@ -14,8 +14,8 @@ vclk clk_src 0 dc {vdd} pulse(0 {vdd} 5n 0.1n 0.1n 21.9n 50n)
 rclk clk_src clk 50
 
 * shared blocks and their wire loads as in the top level
-xclk clk vss trk trk_b hld hld_b well_b hf_on hf_off vdd vss trk_hf_b vanth_clkgen
-xbias vbp vbn refa refb vdd vss vanth_bias
+xclk clk vss hf_en trk trk_b hld hld_b well_b hf_on hf_off vdd vss trk_hf_b vanth_clkgen
+xbias vbp vbn refa refb hf_en vdd vss vanth_bias
 cwire_clk clk vss 20f
 cwire_trk trk vss 60f
 cwire_trk_b trk_b vss 60f

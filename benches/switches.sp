@@ -5,7 +5,7 @@ VANTH switches: on-resistance of every switch at both ends of the swing
 vdd vdd 0 {vdd}
 vss vss 0 0
 vhigh high 0 {vdd}
-xbias vbp vbn refa refb vdd vss vanth_bias
+xbias vbp vbn refa refb hf_en vdd vss vanth_bias
 
 * track at the low and the high end of the swing
 vinlow vinlow 0 {vicm-amp}

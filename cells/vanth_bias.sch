@@ -11,6 +11,7 @@ C {devices/opin.sym} -260 -120 0 0 {name=p1 lab=vbp}
 C {devices/opin.sym} -260 -90 0 0 {name=p2 lab=vbn}
 C {devices/iopin.sym} -260 -60 0 0 {name=p3 lab=refa}
 C {devices/iopin.sym} -260 -30 0 0 {name=p4 lab=refb}
+C {devices/opin.sym} -260 60 0 0 {name=p7 lab=hf_en}
 C {devices/iopin.sym} -260 0 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -260 30 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 -20 0 0 {name=R1
@@ -131,3 +132,292 @@ T {Eight fingers of M1, 200 uA sink for
 the reference diode of half b. At 100 uA
 the diode refilled Cb too slowly in hold,
 and a step left 0.2 mV of memory.} 670 280 0 0 0.2 0.2 {}
+T {Power-on gate} 0 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M6
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 800 0 0 {name=lM6g lab=vbn}
+C {devices/lab_pin.sym} 20 770 0 1 {name=lM6d lab=det}
+C {devices/lab_pin.sym} 20 830 0 1 {name=lM6s lab=vss}
+C {devices/lab_pin.sym} 20 800 0 1 {name=lM6b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 160 800 0 0 {name=M7
+W=1.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 800 0 0 {name=lM7g lab=vdd}
+C {devices/lab_pin.sym} 180 770 0 1 {name=lM7d lab=vdd}
+C {devices/lab_pin.sym} 180 830 0 1 {name=lM7s lab=det}
+C {devices/lab_pin.sym} 180 800 0 1 {name=lM7b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 920 0 0 {name=M8
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 920 0 0 {name=lM8g lab=det}
+C {devices/lab_pin.sym} 620 890 0 1 {name=lM8d lab=det_b}
+C {devices/lab_pin.sym} 620 950 0 1 {name=lM8s lab=hys}
+C {devices/lab_pin.sym} 620 920 0 1 {name=lM8b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M9
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=lM9g lab=ok}
+C {devices/lab_pin.sym} 620 970 0 1 {name=lM9d lab=hys}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=lM9s lab=vss}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=lM9b lab=vss}
+T {Supply detector. M7 pulls det up against the LVT
+sink on the resistor current, and det crosses the
+next inverter's threshold near 1.6 V at every corner.} -30 880 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 760 0 0 {name=M10
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 760 0 0 {name=lM10g lab=det}
+C {devices/lab_pin.sym} 620 730 0 1 {name=lM10d lab=vdd}
+C {devices/lab_pin.sym} 620 790 0 1 {name=lM10s lab=det_b}
+C {devices/lab_pin.sym} 620 760 0 1 {name=lM10b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 840 0 0 {name=M11
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 840 0 0 {name=lM11g lab=det}
+C {devices/lab_pin.sym} 620 810 0 1 {name=lM11d lab=det_b}
+C {devices/lab_pin.sym} 620 870 0 1 {name=lM11s lab=vss}
+C {devices/lab_pin.sym} 620 840 0 1 {name=lM11b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 760 760 0 0 {name=M12
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 760 0 0 {name=lM12g lab=det_b}
+C {devices/lab_pin.sym} 780 730 0 1 {name=lM12d lab=vdd}
+C {devices/lab_pin.sym} 780 790 0 1 {name=lM12s lab=ok}
+C {devices/lab_pin.sym} 780 760 0 1 {name=lM12b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 760 840 0 0 {name=M13
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 840 0 0 {name=lM13g lab=det_b}
+C {devices/lab_pin.sym} 780 810 0 1 {name=lM13d lab=ok}
+C {devices/lab_pin.sym} 780 870 0 1 {name=lM13s lab=vss}
+C {devices/lab_pin.sym} 780 840 0 1 {name=lM13b lab=vss}
+T {M8 and M9 lower the inverter's
+threshold once ok is high,
+for hysteresis.} 700 960 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 770 0 0 {name=lC1t lab=timer}
+C {devices/lab_pin.sym} 1000 830 0 0 {name=lC1m lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 760 0 0 {name=M14
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 760 0 0 {name=lM14g lab=ok}
+C {devices/lab_pin.sym} 1180 730 0 1 {name=lM14d lab=vdd}
+C {devices/lab_pin.sym} 1180 790 0 1 {name=lM14s lab=timer}
+C {devices/lab_pin.sym} 1180 760 0 1 {name=lM14b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 840 0 0 {name=M15
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 840 0 0 {name=lM15g lab=vbn}
+C {devices/lab_pin.sym} 1180 810 0 1 {name=lM15d lab=timer}
+C {devices/lab_pin.sym} 1180 870 0 1 {name=lM15s lab=vss}
+C {devices/lab_pin.sym} 1180 840 0 1 {name=lM15b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 840 0 0 {name=M20
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 840 0 0 {name=lM20g lab=hf_en}
+C {devices/lab_pin.sym} 1300 810 0 1 {name=lM20d lab=timer}
+C {devices/lab_pin.sym} 1300 870 0 1 {name=lM20s lab=vss}
+C {devices/lab_pin.sym} 1300 840 0 1 {name=lM20b lab=vss}
+T {Delay: C1 to vdd, so timer rides up with the
+supply however fast it ramps. M14 empties C1
+until ok, then M15 charges it with a share of
+the resistor current. M20 holds timer low once
+hf_en is high, so a supply step cannot toggle it.} 970 880 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 760 0 0 {name=M16
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 760 0 0 {name=lM16g lab=det_b}
+C {devices/lab_pin.sym} 1520 730 0 1 {name=lM16d lab=vdd}
+C {devices/lab_pin.sym} 1520 790 0 1 {name=lM16s lab=nor_mid}
+C {devices/lab_pin.sym} 1520 760 0 1 {name=lM16b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 840 0 0 {name=M17
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 840 0 0 {name=lM17g lab=timer}
+C {devices/lab_pin.sym} 1520 810 0 1 {name=lM17d lab=nor_mid}
+C {devices/lab_pin.sym} 1520 870 0 1 {name=lM17s lab=hf_en}
+C {devices/lab_pin.sym} 1520 840 0 1 {name=lM17b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 920 0 0 {name=M18
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 920 0 0 {name=lM18g lab=timer}
+C {devices/lab_pin.sym} 1520 890 0 1 {name=lM18d lab=hf_en}
+C {devices/lab_pin.sym} 1520 950 0 1 {name=lM18s lab=vss}
+C {devices/lab_pin.sym} 1520 920 0 1 {name=lM18b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 920 0 0 {name=M19
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1600 920 0 0 {name=lM19g lab=det_b}
+C {devices/lab_pin.sym} 1640 890 0 1 {name=lM19d lab=hf_en}
+C {devices/lab_pin.sym} 1640 950 0 1 {name=lM19s lab=vss}
+C {devices/lab_pin.sym} 1640 920 0 1 {name=lM19b lab=vss}
+T {hf_en high once the supply is
+above the detector and the
+delay has run out. A brown-out
+resets det_b, hf_en and C1.} 1470 960 0 0 0.18 0.18 {}

@@ -21,6 +21,9 @@ B 5 -92.5 -22.5 -87.5 -17.5 {name=vbp dir=out}
 B 5 -92.5 17.5 -87.5 22.5 {name=vbn dir=out}
 B 5 87.5 -22.5 92.5 -17.5 {name=refa dir=inout}
 B 5 87.5 17.5 92.5 22.5 {name=refb dir=inout}
+L 4 70 50 90 50 {}
+B 5 87.5 47.5 92.5 52.5 {name=hf_en dir=out}
+T {hf_en} 65 44 0 1 0.2 0.2 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 T {vbp} -65 -26 0 0 0.2 0.2 {}

@@ -24,6 +24,9 @@ L 4 0 -140 0 -120 {}
 L 4 0 160 0 180 {}
 B 5 -92.5 -82.5 -87.5 -77.5 {name=clk dir=in}
 B 5 -92.5 -42.5 -87.5 -37.5 {name=hf dir=in}
+L 4 -90 0 -70 0 {}
+B 5 -92.5 -2.5 -87.5 2.5 {name=hf_en dir=in}
+T {hf_en} -65 -6 0 0 0.2 0.2 {}
 B 5 87.5 -82.5 92.5 -77.5 {name=trk dir=out}
 B 5 87.5 -42.5 92.5 -37.5 {name=trk_b dir=out}
 B 5 87.5 -2.5 92.5 2.5 {name=hld dir=out}

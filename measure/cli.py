@@ -12,8 +12,8 @@ from measure import MeasureError
 from measure.netlist import flatten, parse
 from measure.sampling import Clock, differential, held_at_edges, value_at
 from measure.spectrum import Spectrum
-from measure.stress import (bootstrap_error, forward_bias, from_instant, lowest_node,
-                            terminal_voltage)
+from measure.stress import (bootstrap_error, forward_bias, from_instant, lead_before,
+                            lowest_node, terminal_voltage)
 from measure.waves import read_raw, read_table
 
 
@@ -261,6 +261,15 @@ def run_stress(args, log):
                "vgate_min_v": _to_resolution(gate.value), "boot_error_pct": boot.value}
     if running is not None:
         figures["vgate_run_min_v"] = _to_resolution(running.value)
+
+    # Time for which high-frequency mode has been in effect when the steps begin
+    if args.hf_on:
+        if args.steps_ns is None:
+            raise MeasureError("--hf-on needs --steps-ns, the instant of the first step")
+        lead = lead_before(waves, args.hf_on, args.supply, args.steps_ns * 1e-9)
+        log(f"hf_on leads the steps at {args.steps_ns:g} ns by {lead.value * 1e9:.1f} ns "
+            f"({lead.where})")
+        figures["hf_lead_ns"] = lead.value * 1e9
     return figures
 
 
@@ -308,7 +317,8 @@ def build_parser():
     settle.add_argument("--settled-after", type=int, default=3)
 
     stress = kinds.add_parser("stress", parents=[common],
-                              help="vmax_v vfwd_v vgate_min_v boot_error_pct vgate_run_min_v")
+                              help="vmax_v vfwd_v vgate_min_v boot_error_pct vgate_run_min_v "
+                                   "hf_lead_ns")
     stress.add_argument("--raw", default="stress.raw", help="raw file in the run folder")
     stress.add_argument("--netlist", default="run.sp", help="deck in the run folder")
     stress.add_argument("--root", default=".", help="project root for relative includes")
@@ -320,6 +330,10 @@ def build_parser():
                         help="end of the supply ramp, from which vgate_run_min_v is taken")
     stress.add_argument("--from-ns", type=float,
                         help="judge vmax_v, vfwd_v and vgate_min_v from this instant on")
+    stress.add_argument("--hf-on", help="mode line whose lead on the steps is hf_lead_ns")
+    stress.add_argument("--supply", default="vdd", help="supply node, half of which is the "
+                        "mode line's threshold")
+    stress.add_argument("--steps-ns", type=float, help="instant of the first step")
 
     mode = kinds.add_parser("mode_change", parents=[wave],
                             help="mode_error_mv mode_error_up_mv mode_error_down_mv")

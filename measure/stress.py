@@ -124,3 +124,22 @@ def bootstrap_error(waves, pairs, cycles, clock_name, threshold, before, log=Non
     if worst is None:
         raise MeasureError("no bootstrap pair given")
     return worst
+
+
+def lead_before(waves, node, supply, instant):
+    """Time from the last rise of node through half the supply until the instant, or
+    zero when the node is low there."""
+    time = waves.time
+    if not time[0] < instant <= time[-1]:
+        raise MeasureError(f"{waves.source}: {instant * 1e9:g} ns lies outside the record "
+                           f"({time[0] * 1e9:g} to {time[-1] * 1e9:g} ns)")
+    level = _node(waves, node, "--hf-on") - _node(waves, supply, "--hf-on") / 2
+    if value_at(waves, level, [instant])[0] <= 0:
+        return Extreme(0.0, f"{node} low at {instant * 1e9:.3f} ns")
+    low = np.flatnonzero((time < instant) & (level <= 0))
+    if not len(low):
+        return Extreme(float(instant - time[0]), f"{node} high from the start")
+    last = low[-1]
+    start, stop = time[last], time[last + 1]
+    crossing = start + (stop - start) * -level[last] / (level[last + 1] - level[last])
+    return Extreme(float(instant - crossing), f"{node} rose at {crossing * 1e9:.3f} ns")

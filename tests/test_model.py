@@ -180,11 +180,11 @@ def test_subcircuit_ports_follow_continuation_lines(tmp_path):
 ])
 def test_follower_deck_connects_either_follower(ports):
     lines = model.expand(ROOT / "benches" / "model" / "follower_dc.sp", ROOT)
-    cells = {"vanth_follower": ports, "vanth_bias": ["vbp", "vbn", "refa", "refb", "vdd", "vss"]}
+    cells = {"vanth_follower": ports, "vanth_bias": ["vbp", "vbn", "refa", "refb", "hf_en", "vdd", "vss"]}
     connected = model.connect_by_name(lines, cells, "follower_dc.sp")
     instance = next(line for line in connected if line.startswith("xfollow "))
     assert instance.split() == ["xfollow", *ports, "vanth_follower"]
-    assert "xbias vbp vbn refa refb vdd vss vanth_bias" in connected
+    assert "xbias vbp vbn refa refb hf_en vdd vss vanth_bias" in connected
 
 
 def test_port_without_a_net_is_refused():

@@ -33,13 +33,15 @@ def clock_knots():
     return knots
 
 
-def run_folder(tmp_path, events=(), drop=(), binary=False):
+def run_folder(tmp_path, events=(), drop=(), binary=False, lines=None):
     """Copy the case netlist and write a raw file with the given excursions.
 
     Each event is (node, time, value): the node moves there and back within 1 ns.
+    lines adds nodes of no device, each given by its (time, value) knots.
     """
     shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
     knots = {node: [(0.0, level), (END, level)] for node, level in LEVELS.items()}
+    knots.update({node: list(entries) for node, entries in (lines or {}).items()})
     knots["clk_src"] = clock_knots() + [(END, 0.0)]
     for node, at, value in events:
         level = LEVELS[node]
@@ -353,3 +355,57 @@ def test_from_an_instant_on_a_garbled_raw(tmp_path, capsys):
     path = root / "run" / "stress.raw"
     path.write_text(path.read_text().replace("e-01", "e-0x", 1))
     fails(capsys, stress_args(root, "--from-ns", "100"), "garbled")
+
+
+def mode_line(*edges):
+    """hf_on knots, rising or falling within 1 ns at each (time, high) edge."""
+    knots, level = [(0.0, 0.0)], 0.0
+    for at, high in edges:
+        knots += [(at, level), (at + 1e-9, 1.8 if high else 0.0)]
+        level = 1.8 if high else 0.0
+    return knots + [(END, level)]
+
+
+@pytest.mark.parametrize("edges, lead, where", [
+    ([(800e-9, True)], 704.5, "rose at 800.500 ns"),
+    ([(300e-9, True), (900e-9, False), (1000e-9, True)], 504.5, "rose at 1000.500 ns"),
+    ([(1600e-9, True)], 0.0, "low at 1505.000 ns"),
+    ([(300e-9, True), (1400e-9, False)], 0.0, "low at 1505.000 ns"),
+])
+def test_hf_lead_on_the_steps(tmp_path, capsys, edges, lead, where):
+    root = run_folder(tmp_path, lines={"xdut.hf_on": mode_line(*edges)})
+    values, log = figures(capsys, stress_args(root, "--hf-on", "xdut.hf_on", "--steps-ns", "1505"))
+    print(values)
+    assert values["hf_lead_ns"] == pytest.approx(lead, abs=1e-6)
+    assert where in log
+
+
+def test_hf_lead_high_from_the_start(tmp_path, capsys):
+    root = run_folder(tmp_path, lines={"xdut.hf_on": [(0.0, 1.8), (END, 1.8)]})
+    values, log = figures(capsys, stress_args(root, "--hf-on", "xdut.hf_on", "--steps-ns", "1505"))
+    assert values["hf_lead_ns"] == pytest.approx(1505, abs=1e-6)
+    assert "high from the start" in log
+
+
+def test_hf_lead_is_left_out_without_the_option(tmp_path, capsys):
+    root = run_folder(tmp_path, lines={"xdut.hf_on": mode_line((800e-9, True))})
+    values, _ = figures(capsys, stress_args(root))
+    assert "hf_lead_ns" not in values
+
+
+def test_hf_lead_needs_the_steps(tmp_path, capsys):
+    root = run_folder(tmp_path, lines={"xdut.hf_on": mode_line((800e-9, True))})
+    fails(capsys, stress_args(root, "--hf-on", "xdut.hf_on"), "needs --steps-ns")
+
+
+@pytest.mark.parametrize("steps", ["5000", "0"])
+def test_hf_lead_steps_outside_the_record_fail(tmp_path, capsys, steps):
+    root = run_folder(tmp_path, lines={"xdut.hf_on": mode_line((800e-9, True))})
+    fails(capsys, stress_args(root, "--hf-on", "xdut.hf_on", "--steps-ns", steps),
+          "lies outside the record")
+
+
+def test_hf_lead_needs_the_mode_line(tmp_path, capsys):
+    root = run_folder(tmp_path)
+    fails(capsys, stress_args(root, "--hf-on", "xdut.hf_on", "--steps-ns", "1505"),
+          "no vector for node xdut.hf_on")

@@ -6,7 +6,7 @@ vss vss 0 0
 
 * The model bench connects vanth_bias and vanth_follower by port name, so every net
 * here is named after the port that it serves.
-xbias vbp vbn refa refb vdd vss vanth_bias
+xbias vbp vbn refa refb hf_en vdd vss vanth_bias
 xfollow vin src vbp vdd vss vanth_follower
 
 * mode lines at the supply's level, 1 for high-frequency mode
