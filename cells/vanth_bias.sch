@@ -132,10 +132,36 @@ T {Eight fingers of M1, 200 uA sink for
 the reference diode of half b. At 100 uA
 the diode refilled Cb too slowly in hold,
 and a step left 0.2 mV of memory.} 670 280 0 0 0.2 0.2 {}
+T {Start-up before the power-on gate (stress bench, hf = 1, 100 ns ramp), volts:
+          ss_cold                        ff_cold
+t (ns)    vdd   vbn   vbp   refa         vdd   vbn   vbp   refa
+ 40       0.68  0.43  0.67  0.68         0.76  0.50  0.74  0.74
+ 60       1.03  0.64  1.00  1.00         1.13  0.71  1.07  1.05
+ 80       1.37  0.77  1.21  1.20         1.51  0.79  1.07  1.13
+100       1.71  0.82  1.09  1.44         1.89  0.84  0.79  1.35
+120       1.71  0.83  0.59  0.99         1.89  0.83  0.65  1.20
+140       1.71  0.82  0.48  1.08         1.89  0.83  0.64  1.23
+300       1.71  0.82  0.47  0.91         1.89  0.83  0.64  1.20
+vbn follows R1 within a few ns. vbp rides up with vdd, because M2 cannot
+pull the followers' gates down as fast as the ramp couples them up, and
+settles only near 150 ns at ss_cold. The gate below waits for it.} 70 540 0 0 0.18 0.18 {}
+T {Start-up before the power-on gate (stress bench, hf = 1, 100 ns ramp), volts:
+          ss_cold                        ff_cold
+t (ns)    vdd   vbn   vbp   refa         vdd   vbn   vbp   refa
+ 40       0.68  0.43  0.67  0.68         0.76  0.50  0.74  0.74
+ 60       1.03  0.64  1.00  1.00         1.13  0.71  1.07  1.05
+ 80       1.37  0.77  1.21  1.20         1.51  0.79  1.07  1.13
+100       1.71  0.82  1.09  1.44         1.89  0.84  0.79  1.35
+120       1.71  0.83  0.59  0.99         1.89  0.83  0.65  1.20
+140       1.71  0.82  0.48  1.08         1.89  0.83  0.64  1.23
+300       1.71  0.82  0.47  0.91         1.89  0.83  0.64  1.20
+vbn follows R1 within a few ns. vbp rides up with vdd, because M2 cannot
+pull the followers' gates down as fast as the ramp couples them up, and
+settles only near 150 ns at ss_cold. The gate below waits for it.} 1300 100 0 0 0.18 0.18 {}
 T {Power-on gate} 0 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6
 W=1
-L=4
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +170,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -20 800 0 0 {name=lM6g lab=vbn}
@@ -152,7 +178,7 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=lM6d lab=det}
 C {devices/lab_pin.sym} 20 830 0 1 {name=lM6s lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=lM6b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 160 800 0 0 {name=M7
-W=1.5
+W=2
 L=0.5
 nf=1
 mult=1
@@ -205,9 +231,10 @@ C {devices/lab_pin.sym} 580 1000 0 0 {name=lM9g lab=ok}
 C {devices/lab_pin.sym} 620 970 0 1 {name=lM9d lab=hys}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=lM9s lab=vss}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=lM9b lab=vss}
-T {Supply detector. M7 pulls det up against the LVT
-sink on the resistor current, and det crosses the
-next inverter's threshold near 1.6 V at every corner.} -30 880 0 0 0.18 0.18 {}
+T {Supply detector. M7 pulls det up against M6, a
+quarter of the resistor current, and ok rises at
+1.60 to 1.63 V and falls at 1.46 to 1.53 V over the
+corners. An LVT M6 spread the rise over 1.56 to 1.66 V.} -30 880 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 760 0 0 {name=M10
 W=1
 L=0.15
