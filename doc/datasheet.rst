@@ -335,23 +335,39 @@ their limit and stand in the project's pending list.
    "SFDR at 9.6875 MHz (dBc)", "at least 72", "76.8", "**71.4**", "75.8", "91.9", "75.5"
    "SFDR at 39.6875 MHz, worst of 10 mismatch samples (dBc)", "at least 64", "72.1", "", "", "", ""
    "settling error (mV)", "at most 0.25", "0.110", "0.110", "0.069", "**0.265**", "0.103"
-   "largest terminal voltage (V)", "at most 1.98", "1.884", "1.832", "1.797", "1.956", "1.970"
-   "largest forward bias (V)", "at most 0.3", "**0.444**", "**0.548**", "**0.391**", "0.124", "**0.466**"
-   "lowest gate after the supply ramp (V)", "at least 0", "0.080", "0.079", "0.082", "0.098", "0.082"
-   "Cb at cycle 10 against cycle 40 (%)", "at most 2", "0.065", "0.054", "0.156", "0.160", "0.025"
+   "largest terminal voltage (V)", "at most 1.98", "1.884", "1.835", "1.797", "1.956", "1.970"
+   "largest forward bias (V)", "at most 0.3", "0.176", "0.267", "0.160", "0.131", "0.208"
+   "lowest gate after the supply ramp (V)", "at least 0", "0.081", "0.080", "0.082", "0.098", "0.083"
+   "Cb at cycle 10 against cycle 40 (%)", "at most 2", "0.100", "0.073", "0.204", "0.216", "0.063"
+   "high-frequency mode in effect before the first step (ns)", "at least 300", "886", "662", "721", "1039", "1028"
 
 Tones above Nyquist are read from their alias. 39.6875 MHz is bin 127 of the
 64-sample record and folds to bin 1, with its second and third harmonics in
 bins 2 and 3. 29.6875 MHz folds to bin 31 and 19.6875 MHz to bin 1.
 
-Three figures miss. At ss_cold and 9.6875 MHz the follower's current source
+Two figures miss. At ss_cold and 9.6875 MHz the follower's current source
 sits near its knee, and no drain buffer that follows src recovers the base
 mode's figure there (design notes). At ff_hot the settling error is 0.265 mV,
 of which the off S7 fingers cost base mode most of the same margin. The
-largest forward bias is on the drain buffer's level follower, body to drain,
-for about 20 ns after the supply ramp while the buffer's loop starts, so
-power up with hf low where that matters, and raise hf once the supply has
-settled.
+stress rows were rerun with the power-on gate (``signoff sim`` of the stress
+bench with hf = 1 at each corner, extracted core), and the other rows before it.
+
+**Power-on.** After power-up VANTH stays in base mode until the bias has
+settled, whatever the level of hf. A gate in the bias cell releases the mode
+once the supply has passed 1.60 to 1.63 V and a delay, timed from the bias
+current, has run out. A supply that falls below 1.46 to 1.53 V returns VANTH
+to base mode, and the same delay applies when it recovers. Supply steps
+within 1.71 to 1.89 V do not disturb the mode. hf takes effect this long after
+the end of a 100 ns supply ramp (por bench).
+
+.. csv-table::
+   :header: "", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
+   :widths: 30, 10, 10, 10, 10, 10
+
+   "hf in effect after the ramp (ns)", "518", "745", "684", "366", "377"
+
+On a slower ramp the gate releases the mode near the top of the ramp, with
+the bias current at 96 % of its final value or more (10 us ramp to 1.71 V).
 
 **Mode change.** hf may change at any time, also while a tone runs. The held
 samples from the fourth rising edge of clk after hf changes agree with a run

@@ -1456,3 +1456,202 @@ toggled as in that bench).
 mode_change_voltage is met at every corner. The lead of trk_hf_b over trk_b
 is 27.1 ps at tt and 26.3 ps at ss_cold (clkgen bench, hf = 1), inside its
 20 to 40 ps.
+
+Power-on gate for high-frequency mode
+-------------------------------------
+
+hf_on now rises only when the bias cell releases hf_en. The gate in
+vanth_bias has three parts, all built on R1's current, so that the condition is
+absolute and never a ratio of two mirrors of the same chain.
+
+* A supply detector. M6, a plain NMOS at a quarter of M1's current, pulls det
+  down and M7, an NMOS diode from vdd, pulls it up. det follows vdd less M7's
+  Vgs and crosses the first inverter's threshold as the supply passes 1.60 to
+  1.63 V. M8 and M9 lower that inverter's threshold once ok is high, so ok
+  falls again only below 1.46 to 1.53 V.
+* A delay. C1 (1 pF MIM) sits between timer and vdd, so timer rides up with
+  the supply on any ramp. M14 empties C1 while ok is low, and from ok on M15
+  (W 1 um, L 4 um on vbn) charges it with about a sixteenth of R1's current.
+* A NOR of det_b and timer gives hf_en, and M20 holds timer low once hf_en is
+  high, so that a supply step cannot restart the delay.
+
+In the clock generator hf_en gates the first stage of the mode buffer
+(hf_b = NAND(hf, hf_en)) and, through its inverse, adds a third input to the
+NOR that drives hf_on, so hf_on stays low from the first instant of a ramp.
+
+The bias cell's nodes during the 100 ns ramp, before the gate existed, were
+these (stress bench, hf = 1, extracted core). vbn follows R1 within a few
+nanoseconds. vbp rides up with vdd, because M2's 100 uA cannot pull the
+followers' gates down as fast as the ramp couples them up, and it settles only
+near 150 ns at ss_cold.
+
+.. list-table:: Bias nodes (V) during the 100 ns ramp
+   :header-rows: 1
+
+   * - time (ns)
+     - ss_cold vdd / vbn / vbp / refa
+     - ff_cold vdd / vbn / vbp / refa
+   * - 40
+     - 0.68 / 0.43 / 0.67 / 0.68
+     - 0.76 / 0.50 / 0.74 / 0.74
+   * - 60
+     - 1.03 / 0.64 / 1.00 / 1.00
+     - 1.13 / 0.71 / 1.07 / 1.05
+   * - 80
+     - 1.37 / 0.77 / 1.21 / 1.20
+     - 1.51 / 0.79 / 1.07 / 1.13
+   * - 100
+     - 1.71 / 0.82 / 1.09 / 1.44
+     - 1.89 / 0.84 / 0.79 / 1.35
+   * - 120
+     - 1.71 / 0.83 / 0.59 / 0.99
+     - 1.89 / 0.83 / 0.65 / 1.20
+   * - 140
+     - 1.71 / 0.82 / 0.48 / 1.08
+     - 1.89 / 0.83 / 0.64 / 1.23
+   * - 300
+     - 1.71 / 0.82 / 0.47 / 0.91
+     - 1.89 / 0.83 / 0.64 / 1.20
+
+In the same runs hf_on followed vdd up from about 60 ns, which the gate now
+prevents. The vbp overshoot was left alone. A stronger pull-down on vbp during
+the ramp would have to be released exactly as the follower's current sources
+come up, and no row needs vbp sooner once hf waits for it.
+
+The attempts, on the por bench (bias cell and clock generator, 10 us ramp to
+1.71 V, 5 ns steps to 1.89 V and back, brown-out to 1.2 V, and a second copy
+on a 100 ns ramp for wake_ns) were these.
+
+* First build: M6 an LVT NMOS (W 1, L 4), M7 2 / 0.5 um, a 0.42 / 1 um first
+  inverter, hysteresis by a second pull-up on det, and C1 from timer to vss,
+  reset to vdd by M14. At ss_cold hf_on rose at 1.50 V on the slow ramp and
+  stayed high through the brown-out to 1.2 V, and on the 100 ns ramp it rose
+  before the ramp ended (at 99.7 ns at ss_cold, 85 ns at ff_cold). det is a
+  follower node, vdd less M7's Vgs, so a second pull-up moved it by only
+  11 mV (DC sweep of the bias cell at tt, study copy) and gave no hysteresis, and the long inverter's threshold let det_b
+  fall near 1.4 V.
+* First inverter at 1 / 0.15 um, and hysteresis by M8 and M9 in parallel with
+  its NMOS: the brown-out now returned hf_on low, and the slow ramp released
+  at 1.71 V at ss_cold and 1.674 V at ff_cold (96.4 %). On the 100 ns ramp
+  hf_on still rose 5.7 ns after the ramp at ss_cold and 52 ns at ff_cold. C1
+  reached only 0.61 V by the end of the ramp, because M14 conducts only once
+  ok is firmly low, so the delay started from far below vdd.
+* C1 moved to vdd, M15 at L = 3 um: wake_ns 268 (ff_hot) to
+  584 (ss_cold), and the bias current at the release on the slow ramp 91.0 %
+  of its final value at ff_hot.
+* M15 at L = 4 um: wake_ns 365 to 747, detector rising at 1.563 V (ff_hot)
+  to 1.661 V (ss_cold), and 92.7 % at ff_hot. With the LVT sink the trip fell
+  by about 0.4 mV/K, and it sat lowest at ff_hot.
+* M6 a plain NMOS at W 1, L 1 um with M7 at 1.5 / 0.5 um: rising at 1.645 to
+  1.671 V, every share 100 %, but only 39 mV below 1.71 V at ss_hot.
+* M7 at 2 / 0.5 um (kept): the figures below.
+
+.. list-table:: por bench, kept design
+   :header-rows: 1
+
+   * - corner
+     - bias share (%)
+     - toggles
+     - wake_ns
+     - detector rise / fall (V)
+     - release after the brown-out (ns)
+   * - tt
+     - 99.8
+     - 0
+     - 518
+     - 1.614 / 1.505
+     - 443
+   * - ss_cold
+     - 100.0
+     - 0
+     - 745
+     - 1.628 / 1.528
+     - 668
+   * - ss_hot
+     - 100.0
+     - 0
+     - 684
+     - 1.622 / 1.479
+     - 603
+   * - ff_hot
+     - 96.2
+     - 0
+     - 366
+     - 1.602 / 1.462
+     - 284
+   * - ff_cold
+     - 97.6
+     - 0
+     - 377
+     - 1.616 / 1.534
+     - 310
+
+wake_ns is the time from the end of the 100 ns ramp until hf_on crosses half
+the supply. The release after the brown-out is counted from the supply's
+return to 1.71 V at 14.5 us. hf_on stayed below 0.2 uV during the brown-out at
+every corner except ff_hot (31 uV).
+
+The stress bench in high-frequency mode then gave these figures (stress
+bench, hf = 1, extracted core). hf_lead_ns is the time from hf_on's rise to
+the first step at 1505 ns.
+
+.. list-table:: stress bench, hf = 1
+   :header-rows: 1
+
+   * - corner
+     - largest forward bias (V)
+     - largest terminal voltage (V)
+     - gate after the ramp (V)
+     - Cb, cycle 10 against 40 (%)
+     - hf_lead_ns
+   * - tt
+     - 0.176
+     - 1.884
+     - 0.081
+     - 0.100
+     - 886
+   * - ss_cold
+     - 0.267
+     - 1.835
+     - 0.080
+     - 0.073
+     - 662
+   * - ss_hot
+     - 0.160
+     - 1.797
+     - 0.082
+     - 0.204
+     - 721
+   * - ff_hot
+     - 0.131
+     - 1.956
+     - 0.098
+     - 0.216
+     - 1039
+   * - ff_cold
+     - 0.208
+     - 1.970
+     - 0.083
+     - 0.063
+     - 1028
+
+junction_forward_hf is met at every corner. The level follower's junction is
+no longer the worst one anywhere. At ss_cold the worst is the switch's source
+to its well at the first step (1506 ns), as in base mode, and at tt and
+ff_cold it is M11's drain during the ramp, as in base mode at tt. hf takes effect between cycles 10 and
+40 of the bootstrap comparison at every corner, and Cb moved a little with it
+(0.100 % against 0.065 % before at tt, 0.216 % against 0.160 % at ff_hot), far
+inside 2 %, so the compared cycles were kept.
+
+Base mode did not move. The stress bench with hf = 0 gave 1.884 V, 0.176 V,
+0.061 V and 0.068 % at tt, and 1.835 V, 0.253 V, 0.059 V and 0.049 % at
+ss_cold. The followers bench gave a drain start-up of 38.3 ns at ss_cold and
+14.9 ns at ff_cold, the mode_change bench 0.0091 mV at tt, and the mode_stress
+bench 1.967 V and 0.219 V at ff_cold.
+
+The sfdr, sfdr_hf, settle, mode_change and mode_stress decks start from an
+operating point at a fixed supply, where the detector is above its threshold
+and only one state exists, so hf_en and hf_on come out high. Short copies of
+the sfdr deck with hf = 1 at ss_cold and ff_hot, and of the mode_change deck's
+high-frequency run at tt, read hf_en and hf_on at the supply and timer within
+0.1 mV of vss at t = 0.

@@ -35,6 +35,7 @@ bootstrap reference's currents are the same in both modes.
   clk ──► vanth_clkgen ──► trk trk_b hld hld_b well_b   (both halves)
   hf  ──►              ──► hf_on hf_off trk_hf_b        (both halves)
           vanth_bias   ──► vbp vbn refa refb            (both halves)
+                       ──► hf_en                        (vanth_clkgen)
 ```
 
 How to use VANTH, its ports, operating conditions and figures are in the
@@ -103,9 +104,12 @@ same run, which prints them there too.
 
 High-frequency mode (hf high) has rows of the project's own, with the
 specification's limits where it has one. They run the same benches with
-`hf = 1`. Three of them are missed and stand in `signoff/pending` with their
-best figures: SFDR at 9.6875 MHz at ss_cold, settling at ff_hot, and the
-forward bias of the drain buffer's level follower just after the supply ramp.
+`hf = 1`. Two of them are missed and stand in `signoff/pending` with their
+best figures: SFDR at 9.6875 MHz at ss_cold and settling at ff_hot. After
+power-up the mode takes effect only when a power-on gate in the bias cell
+releases it, once the bias has settled. The stress rows below were rerun with
+that gate (`signoff sim` of the stress bench with `hf = 1` at each corner), and
+the other rows predate it.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -114,10 +118,11 @@ forward bias of the drain buffer's level follower just after the supply ramp.
 | SFDR at 9.6875 MHz | sfdr_hf | at least 72 dBc | 76.8 | **71.4** | 75.8 | 91.9 | 75.5 |
 | SFDR at 39.6875 MHz, 10 mismatch samples | sfdr_hf | at least 64 dBc | 72.1 (worst) | | | | |
 | settling after a full-scale step | settle | at most 0.25 mV | 0.110 | 0.110 | 0.069 | **0.265** | 0.103 |
-| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.832 | 1.797 | 1.956 | 1.970 |
-| largest forward bias | stress | at most 0.3 V | **0.444** | **0.548** | **0.391** | 0.124 | **0.466** |
-| lowest gate voltage after the supply ramp | stress | at least 0 V | 0.080 | 0.079 | 0.082 | 0.098 | 0.082 |
-| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.065 | 0.054 | 0.156 | 0.160 | 0.025 |
+| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.835 | 1.797 | 1.956 | 1.970 |
+| largest forward bias | stress | at most 0.3 V | 0.176 | 0.267 | 0.160 | 0.131 | 0.208 |
+| lowest gate voltage after the supply ramp | stress | at least 0 V | 0.081 | 0.080 | 0.082 | 0.098 | 0.083 |
+| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.100 | 0.073 | 0.204 | 0.216 | 0.063 |
+| mode in effect before the first step at 1505 ns | stress | at least 300 ns | 886 | 662 | 721 | 1039 | 1028 |
 | power | function | at most 12.5 mW | 5.82 | | | | |
 | held samples from the fourth edge after hf toggles | mode_change | at most 0.25 mV | 0.006 | 0.018 | 0.008 | 0.002 | 0.002 |
 | model against the transistors at 39.6875 MHz | model | at most 3 dB | 1.10 | | | | |
@@ -133,6 +138,16 @@ transient.
 | drop across the mode switch in base mode | at most 10 mV | 1.16 | 0.84 | 1.30 | 1.77 | 0.91 |
 | top of src in high-frequency mode | at most 1.51 V | | 1.418 | | | |
 | current source above Vdsat at the top, high-frequency mode | at least 0.1 V | | 0.154 | | | |
+
+The power-on gate has rows of its own on the por bench: the bias cell and the
+clock generator alone on a 10 us ramp to 1.71 V, 5 ns steps to 1.89 V and
+back, a brown-out to 1.2 V, and a second copy on a 100 ns ramp.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| bias current when hf_on rises, against its final value | at least 95 % | 99.8 | 100.0 | 100.0 | 96.2 | 97.6 |
+| hf_on toggles after start-up | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| end of a 100 ns ramp until hf_on rises (no row) | | 518 ns | 745 ns | 684 ns | 366 ns | 377 ns |
 
 The drawn core alone is judged by `signoff run signoff/vanth_core.toml`: DRC
 in KLayout's and Magic's rules, LVS, extraction, and core_sfdr from the core
