@@ -1655,3 +1655,17 @@ and only one state exists, so hf_en and hf_on come out high. Short copies of
 the sfdr deck with hf = 1 at ss_cold and ff_hot, and of the mode_change deck's
 high-frequency run at tt, read hf_en and hf_on at the supply and timer within
 0.1 mV of vss at t = 0.
+
+The gate costs about 25 uA at tt. The bias bench gives 270 uW for the cell
+against 225 uW for the 125 uA of R1 and M2 alone. M6 and M7 take about 6 uA,
+and the rest flows through the first inverter, whose input det sits about
+0.2 V above its threshold once the supply is up. A long PMOS there
+(0.42 / 2 um) removed that current (237 uW) but put the threshold near the
+NMOS's Vt. The detector then rose near 1.3 V at tt, and with M7 made weaker
+to restore 1.6 V its trip moved by more than 0.3 V over the corners (por
+bench at tt, ss_cold and ff_hot), so it was not kept.
+
+On the final circuit the sfdr_hf bench gave 72.39 dBc at 39.6875 MHz at tt
+(72.50 dBc before the mode buffer and the gate), and the clkgen bench with
+hf = 1 gave the same lead of trk_hf_b as the mode buffer alone (27.1 ps at
+tt, 26.3 ps at ss_cold).
