@@ -144,19 +144,6 @@ t (ns)    vdd   vbn   vbp   refa         vdd   vbn   vbp   refa
 300       1.71  0.82  0.47  0.91         1.89  0.83  0.64  1.20
 vbn follows R1 within a few ns. vbp rides up with vdd, because M2 cannot
 pull the followers' gates down as fast as the ramp couples them up, and
-settles only near 150 ns at ss_cold. The gate below waits for it.} 70 540 0 0 0.18 0.18 {}
-T {Start-up before the power-on gate (stress bench, hf = 1, 100 ns ramp), volts:
-          ss_cold                        ff_cold
-t (ns)    vdd   vbn   vbp   refa         vdd   vbn   vbp   refa
- 40       0.68  0.43  0.67  0.68         0.76  0.50  0.74  0.74
- 60       1.03  0.64  1.00  1.00         1.13  0.71  1.07  1.05
- 80       1.37  0.77  1.21  1.20         1.51  0.79  1.07  1.13
-100       1.71  0.82  1.09  1.44         1.89  0.84  0.79  1.35
-120       1.71  0.83  0.59  0.99         1.89  0.83  0.65  1.20
-140       1.71  0.82  0.48  1.08         1.89  0.83  0.64  1.23
-300       1.71  0.82  0.47  0.91         1.89  0.83  0.64  1.20
-vbn follows R1 within a few ns. vbp rides up with vdd, because M2 cannot
-pull the followers' gates down as fast as the ramp couples them up, and
 settles only near 150 ns at ss_cold. The gate below waits for it.} 1300 100 0 0 0.18 0.18 {}
 T {Power-on gate} 0 700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6
