@@ -82,21 +82,14 @@ def from_instant(waves, start):
 
 def lowest_node(waves, nodes, start=None):
     """Lowest value of any node, over the whole run or from the instant start on."""
-    time = waves.time
     if start is not None:
-        if not time[0] <= start < time[-1]:
-            raise MeasureError(f"{waves.source}: {start * 1e9:g} ns lies outside the record "
-                               f"({time[0] * 1e9:g} to {time[-1] * 1e9:g} ns)")
-        after = time > start
-        time = np.concatenate(([start], time[after]))
+        waves = from_instant(waves, start)
     worst = None
     for node in nodes:
         values = _node(waves, node, "--gate-nodes")
-        if start is not None:
-            values = np.concatenate((value_at(waves, values, [start]), values[after]))
         index = int(np.argmin(values))
         if worst is None or values[index] < worst.value:
-            worst = Extreme(float(values[index]), f"{node} at {time[index] * 1e9:.3f} ns")
+            worst = Extreme(float(values[index]), f"{node} at {waves.time[index] * 1e9:.3f} ns")
     if worst is None:
         raise MeasureError("no gate node given")
     return worst

@@ -280,10 +280,11 @@ def test_gate_floor_after_the_ramp_picks_lowest(tmp_path, capsys, first, second,
     assert f"from the ramp's end at 100 ns {value:.4f} V on {where}" in log
 
 
-@pytest.mark.parametrize("ramp_end", ["5000", "-1", "nan"])
-def test_ramp_end_outside_the_record_fails(tmp_path, capsys, ramp_end):
+@pytest.mark.parametrize("option", ["--ramp-end-ns", "--from-ns"])
+@pytest.mark.parametrize("instant", ["5000", "-1", "nan"])
+def test_an_instant_outside_the_record_fails(tmp_path, capsys, option, instant):
     root = run_folder(tmp_path)
-    fails(capsys, stress_args(root, f"--ramp-end-ns={ramp_end}"), "lies outside the record")
+    fails(capsys, stress_args(root, f"{option}={instant}"), "lies outside the record")
 
 
 def test_ramp_end_must_be_a_number(tmp_path, capsys):
@@ -342,12 +343,6 @@ def test_gate_floor_from_an_instant(tmp_path, capsys):
     values, log = figures(capsys, stress_args(root, "--from-ns", "100"))
     assert values["vgate_min_v"] == pytest.approx(0.1, abs=1e-9)
     assert "lowest gate node 0.1000 V on xdun.gate" in log
-
-
-@pytest.mark.parametrize("start", ["5000", "-1", "nan"])
-def test_from_an_instant_outside_the_record_fails(tmp_path, capsys, start):
-    root = run_folder(tmp_path)
-    fails(capsys, stress_args(root, f"--from-ns={start}"), "lies outside the record")
 
 
 def test_from_an_instant_on_a_garbled_raw(tmp_path, capsys):
