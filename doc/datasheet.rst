@@ -250,25 +250,25 @@ core. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
 
    "function_typical", "0.8 to 1.0 V/V", "0.943", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
    "function", "0.8 to 1.0 V/V", "0.937 to 0.947", "ff_hot, ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
-   "sfdr", "at least 64 dBc", "69.2 dBc", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "sfdr_mismatch", "at least 64 dBc", "77.2 dBc", "tt, worst of 10 samples", "extracted core", "``signoff run signoff/vanth.toml``"
-   "sfdr_stretch", "at least 72 dBc", "69.2 dBc, missed", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "thd", "at most -68 dB", "-82.2 dB", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
-   "settling", "at most 0.25 mV", "0.241 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "device_voltage", "at most 1.98 V", "1.969 V", "ff_cold", "extracted core", "``signoff run signoff/vanth.toml``"
-   "junction_forward", "at most 0.3 V", "0.253 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr", "at least 64 dBc", "69.1 dBc", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr_mismatch", "at least 64 dBc", "77.1 dBc", "tt, worst of 10 samples", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr_stretch", "at least 72 dBc", "69.1 dBc, missed", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "thd", "at most -68 dB", "-82.4 dB", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
+   "settling", "at most 0.25 mV", "0.168 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "device_voltage", "at most 1.98 V", "1.967 V", "ff_cold", "extracted core", "``signoff run signoff/vanth.toml``"
+   "junction_forward", "at most 0.3 V", "0.252 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
    "gate_floor", "at least 0 V", "0 V", "every corner", "extracted core", "``signoff run signoff/vanth.toml``"
    "gate_floor_running", "at least 0 V", "0.059 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
-   "bootstrap_startup", "at most 2 %", "0.155 %", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "noise", "at most 110 uV rms", "74.3 uV rms (estimate)", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "power", "at most 12.5 mW", "4.74 mW", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
-   "well_buffer_stability", "at least 60 deg", "89.2 deg", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "bootstrap_startup", "at most 2 %", "0.137 %", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "noise", "at most 110 uV rms", "74.4 uV rms (estimate)", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "power", "at most 12.5 mW", "4.78 mW", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
+   "well_buffer_stability", "at least 60 deg", "89.1 deg", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "output_valid", "at most 0.12 mV", "0.0022 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "phase_chain", "at most 4.5 ns", "3.04 ns", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "model_agreement", "at most 3 dB", "0.45 dB", "tt", "model against extracted core", "``signoff run signoff/vanth.toml``"
-   "model_sweep (stretch)", "at least 66 dBc", "76.87 dBc", "tt, 9.98 MHz", "model", "``signoff run signoff/vanth.toml``"
-   "model_sfdr", "at least 64 dBc", "77.03 dBc", "tt", "model", "``signoff run signoff/vanth.toml``"
-   "core_sfdr", "at least 64 dBc", "76.2 dBc", "ss_cold", "extracted core", "``signoff run signoff/vanth_core.toml``"
+   "model_agreement", "at most 3 dB", "0.62 dB", "tt", "model against extracted core", "``signoff run signoff/vanth.toml``"
+   "model_sweep (stretch)", "at least 66 dBc", "76.44 dBc", "tt, 9.98 MHz", "model", "``signoff run signoff/vanth.toml``"
+   "model_sfdr", "at least 64 dBc", "76.62 dBc", "tt", "model", "``signoff run signoff/vanth.toml``"
+   "core_sfdr", "at least 64 dBc", "75.8 dBc", "ss_cold", "extracted core", "``signoff run signoff/vanth_core.toml``"
 
 SFDR and THD use a 64-sample coherent record at 20 MS/s with a full-scale
 tone at 9.6875 MHz and 1.5625 MHz. THD, power and the mismatch run are rows at
@@ -277,11 +277,11 @@ all-zero state at t = 0, before the supply ramps. After the ramp the gate
 stays at or above 59 mV at every corner (gate_floor_running). The largest
 terminal voltage at ff_cold is on S3, from the gate node to its body.
 
-The stretch row of 72 dBc is missed at ff_hot with 69.2 dBc. The third
+The stretch row of 72 dBc is missed at ff_hot with 69.1 dBc. The third
 harmonic sets SFDR at every corner, and at ff_hot it comes mainly from the
 input follower's own output conductance at 125 C. A DC sweep of both followers
 gives a static third-order term of -68.3 dBc there. High-frequency mode
-removes that term (91.9 dBc at ff_hot, next section), so use it where the
+removes that term (90.5 dBc at ff_hot, next section), so use it where the
 72 dBc matters at ff_hot. The stretch row gates
 nothing, and the case stays on the pending list.
 
@@ -291,13 +291,13 @@ The figures at every corner are these.
    :header: "figure", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
    :widths: 26, 10, 10, 10, 10, 10
 
-   "SFDR at 9.6875 MHz (dBc)", "77.5", "80.1", "72.9", "69.2", "81.0"
-   "core SFDR at 9.6875 MHz (dBc)", "82.6", "76.2", "81.1", "87.3", "82.4"
-   "settling error (mV)", "0.102", "0.111", "0.083", "0.241", "0.092"
-   "largest terminal voltage (V)", "1.884", "1.835", "1.797", "1.956", "1.969"
-   "largest forward bias (V)", "0.176", "0.253", "0.125", "0.088", "0.208"
-   "power (mW)", "4.74", "3.55", "3.61", "6.15", "6.25"
-   "well buffer phase margin (deg)", "92.9", "100.8", "95.1", "89.2", "89.8"
+   "SFDR at 9.6875 MHz (dBc)", "77.2", "79.6", "72.7", "69.1", "80.8"
+   "core SFDR at 9.6875 MHz (dBc)", "82.1", "75.8", "81.1", "86.9", "81.6"
+   "settling error (mV)", "0.072", "0.067", "0.052", "0.168", "0.073"
+   "largest terminal voltage (V)", "1.884", "1.835", "1.797", "1.956", "1.967"
+   "largest forward bias (V)", "0.176", "0.252", "0.126", "0.105", "0.208"
+   "power (mW)", "4.78", "3.57", "3.65", "6.25", "6.31"
+   "well buffer phase margin (deg)", "92.9", "100.8", "95.1", "89.1", "89.8"
 
 The core bench drives both cores from the bench through the follower's output
 resistance, with the clock generator's phase timing and the bias currents at
@@ -318,7 +318,7 @@ up to Nyquist, where base mode is the specified design.
    "follower's drain", "at vss through the mode switch (1.8 mV at most)", "held a constant voltage below src by the drain buffer"
    "S7", "base fingers (12 um PMOS)", "base fingers and 20 um more on trk_hf_b"
    "follower and reference current", "0.89 mA and 0.20 mA per half at tt", "the same"
-   "power at tt", "4.74 mW", "5.82 mW"
+   "power at tt", "4.78 mW", "5.87 mW"
    "use", "0 to 10 MHz, the specification's rows", "20 to 40 MHz, and 10 MHz where 72 dBc is needed at ff_hot"
 
 The figures in high-frequency mode are these (``signoff run
@@ -329,28 +329,37 @@ their limit and stand in the project's pending list.
    :header: "figure", "limit", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
    :widths: 30, 14, 9, 9, 9, 9, 9
 
-   "SFDR at 39.6875 MHz (dBc)", "at least 64", "72.5", "66.0", "65.9", "68.8", "72.9"
-   "SFDR at 29.6875 MHz (dBc)", "at least 64", "70.4", "", "71.9", "", ""
-   "SFDR at 19.6875 MHz (dBc)", "at least 64", "78.6", "", "70.5", "", ""
-   "SFDR at 9.6875 MHz (dBc)", "at least 72", "76.8", "**71.4**", "75.8", "91.9", "75.5"
-   "SFDR at 39.6875 MHz, worst of 10 mismatch samples (dBc)", "at least 64", "72.1", "", "", "", ""
-   "settling error (mV)", "at most 0.25", "0.110", "0.110", "0.069", "**0.265**", "0.103"
-   "largest terminal voltage (V)", "at most 1.98", "1.884", "1.835", "1.797", "1.956", "1.970"
-   "largest forward bias (V)", "at most 0.3", "0.176", "0.267", "0.160", "0.131", "0.208"
-   "lowest gate after the supply ramp (V)", "at least 0", "0.081", "0.080", "0.082", "0.098", "0.083"
-   "Cb at cycle 10 against cycle 40 (%)", "at most 2", "0.100", "0.073", "0.204", "0.216", "0.063"
+   "SFDR at 39.6875 MHz (dBc)", "at least 64", "72.6", "66.2", "65.8", "68.6", "73.2"
+   "SFDR at 29.6875 MHz (dBc)", "at least 64", "70.2", "", "71.6", "", ""
+   "SFDR at 19.6875 MHz (dBc)", "at least 64", "78.8", "", "70.4", "", ""
+   "SFDR at 9.6875 MHz (dBc)", "at least 72", "77.1", "**70.9**", "76.0", "90.5", "75.8"
+   "SFDR at 39.6875 MHz, worst of 10 mismatch samples (dBc)", "at least 64", "70.1", "", "", "", ""
+   "settling error (mV)", "at most 0.25", "0.076", "0.064", "0.032", "0.181", "0.080"
+   "largest terminal voltage (V)", "at most 1.98", "1.884", "1.835", "1.797", "1.956", "1.967"
+   "largest forward bias (V)", "at most 0.3", "0.176", "0.266", "0.160", "0.130", "0.208"
+   "lowest gate after the supply ramp (V)", "at least 0", "0.080", "0.080", "0.082", "0.097", "0.083"
+   "Cb at cycle 10 against cycle 40 (%)", "at most 2", "0.075", "0.048", "0.165", "0.172", "0.046"
    "high-frequency mode in effect before the first step (ns)", "at least 300", "886", "662", "721", "1039", "1028"
+   "largest terminal voltage while hf toggles (V)", "at most 1.98", "1.884", "1.822", "1.797", "1.956", "1.966"
+   "largest forward bias while hf toggles (V)", "at most 0.3", "0.210", "0.222", "0.188", "0.178", "0.219"
+   "lowest gate while hf toggles (V)", "at least 0", "0.070", "0.069", "0.073", "0.081", "0.068"
 
 Tones above Nyquist are read from their alias. 39.6875 MHz is bin 127 of the
 64-sample record and folds to bin 1, with its second and third harmonics in
 bins 2 and 3. 29.6875 MHz folds to bin 31 and 19.6875 MHz to bin 1.
 
-Two figures miss. At ss_cold and 9.6875 MHz the follower's current source
-sits near its knee, and no drain buffer that follows src recovers the base
-mode's figure there (design notes). At ff_hot the settling error is 0.265 mV,
-of which the off S7 fingers cost base mode most of the same margin. The
-stress rows were rerun with the power-on gate (``signoff sim`` of the stress
-bench with hf = 1 at each corner, extracted core), and the other rows before it.
+One figure misses. At ss_cold and 9.6875 MHz the held output is set by a
+near cancellation of the core's slope-dependent tracking error against the
+follower's compression, and neither an ideal drain that follows the input nor
+one that follows src reaches 72 dBc there (design notes). The settling error
+is 0.181 mV or less at every corner in both modes, since S6 was widened to
+hold boot_hi at vdd in hold against the leakage of the off S7 fingers.
+
+**Mode change under stress.** While hf toggles both ways inside track and
+inside hold under a full-scale tone (mode_stress bench), no device sees more
+than 1.966 V and no junction more than 0.222 V of forward bias. The mode
+buffer lowers hf_on before it raises hf_off, and the reverse, so the drain
+buffer and the mode switch that ties the drain to vss are never on together.
 
 **Power-on.** After power-up VANTH stays in base mode until the bias has
 settled, whatever the level of hf. A gate in the bias cell releases the mode
@@ -371,7 +380,7 @@ the bias current at 96 % of its final value or more (10 us ramp to 1.71 V).
 
 **Mode change.** hf may change at any time, also while a tone runs. The held
 samples from the fourth rising edge of clk after hf changes agree with a run
-that stayed in the new mode within 0.018 mV at every corner in both
+that stayed in the new mode within 0.019 mV at every corner in both
 directions (mode_change row, 9.6875 MHz full-scale tone). The follower's and
 the reference's currents do not change with the mode, so Vboot does not step.
 
