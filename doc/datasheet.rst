@@ -411,8 +411,8 @@ bin 29.
 The held output after the full-scale steps of the settle bench at tt, with
 the extracted core (``make settle-png``). The error is taken against the
 settled held value, so while the switch tracks it includes the pedestal of
-about 3.6 mV (-0.75 % of the step, the model bench's PED_GAIN), and it is
-0.102 mV at the sample.
+about 3.6 mV (-0.76 % of the step, the model bench's PED_GAIN), and it is
+0.072 mV at the sample.
 
 .. image:: sfdr_sweep.png
 
@@ -498,16 +498,17 @@ driving the core, because a linear resistor in its place gave a third harmonic
    :header: "row", "limit", "figure", "run"
    :widths: 20, 18, 30, 30
 
-   "model_agreement", "at most 3 dB", "0.45 dB (model 77.03 dBc, transistors 77.49 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
-   "model_agreement_hf", "at most 3 dB", "1.10 dB (model 71.39 dBc, transistors 72.50 dBc)", "model bench, tt, high-frequency set, 64 samples at 39.6875 MHz"
-   "model_sfdr", "at least 64 dBc", "77.03 dBc", "model bench, tt"
-   "model_sweep (stretch)", "at least 66 dBc", "76.87 dBc at 9.98 MHz", "model bench, tt, 1024-sample records from 0.49 to 9.98 MHz"
+   "model_agreement", "at most 3 dB", "0.62 dB (model 76.62 dBc, transistors 77.24 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
+   "model_agreement_hf", "at most 3 dB", "0.95 dB (model 71.68 dBc, transistors 72.63 dBc)", "model bench, tt, high-frequency set, 64 samples at 39.6875 MHz"
+   "model_sfdr", "at least 64 dBc", "76.62 dBc", "model bench, tt"
+   "model_sweep (stretch)", "at least 66 dBc", "76.44 dBc at 9.98 MHz", "model bench, tt, 1024-sample records from 0.49 to 9.98 MHz"
 
 The bench also sweeps both sets to 40 MHz in 1024-sample records. The worst
-of the high-frequency set from 20 to 40 MHz is 71.36 dBc (sweep_hf_sfdr_dbc).
+of the high-frequency set from 20 to 40 MHz is 71.65 dBc at 39.98 MHz
+(sweep_hf_sfdr_dbc).
 In that mode the transistors' third harmonic is not monotonic in frequency
-(78.6, 70.4 and 72.5 dBc at 19.6875, 29.6875 and 39.6875 MHz), and the model
-is 1.8 dB pessimistic at 19.6875 MHz and 3.2 dB optimistic at 29.6875 MHz
+(78.8, 70.2 and 72.6 dBc at 19.6875, 29.6875 and 39.6875 MHz), and the model
+is 1.6 dB pessimistic at 19.6875 MHz and 3.7 dB optimistic at 29.6875 MHz
 (design notes), so use the model for trends in that band and the transistor
 figures for margins. The high-frequency set is fitted in its own band and
 reads about 5 dB optimistic at 9.6875 MHz, where the base set applies.
@@ -521,9 +522,9 @@ tones on the same 64-sample record.
    :header: "tone", "transistors (sfdr bench)", "model (64 samples)", "difference"
    :widths: 16, 24, 24, 16
 
-   "2.8125 MHz", "82.04 dBc", "81.28 dBc", "-0.76 dB"
-   "6.5625 MHz", "79.26 dBc", "79.22 dBc", "-0.04 dB"
-   "9.6875 MHz", "77.49 dBc", "77.03 dBc", "-0.46 dB"
+   "2.8125 MHz", "82.29 dBc", "81.38 dBc", "-0.91 dB"
+   "6.5625 MHz", "79.14 dBc", "79.05 dBc", "-0.09 dB"
+   "9.6875 MHz", "77.24 dBc", "76.62 dBc", "-0.62 dB"
 
 The model covers the third harmonic, the tracking pole, the pedestal and
 white noise per sample. It does not cover the fifth and higher harmonics, the
