@@ -582,6 +582,7 @@ What was not run
   outside CI. Their last results are in the design notes.
 * No run lies between full scale and the rails, and none lies at a common mode
   below 0.33 V.
-* The model is fitted and run at tt alone. Its sweep stops at 9.98 MHz.
+* The model is fitted and run at tt alone. Its stretch row judges the base
+  set's sweep up to 9.98 MHz, and the sweeps to 40 MHz are read, not judged.
 * Supply rejection, clock jitter, other clock rates or duty cycles, and
   records longer than 64 samples on transistors were not run.
