@@ -53,7 +53,9 @@ meas tran wake_slow when on_slow=0 rise=1
 meas tran ibias_on find ibias at=wake_slow
 meas tran ibias_final avg ibias from=10.8u to=11u
 meas tran vdd_on find v(vdd) at=wake_slow
-meas tran det_rise_v find v(vdd) when ok_slow=0 rise=1 from=1u
+* Take the rise from 6 us (1.03 V) on. Below about 0.55 V ok lags the ramp near half the
+* supply and can cross it before any device is on.
+meas tran det_rise_v find v(vdd) when ok_slow=0 rise=1 from=6u
 meas tran det_fall_v find v(vdd) when ok_slow=0 fall=1 from=12u
 
 * toggles of hf_on from the wake-up until the brown-out starts

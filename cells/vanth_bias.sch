@@ -147,7 +147,7 @@ pull the followers' gates down as fast as the ramp couples them up, and
 settles only near 150 ns at ss_cold. The gate below waits for it.} 1300 100 0 0 0.18 0.18 {}
 T {Power-on gate} 0 700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=lM6d lab=det}
 C {devices/lab_pin.sym} 20 830 0 1 {name=lM6s lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=lM6b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 160 800 0 0 {name=M7
-W=2
+W=2.8
 L=0.5
 nf=1
 mult=1
@@ -222,42 +222,6 @@ T {Supply detector. M7 pulls det up against M6, a
 quarter of the resistor current, and ok rises at
 1.60 to 1.63 V and falls at 1.46 to 1.53 V over the
 corners. An LVT M6 spread the rise over 1.56 to 1.66 V.} -30 880 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 760 0 0 {name=M10
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 760 0 0 {name=lM10g lab=det}
-C {devices/lab_pin.sym} 620 730 0 1 {name=lM10d lab=vdd}
-C {devices/lab_pin.sym} 620 790 0 1 {name=lM10s lab=det_b}
-C {devices/lab_pin.sym} 620 760 0 1 {name=lM10b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 840 0 0 {name=M11
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 840 0 0 {name=lM11g lab=det}
-C {devices/lab_pin.sym} 620 810 0 1 {name=lM11d lab=det_b}
-C {devices/lab_pin.sym} 620 870 0 1 {name=lM11s lab=vss}
-C {devices/lab_pin.sym} 620 840 0 1 {name=lM11b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 760 760 0 0 {name=M12
 W=1
 L=0.15
@@ -294,6 +258,150 @@ C {devices/lab_pin.sym} 740 840 0 0 {name=lM13g lab=det_b}
 C {devices/lab_pin.sym} 780 810 0 1 {name=lM13d lab=ok}
 C {devices/lab_pin.sym} 780 870 0 1 {name=lM13s lab=vss}
 C {devices/lab_pin.sym} 780 840 0 1 {name=lM13b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=M10a
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=lM10ag lab=det}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=lM10at lab=vdd}
+C {devices/lab_pin.sym} 320 1130 0 1 {name=lM10au lab=inv_p1}
+C {devices/lab_pin.sym} 320 1100 0 1 {name=lM10ab lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1180 0 0 {name=M10b
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1180 0 0 {name=lM10bg lab=det}
+C {devices/lab_pin.sym} 320 1150 0 1 {name=lM10bt lab=inv_p1}
+C {devices/lab_pin.sym} 320 1210 0 1 {name=lM10bu lab=inv_p2}
+C {devices/lab_pin.sym} 320 1180 0 1 {name=lM10bb lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1260 0 0 {name=M10c
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1260 0 0 {name=lM10cg lab=det}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=lM10ct lab=inv_p2}
+C {devices/lab_pin.sym} 320 1290 0 1 {name=lM10cu lab=inv_p3}
+C {devices/lab_pin.sym} 320 1260 0 1 {name=lM10cb lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1340 0 0 {name=M10d
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1340 0 0 {name=lM10dg lab=det}
+C {devices/lab_pin.sym} 320 1310 0 1 {name=lM10dt lab=inv_p3}
+C {devices/lab_pin.sym} 320 1370 0 1 {name=lM10du lab=det_b}
+C {devices/lab_pin.sym} 320 1340 0 1 {name=lM10db lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1100 0 0 {name=M11a
+W=2
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 1100 0 0 {name=lM11ag lab=det}
+C {devices/lab_pin.sym} 480 1070 0 1 {name=lM11at lab=det_b}
+C {devices/lab_pin.sym} 480 1130 0 1 {name=lM11au lab=inv_n1}
+C {devices/lab_pin.sym} 480 1100 0 1 {name=lM11ab lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1180 0 0 {name=M11b
+W=2
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 1180 0 0 {name=lM11bg lab=det}
+C {devices/lab_pin.sym} 480 1150 0 1 {name=lM11bt lab=inv_n1}
+C {devices/lab_pin.sym} 480 1210 0 1 {name=lM11bu lab=inv_n2}
+C {devices/lab_pin.sym} 480 1180 0 1 {name=lM11bb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1260 0 0 {name=M11c
+W=2
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 1260 0 0 {name=lM11cg lab=det}
+C {devices/lab_pin.sym} 480 1230 0 1 {name=lM11ct lab=inv_n2}
+C {devices/lab_pin.sym} 480 1290 0 1 {name=lM11cu lab=inv_n3}
+C {devices/lab_pin.sym} 480 1260 0 1 {name=lM11cb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1340 0 0 {name=M11d
+W=2
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 1340 0 0 {name=lM11dg lab=det}
+C {devices/lab_pin.sym} 480 1310 0 1 {name=lM11dt lab=inv_n3}
+C {devices/lab_pin.sym} 480 1370 0 1 {name=lM11du lab=vss}
+C {devices/lab_pin.sym} 480 1340 0 1 {name=lM11db lab=vss}
 T {M8 and M9 lower the inverter's
 threshold once ok is high,
 for hysteresis.} 700 960 0 0 0.18 0.18 {}
