@@ -218,10 +218,16 @@ C {devices/lab_pin.sym} 580 1000 0 0 {name=lM9g lab=ok}
 C {devices/lab_pin.sym} 620 970 0 1 {name=lM9d lab=hys}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=lM9s lab=vss}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=lM9b lab=vss}
-T {Supply detector. M7 pulls det up against M6, a
-quarter of the resistor current, and ok rises at
-1.60 to 1.63 V and falls at 1.46 to 1.53 V over the
-corners. An LVT M6 spread the rise over 1.56 to 1.66 V.} -30 880 0 0 0.18 0.18 {}
+T {Supply detector. M7 pulls det up against M6, half
+the resistor current, and ok rises at 1.61 to 1.63 V
+and falls at 1.38 to 1.45 V over the corners (por
+bench). An LVT M6 spread the rise over 1.56 to 1.66 V.} -30 880 0 0 0.18 0.18 {}
+T {M6 at W 2, half of R1's current. At a quarter,
+M7 had to be narrow to reach 1.6 V, and the rise
+sat 30 mV higher at ss_hot than at ss_cold.} -420 730 0 0 0.18 0.18 {}
+T {M7 at W 2.8 sets the rise with the stacked
+inverter. The rise moves by about 2.4 times
+M7's offset, so it is kept wide.} 230 740 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 760 0 0 {name=M12
 W=1
 L=0.15
@@ -402,6 +408,15 @@ C {devices/lab_pin.sym} 440 1340 0 0 {name=lM11dg lab=det}
 C {devices/lab_pin.sym} 480 1310 0 1 {name=lM11dt lab=inv_n3}
 C {devices/lab_pin.sym} 480 1370 0 1 {name=lM11du lab=vss}
 C {devices/lab_pin.sym} 480 1340 0 1 {name=lM11db lab=vss}
+T {First inverter, four in series on each side. The
+stacks keep the short-channel thresholds that set
+the rise and average four mismatch draws each. The
+single 1 / 0.15 um pair spread the rise over 1.59
+to 1.81 V in ten mismatch samples at ss_cold and
+drew most of the gate's current. The NMOS is at
+L 0.18 because at 0.15 the rise sat 40 mV lower at
+ff_cold than at ss_cold, and hf_on rose there with
+only 95.5 % of the final bias current.} 260 1400 0 0 0.18 0.18 {}
 T {M8 and M9 lower the inverter's
 threshold once ok is high,
 for hysteresis.} 700 960 0 0 0.18 0.18 {}

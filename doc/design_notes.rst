@@ -1863,3 +1863,166 @@ On the final circuit the sfdr_hf bench gave 72.39 dBc at 39.6875 MHz at tt
 (72.50 dBc before the mode buffer and the gate), and the clkgen bench with
 hf = 1 gave the same lead of trk_hf_b as the mode buffer alone (27.1 ps at
 tt, 26.3 ps at ss_cold).
+
+Power-on detector under mismatch
+--------------------------------
+
+The detector's rising trip moved far more under mismatch than over the
+corners. Ten fixed-seed mismatch samples of the por bench at ss_cold rose at
+1.585 to 1.684 V, and the tenth stayed low through the whole 10 us ramp to
+1.71 V and rose only on the step to 1.89 V (1.807 V), so high-frequency mode
+would never have come on in that part. A DC study of the bias cell (a sweep of
+the supply from 1.0 to 1.95 V and back, study copy) gave the trip's
+sensitivity to a gate offset at ss_cold as +1.45 V/V for M6, -2.40 for M7,
+-1.25 for M10 and -1.55 for M11. The kit scales the NMOS threshold mismatch up
+steeply at short length and narrow width, to about 20 mV (sigma) for the
+1 / 0.15 um M11 against 4.5 mV for the 1 / 1 um M6, so the first inverter set
+most of the spread.
+
+The first inverter is now a stack of four devices in series on each side,
+PMOS at 2 / 0.15 um and NMOS at 2 / 0.18 um. A stack of short devices keeps
+the short-channel thresholds on which the trip's balance over the corners
+rests, and it averages four mismatch draws. It also passes far less current
+than the single pair. M6 now sinks half of R1's current (W 2 um) and M7 is
+2.8 um wide. The trip is still set by R1's current through M6 against M7's
+Vgs, read by the inverter.
+
+The attempts were these. The DC study figures are trips from the sweep at
+each corner and, at ss_cold, the spread over 20 to 40 seeds of the study's own
+mismatch draws.
+
+* One inverter at L = 1 um (DC study): the trip fell to 1.09 to 1.25 V,
+  because the kit's long-channel NMOS has a much lower threshold, and making
+  M7 weaker to restore it spread the trip over the corners.
+* Stacks of four 1 / 0.15 um devices with M6 and M7 unchanged (DC study): a
+  spread of 17 mV (sigma) against 45 mV for the single pair, 15 mV of it from
+  the NMOS stack. Wider stacks (2 / 0.15 um) gave 11 to 17 mV, but M7
+  then had to be 1.4 um wide to keep the trip near 1.6 V, and ss_hot
+  tripped 32 mV above ss_cold. M6 at twice the current with M7 at 3 um
+  brought the hot corners back within 4 mV of ss_cold.
+* First build on the por bench: both stacks at 2 / 0.15 um, M6 at W 2 um and
+  M7 at W 3 um. The rise was 1.584 V at ff_cold to 1.627 V at ss_cold, and
+  1.607 to 1.637 V over the ten samples at ss_cold. At ff_cold hf_on then rose
+  at 1.655 V with 94.5 % of the final bias current, below por_bias_share's
+  95 %. At tt detector_rise_v read 0.383 V, which is explained below.
+* M7 at 2.8 um: the rise moved to 1.594 V at ff_cold (95.5 % bias share)
+  and 1.634 V at ss_cold.
+* Kept: the NMOS stack at L = 0.18 um as well. This moved the rise to
+  1.618 V at ff_cold and 1.630 V at ss_cold. The figures follow.
+
+The reading of 0.383 V at tt is not a trip. Below about 0.55 V the stacks
+cannot pull det_b up as fast as the ramp, ok sits near half the supply, and
+in a transient of the bias cell alone at tt (study copy) it stood above half
+the supply from 0.39 to 0.51 V. The single pair came within 23 mV of the same
+crossing. No device can act at that supply, and hf_on stayed low (wake_slow
+9.93 us at tt), so the measure in the por bench now starts at 6 us (1.03 V).
+Note that a trip read below 1.03 V will no longer be found.
+
+.. list-table:: por bench, kept design, nominal corners
+   :header-rows: 1
+
+   * - corner
+     - detector rise / fall (V)
+     - bias share (%)
+     - toggles
+     - wake_ns
+     - release after the brown-out (ns)
+   * - tt
+     - 1.618 / 1.441
+     - 100.0
+     - 0
+     - 521
+     - 455
+   * - ss_cold
+     - 1.630 / 1.452
+     - 100.0
+     - 0
+     - 732
+     - 698
+   * - ss_hot
+     - 1.628 / 1.418
+     - 100.0
+     - 0
+     - 685
+     - 613
+   * - ff_hot
+     - 1.612 / 1.385
+     - 97.1
+     - 0
+     - 367
+     - 293
+   * - ff_cold
+     - 1.618 / 1.436
+     - 97.8
+     - 0
+     - 380
+     - 327
+
+.. list-table:: por bench, kept design, ten mismatch samples at ss_cold
+   :header-rows: 1
+
+   * - sample
+     - detector rise / fall (V)
+     - wake_ns
+     - release after the brown-out (ns)
+   * - 1
+     - 1.636 / 1.430
+     - 735
+     - 678
+   * - 2
+     - 1.626 / 1.469
+     - 710
+     - 616
+   * - 3
+     - 1.637 / 1.463
+     - 760
+     - 723
+   * - 4
+     - 1.634 / 1.450
+     - 757
+     - 731
+   * - 5
+     - 1.633 / 1.442
+     - 737
+     - 685
+   * - 6
+     - 1.612 / 1.383
+     - 758
+     - 687
+   * - 7
+     - 1.640 / 1.477
+     - 696
+     - 708
+   * - 8
+     - 1.611 / 1.405
+     - 735
+     - 677
+   * - 9
+     - 1.620 / 1.389
+     - 671
+     - 711
+   * - 10
+     - 1.614 / 1.416
+     - 738
+     - 638
+
+por_trip_mismatch is met with 1.640 V at sample 7 (por bench, ss_cold, ten
+samples), 30 mV under its limit, and the samples spread by 11 mV (sigma).
+Every sample gave no toggles and 100 % bias share. The rise now lies within
+1.61 to 1.63 V at the nominal corners, ss_cold still highest, and the fall
+within 1.38 to 1.45 V, so a brown-out to 1.2 V still returns base mode. hf_on
+stayed below 0.2 uV during the brown-out at every corner except ff_hot
+(31 uV).
+
+The stress bench with hf = 1 gave 1.828 V, 0.266 V, 0.080 V and 0.049 % at
+ss_cold and 1.956 V, 0.128 V, 0.097 V and 0.177 % at ff_hot (largest terminal
+voltage, largest forward bias, gate after the ramp and Cb at cycle 10 against
+40), with hf_lead_ns 672 and 1038 ns. The mode_change bench gave 0.0101 mV at
+tt. A short copy of its high-frequency run (10 ns, saving hf_on, hf_en and
+timer) read hf_on and hf_en at 1.800 V and timer at 0.1 uV at t = 0, so the
+operating-point start still begins in high-frequency mode.
+
+The gate now costs about 16 uA at tt. The bias bench gives 253.8 uW for the
+cell against 270 uW before and 225 uW for R1 and M2 alone. M6 and M7 take
+about 12.5 uA, and the stacks about 3 uA where the single pair took about
+18 uA (DC study at 1.8 V).
