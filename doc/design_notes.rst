@@ -1892,21 +1892,21 @@ each corner and, at ss_cold, the spread over 20 to 40 seeds of the study's own
 mismatch draws.
 
 * One inverter at L = 1 um (DC study): the trip fell to 1.09 to 1.25 V,
-  because the kit's long-channel NMOS has a much lower threshold, and making
-  M7 weaker to restore it spread the trip over the corners.
+  because the kit's long-channel NMOS has a much lower threshold. Making M7
+  weaker (1 / 2 um) to restore it spread the trip over 1.41 to 1.57 V.
 * Stacks of four 1 / 0.15 um devices with M6 and M7 unchanged (DC study): a
   spread of 17 mV (sigma) against 45 mV for the single pair, 15 mV of it from
   the NMOS stack. Wider stacks (2 / 0.15 um) gave 11 to 17 mV, but M7
   then had to be 1.4 um wide to keep the trip near 1.6 V, and ss_hot
   tripped 32 mV above ss_cold. M6 at twice the current with M7 at 3 um
-  brought the hot corners back within 4 mV of ss_cold.
+  brought ss_hot back within 4 mV of ss_cold.
 * First build on the por bench: both stacks at 2 / 0.15 um, M6 at W 2 um and
   M7 at W 3 um. The rise was 1.584 V at ff_cold to 1.627 V at ss_cold, and
   1.607 to 1.637 V over the ten samples at ss_cold. At ff_cold hf_on then rose
   at 1.655 V with 94.5 % of the final bias current, below por_bias_share's
   95 %. At tt detector_rise_v read 0.383 V, which is explained below.
-* M7 at 2.8 um: the rise moved to 1.594 V at ff_cold (95.5 % bias share)
-  and 1.634 V at ss_cold.
+* M7 at 2.8 um (por bench): the rise moved to 1.594 V at ff_cold (95.5 %
+  bias share) and 1.634 V at ss_cold.
 * Kept: the NMOS stack at L = 0.18 um as well. This moved the rise to
   1.618 V at ff_cold and 1.630 V at ss_cold. The figures follow.
 
@@ -1914,8 +1914,8 @@ The reading of 0.383 V at tt is not a trip. Below about 0.55 V the stacks
 cannot pull det_b up as fast as the ramp, ok sits near half the supply, and
 in a transient of the bias cell alone at tt (study copy) it stood above half
 the supply from 0.39 to 0.51 V. The single pair came within 23 mV of the same
-crossing. No device can act at that supply, and hf_on stayed low (wake_slow
-9.93 us at tt), so the measure in the por bench now starts at 6 us (1.03 V).
+crossing. The gate's logic cannot act at that supply, and hf_on stayed low
+(wake_slow 9.93 us at tt), so the measure in the por bench now starts at 6 us (1.03 V).
 Note that a trip read below 1.03 V will no longer be found.
 
 .. list-table:: por bench, kept design, nominal corners
