@@ -2014,11 +2014,50 @@ within 1.38 to 1.45 V, so a brown-out to 1.2 V still returns base mode. hf_on
 stayed below 0.2 uV during the brown-out at every corner except ff_hot
 (31 uV).
 
-The stress bench with hf = 1 gave 1.828 V, 0.266 V, 0.080 V and 0.049 % at
-ss_cold and 1.956 V, 0.128 V, 0.097 V and 0.177 % at ff_hot (largest terminal
-voltage, largest forward bias, gate after the ramp and Cb at cycle 10 against
-40), with hf_lead_ns 672 and 1038 ns. The mode_change bench gave 0.0101 mV at
-tt. A short copy of its high-frequency run (10 ns, saving hf_on, hf_en and
+The stress bench with hf = 1 (extracted core) met every row at the five
+corners with these figures.
+
+.. list-table:: stress bench, hf = 1, kept detector
+   :header-rows: 1
+
+   * - corner
+     - largest forward bias (V)
+     - largest terminal voltage (V)
+     - gate after the ramp (V)
+     - Cb, cycle 10 against 40 (%)
+     - hf_lead_ns
+   * - tt
+     - 0.176
+     - 1.884
+     - 0.080
+     - 0.075
+     - 884
+   * - ss_cold
+     - 0.266
+     - 1.828
+     - 0.080
+     - 0.049
+     - 672
+   * - ss_hot
+     - 0.166
+     - 1.797
+     - 0.082
+     - 0.164
+     - 720
+   * - ff_hot
+     - 0.128
+     - 1.956
+     - 0.097
+     - 0.177
+     - 1038
+   * - ff_cold
+     - 0.213
+     - 1.967
+     - 0.083
+     - 0.054
+     - 1025
+
+The mode_change bench gave 0.0101 mV at tt. A short copy of its high-frequency run (10 ns, saving hf_on, hf_en and
 timer) read hf_on and hf_en at 1.800 V and timer at 0.1 uV at t = 0, so the
 operating-point start still begins in high-frequency mode.
 
