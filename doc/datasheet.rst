@@ -102,11 +102,11 @@ the extracted core.
    :header: "corner", "hld_b falls", "well_b falls", "non-overlap (ps)", "well within 5 mV"
    :widths: 12, 14, 14, 18, 18
 
-   "tt", "0.64 ns", "1.29 ns", "303 to 350", "2.37 ns"
+   "tt", "0.64 ns", "1.29 ns", "303 to 350", "2.36 ns"
    "ss_cold", "0.81 ns", "1.69 ns", "392 to 531", "2.81 ns"
    "ss_hot", "0.80 ns", "1.71 ns", "377 to 471", "3.04 ns"
    "ff_hot", "0.55 ns", "1.06 ns", "243 to 276", "2.01 ns"
-   "ff_cold", "0.51 ns", "0.99 ns", "240 to 244", "1.87 ns"
+   "ff_cold", "0.51 ns", "0.99 ns", "240 to 244", "1.88 ns"
 
 With the schematic of the core and its estimated wire loads the function
 bench gave 4.20 ns at ss_hot, which set t_valid at 4.5 ns (design notes,
@@ -139,7 +139,7 @@ Keep each pin within the full-scale swing around the common mode. The overdrive
 runs break the specification's rows. They drive vinp through its 1 kOhm to vss
 and vinn to vdd for 20 cycles, then the other way round, and judge the
 waveforms as the stress bench does (``make overdrive``, extracted core, base
-mode). With a pin at vss the follower's output sits near its VSG, so the
+mode, run before S6 was widened to 20 um). With a pin at vss the follower's output sits near its VSG, so the
 bootstrapped gate goes below ground at every corner. The runs gave these
 figures.
 
@@ -251,21 +251,21 @@ core. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
    "function_typical", "0.8 to 1.0 V/V", "0.943", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
    "function", "0.8 to 1.0 V/V", "0.937 to 0.947", "ff_hot, ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
    "sfdr", "at least 64 dBc", "69.1 dBc", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "sfdr_mismatch", "at least 64 dBc", "77.1 dBc", "tt, worst of 10 samples", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr_mismatch", "at least 64 dBc", "77.0 dBc", "tt, worst of 10 samples", "extracted core", "``signoff run signoff/vanth.toml``"
    "sfdr_stretch", "at least 72 dBc", "69.1 dBc, missed", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "thd", "at most -68 dB", "-82.4 dB", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
+   "thd", "at most -68 dB", "-82.5 dB", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
    "settling", "at most 0.25 mV", "0.168 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "device_voltage", "at most 1.98 V", "1.967 V", "ff_cold", "extracted core", "``signoff run signoff/vanth.toml``"
    "junction_forward", "at most 0.3 V", "0.252 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
    "gate_floor", "at least 0 V", "0 V", "every corner", "extracted core", "``signoff run signoff/vanth.toml``"
    "gate_floor_running", "at least 0 V", "0.059 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
-   "bootstrap_startup", "at most 2 %", "0.137 %", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "bootstrap_startup", "at most 2 %", "0.142 %", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "noise", "at most 110 uV rms", "74.4 uV rms (estimate)", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "power", "at most 12.5 mW", "4.78 mW", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
+   "power", "at most 12.5 mW", "4.76 mW", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
    "well_buffer_stability", "at least 60 deg", "89.1 deg", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "output_valid", "at most 0.12 mV", "0.0022 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "phase_chain", "at most 4.5 ns", "3.04 ns", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "model_agreement", "at most 3 dB", "0.62 dB", "tt", "model against extracted core", "``signoff run signoff/vanth.toml``"
+   "model_agreement", "at most 3 dB", "0.74 dB", "tt", "model against extracted core", "``signoff run signoff/vanth.toml``"
    "model_sweep (stretch)", "at least 66 dBc", "76.44 dBc", "tt, 9.98 MHz", "model", "``signoff run signoff/vanth.toml``"
    "model_sfdr", "at least 64 dBc", "76.62 dBc", "tt", "model", "``signoff run signoff/vanth.toml``"
    "core_sfdr", "at least 64 dBc", "75.8 dBc", "ss_cold", "extracted core", "``signoff run signoff/vanth_core.toml``"
@@ -281,7 +281,7 @@ The stretch row of 72 dBc is missed at ff_hot with 69.1 dBc. The third
 harmonic sets SFDR at every corner, and at ff_hot it comes mainly from the
 input follower's own output conductance at 125 C. A DC sweep of both followers
 gives a static third-order term of -68.3 dBc there. High-frequency mode
-removes that term (90.5 dBc at ff_hot, next section), so use it where the
+removes that term (90.7 dBc at ff_hot, next section), so use it where the
 72 dBc matters at ff_hot. The stretch row gates
 nothing, and the case stays on the pending list.
 
@@ -291,12 +291,12 @@ The figures at every corner are these.
    :header: "figure", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
    :widths: 26, 10, 10, 10, 10, 10
 
-   "SFDR at 9.6875 MHz (dBc)", "77.2", "79.6", "72.7", "69.1", "80.8"
+   "SFDR at 9.6875 MHz (dBc)", "77.4", "79.5", "72.7", "69.1", "80.8"
    "core SFDR at 9.6875 MHz (dBc)", "82.1", "75.8", "81.1", "86.9", "81.6"
    "settling error (mV)", "0.072", "0.067", "0.052", "0.168", "0.073"
-   "largest terminal voltage (V)", "1.884", "1.835", "1.797", "1.956", "1.967"
+   "largest terminal voltage (V)", "1.884", "1.834", "1.797", "1.956", "1.967"
    "largest forward bias (V)", "0.176", "0.252", "0.126", "0.105", "0.208"
-   "power (mW)", "4.78", "3.57", "3.65", "6.25", "6.31"
+   "power (mW)", "4.76", "3.57", "3.64", "6.20", "6.29"
    "well buffer phase margin (deg)", "92.9", "100.8", "95.1", "89.1", "89.8"
 
 The core bench drives both cores from the bench through the follower's output
@@ -318,7 +318,7 @@ up to Nyquist, where base mode is the specified design.
    "follower's drain", "at vss through the mode switch (1.8 mV at most)", "held a constant voltage below src by the drain buffer"
    "S7", "base fingers (12 um PMOS)", "base fingers and 20 um more on trk_hf_b"
    "follower and reference current", "0.89 mA and 0.20 mA per half at tt", "the same"
-   "power at tt", "4.78 mW", "5.87 mW"
+   "power at tt", "4.76 mW", "5.85 mW"
    "use", "0 to 10 MHz, the specification's rows", "20 to 40 MHz, and 10 MHz where 72 dBc is needed at ff_hot"
 
 The figures in high-frequency mode are these (``signoff run
@@ -329,20 +329,20 @@ their limit and stand in the project's pending list.
    :header: "figure", "limit", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
    :widths: 30, 14, 9, 9, 9, 9, 9
 
-   "SFDR at 39.6875 MHz (dBc)", "at least 64", "72.6", "66.2", "65.8", "68.6", "73.2"
-   "SFDR at 29.6875 MHz (dBc)", "at least 64", "70.2", "", "71.6", "", ""
-   "SFDR at 19.6875 MHz (dBc)", "at least 64", "78.8", "", "70.4", "", ""
-   "SFDR at 9.6875 MHz (dBc)", "at least 72", "77.1", "**70.9**", "76.0", "90.5", "75.8"
+   "SFDR at 39.6875 MHz (dBc)", "at least 64", "72.7", "66.2", "65.9", "68.6", "73.1"
+   "SFDR at 29.6875 MHz (dBc)", "at least 64", "70.3", "", "71.6", "", ""
+   "SFDR at 19.6875 MHz (dBc)", "at least 64", "78.4", "", "70.4", "", ""
+   "SFDR at 9.6875 MHz (dBc)", "at least 72", "77.0", "**70.9**", "75.9", "90.7", "75.8"
    "SFDR at 39.6875 MHz, worst of 10 mismatch samples (dBc)", "at least 64", "70.1", "", "", "", ""
-   "settling error (mV)", "at most 0.25", "0.076", "0.064", "0.032", "0.181", "0.080"
-   "largest terminal voltage (V)", "at most 1.98", "1.884", "1.835", "1.797", "1.956", "1.967"
-   "largest forward bias (V)", "at most 0.3", "0.176", "0.266", "0.160", "0.130", "0.208"
+   "settling error (mV)", "at most 0.25", "0.076", "0.064", "0.033", "0.181", "0.080"
+   "largest terminal voltage (V)", "at most 1.98", "1.884", "1.828", "1.797", "1.956", "1.967"
+   "largest forward bias (V)", "at most 0.3", "0.176", "0.266", "0.166", "0.128", "0.213"
    "lowest gate after the supply ramp (V)", "at least 0", "0.080", "0.080", "0.082", "0.097", "0.083"
-   "Cb at cycle 10 against cycle 40 (%)", "at most 2", "0.075", "0.048", "0.165", "0.172", "0.046"
-   "high-frequency mode in effect before the first step (ns)", "at least 300", "886", "662", "721", "1039", "1028"
-   "largest terminal voltage while hf toggles (V)", "at most 1.98", "1.884", "1.822", "1.797", "1.956", "1.966"
-   "largest forward bias while hf toggles (V)", "at most 0.3", "0.210", "0.222", "0.188", "0.178", "0.219"
-   "lowest gate while hf toggles (V)", "at least 0", "0.070", "0.069", "0.073", "0.081", "0.068"
+   "Cb at cycle 10 against cycle 40 (%)", "at most 2", "0.075", "0.049", "0.164", "0.177", "0.054"
+   "high-frequency mode in effect before the first step (ns)", "at least 300", "884", "672", "720", "1038", "1025"
+   "largest terminal voltage while hf toggles (V)", "at most 1.98", "1.884", "1.826", "1.797", "1.956", "1.966"
+   "largest forward bias while hf toggles (V)", "at most 0.3", "0.210", "0.222", "0.189", "0.178", "0.219"
+   "lowest gate while hf toggles (V)", "at least 0", "0.070", "0.068", "0.073", "0.081", "0.068"
 
 Tones above Nyquist are read from their alias. 39.6875 MHz is bin 127 of the
 64-sample record and folds to bin 1, with its second and third harmonics in
@@ -363,8 +363,9 @@ buffer and the mode switch that ties the drain to vss are never on together.
 
 **Power-on.** After power-up VANTH stays in base mode until the bias has
 settled, whatever the level of hf. A gate in the bias cell releases the mode
-once the supply has passed 1.60 to 1.63 V and a delay, timed from the bias
-current, has run out. A supply that falls below 1.46 to 1.53 V returns VANTH
+once the supply has passed 1.61 to 1.63 V (1.64 V at most over ten mismatch
+samples at ss_cold) and a delay, timed from the bias current, has run out. A
+supply that falls below 1.38 to 1.45 V returns VANTH
 to base mode, and the same delay applies when it recovers. Supply steps
 within 1.71 to 1.89 V do not disturb the mode. hf takes effect this long after
 the end of a 100 ns supply ramp (por bench).
@@ -373,14 +374,14 @@ the end of a 100 ns supply ramp (por bench).
    :header: "", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
    :widths: 30, 10, 10, 10, 10, 10
 
-   "hf in effect after the ramp (ns)", "518", "745", "684", "366", "377"
+   "hf in effect after the ramp (ns)", "521", "732", "685", "367", "380"
 
 On a slower ramp the gate releases the mode near the top of the ramp, with
-the bias current at 96 % of its final value or more (10 us ramp to 1.71 V).
+the bias current at 97 % of its final value or more (10 us ramp to 1.71 V).
 
 **Mode change.** hf may change at any time, also while a tone runs. The held
 samples from the fourth rising edge of clk after hf changes agree with a run
-that stayed in the new mode within 0.019 mV at every corner in both
+that stayed in the new mode within 0.014 mV at every corner in both
 directions (mode_change row, 9.6875 MHz full-scale tone). The follower's and
 the reference's currents do not change with the mode, so Vboot does not step.
 
@@ -498,17 +499,17 @@ driving the core, because a linear resistor in its place gave a third harmonic
    :header: "row", "limit", "figure", "run"
    :widths: 20, 18, 30, 30
 
-   "model_agreement", "at most 3 dB", "0.62 dB (model 76.62 dBc, transistors 77.24 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
-   "model_agreement_hf", "at most 3 dB", "0.95 dB (model 71.68 dBc, transistors 72.63 dBc)", "model bench, tt, high-frequency set, 64 samples at 39.6875 MHz"
+   "model_agreement", "at most 3 dB", "0.74 dB (model 76.62 dBc, transistors 77.36 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
+   "model_agreement_hf", "at most 3 dB", "1.04 dB (model 71.64 dBc, transistors 72.68 dBc)", "model bench, tt, high-frequency set, 64 samples at 39.6875 MHz"
    "model_sfdr", "at least 64 dBc", "76.62 dBc", "model bench, tt"
    "model_sweep (stretch)", "at least 66 dBc", "76.44 dBc at 9.98 MHz", "model bench, tt, 1024-sample records from 0.49 to 9.98 MHz"
 
 The bench also sweeps both sets to 40 MHz in 1024-sample records. The worst
-of the high-frequency set from 20 to 40 MHz is 71.65 dBc at 39.98 MHz
+of the high-frequency set from 20 to 40 MHz is 71.61 dBc at 39.98 MHz
 (sweep_hf_sfdr_dbc).
 In that mode the transistors' third harmonic is not monotonic in frequency
-(78.8, 70.2 and 72.6 dBc at 19.6875, 29.6875 and 39.6875 MHz), and the model
-is 1.6 dB pessimistic at 19.6875 MHz and 3.7 dB optimistic at 29.6875 MHz
+(78.4, 70.3 and 72.7 dBc at 19.6875, 29.6875 and 39.6875 MHz), and the model
+is 1.3 dB pessimistic at 19.6875 MHz and 3.6 dB optimistic at 29.6875 MHz
 (design notes), so use the model for trends in that band and the transistor
 figures for margins. The high-frequency set is fitted in its own band and
 reads about 5 dB optimistic at 9.6875 MHz, where the base set applies.
@@ -522,9 +523,9 @@ tones on the same 64-sample record.
    :header: "tone", "transistors (sfdr bench)", "model (64 samples)", "difference"
    :widths: 16, 24, 24, 16
 
-   "2.8125 MHz", "82.29 dBc", "81.38 dBc", "-0.91 dB"
-   "6.5625 MHz", "79.14 dBc", "79.05 dBc", "-0.09 dB"
-   "9.6875 MHz", "77.24 dBc", "76.62 dBc", "-0.62 dB"
+   "2.8125 MHz", "82.35 dBc", "81.37 dBc", "-0.98 dB"
+   "6.5625 MHz", "79.05 dBc", "79.05 dBc", "0.00 dB"
+   "9.6875 MHz", "77.36 dBc", "76.62 dBc", "-0.74 dB"
 
 The model covers the third harmonic, the tracking pole, the pedestal and
 white noise per sample. It does not cover the fifth and higher harmonics, the
@@ -566,7 +567,9 @@ What was not run
 
 * No periodic noise analysis exists in ngspice. Noise is an estimate from
   .noise at ss_hot alone, and the transient benches are noiseless.
-* Mismatch ran only at tt, with 10 fixed-seed samples of the sfdr bench.
+* Mismatch ran at tt, with 10 fixed-seed samples of the sfdr bench in each
+  mode, and on the power-on detector at ss_cold (por bench). No other bench
+  ran over mismatch.
 * THD ran only at tt, and power is a row at tt alone.
 * The follower, the clock generator and the bias cell are not drawn. They run
   as schematics with junction areas and estimated wire loads, and no DRC, LVS

@@ -1654,7 +1654,9 @@ is 27.1 ps at tt and 26.3 ps at ss_cold (clkgen bench, hf = 1), inside its
 Power-on gate for high-frequency mode
 -------------------------------------
 
-hf_on now rises only when the bias cell releases hf_en. The gate in
+hf_on now rises only when the bias cell releases hf_en. Its first detector,
+described here, tripped anywhere from 1.585 to 1.807 V under mismatch and was
+rebuilt (Power-on detector under mismatch, below). The gate in
 vanth_bias has three parts, all built on R1's current, so that the condition is
 absolute and never a ratio of two mirrors of the same chain.
 

@@ -275,7 +275,7 @@ high-frequency mode.
        of the hf buffer so that hf_on starts low.
      - ``stress`` bench in high-frequency mode at every corner
        (junction_forward_hf, hf_before_steps), and the ``por`` bench rows
-       por_bias_share and por_toggles
+       por_bias_share, por_toggles and por_trip_mismatch
    * - 29
      - The deep n-well diodes of the drain buffer break LVS and reach no
        simulation, because Magic extracts no p-well to deep n-well diode and

@@ -59,7 +59,7 @@ that in the differential output.
 ## Results
 
 Every figure below was printed by `signoff run signoff/vanth.toml` in a
-clean-clone CI run of commit 41db4fc, whose circuit this commit keeps, with vanth_core extracted from its layout (capacitance
+clean-clone CI run of commit 5b36646, whose circuit this commit keeps, with vanth_core extracted from its layout (capacitance
 only) in both halves. The follower, the clock generator and the bias are not
 drawn, so they run as schematics with junction areas on every device and the
 estimated loads of their wires in `netlist/`. signoff therefore labels each
@@ -75,22 +75,22 @@ ff_hot.
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | held gain | function | 0.8 to 1.0 V/V | 0.943 | 0.947 | 0.943 | 0.937 | 0.943 |
-| SFDR at 9.6875 MHz | sfdr | at least 64 dBc | 77.2 | 79.6 | 72.7 | 69.1 | 80.8 |
-| SFDR, 10 mismatch samples | sfdr | at least 64 dBc | 77.1 (worst) | | | | |
-| THD at 1.5625 MHz | thd | at most -68 dB | -82.4 | | | | |
+| SFDR at 9.6875 MHz | sfdr | at least 64 dBc | 77.4 | 79.5 | 72.7 | 69.1 | 80.8 |
+| SFDR, 10 mismatch samples | sfdr | at least 64 dBc | 77.0 (worst) | | | | |
+| THD at 1.5625 MHz | thd | at most -68 dB | -82.5 | | | | |
 | settling after a full-scale step | settle | at most 0.25 mV | 0.072 | 0.067 | 0.052 | 0.168 | 0.073 |
-| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.835 | 1.797 | 1.956 | 1.967 |
+| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.834 | 1.797 | 1.956 | 1.967 |
 | largest forward bias | stress | at most 0.3 V | 0.176 | 0.252 | 0.126 | 0.105 | 0.208 |
 | lowest gate voltage | stress | at least 0 V | 0 | 0 | 0 | 0 | 0 |
 | lowest gate voltage after the supply ramp | stress | at least 0 V | 0.061 | 0.059 | 0.064 | 0.073 | 0.060 |
-| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.053 | 0.031 | 0.131 | 0.137 | 0.033 |
+| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.053 | 0.031 | 0.133 | 0.142 | 0.041 |
 | sampled noise (estimate from .noise) | noise | at most 110 uV rms | | | 74.4 | | |
-| power | function | at most 12.5 mW | 4.78 | 3.57 | 3.65 | 6.25 | 6.31 |
+| power | function | at most 12.5 mW | 4.76 | 3.57 | 3.64 | 6.20 | 6.29 |
 | well buffer phase margin | stability | at least 60 deg | 92.9 | 100.8 | 95.1 | 89.1 | 89.8 |
-| held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.0004 | 0.0007 | 0.0005 | 0.0022 | 0.0004 |
-| phase chain to a settled well | function | at most 4.5 ns | 2.36 | 2.81 | 3.04 | 2.00 | 1.88 |
+| held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.0004 | 0.0007 | 0.0005 | 0.0022 | 0.0006 |
+| phase chain to a settled well | function | at most 4.5 ns | 2.36 | 2.81 | 3.04 | 2.01 | 1.88 |
 | model SFDR at 9.6875 MHz (model) | model | at least 64 dBc | 76.62 | | | | |
-| model against the transistors | model | at most 3 dB | 0.62 | | | | |
+| model against the transistors | model | at most 3 dB | 0.74 | | | | |
 | worst model SFDR to 10 MHz, 1024 samples (stretch) | model | at least 66 dBc | 76.44 | | | | |
 
 Power is a row at tt alone, and noise at ss_hot alone. The model rows run at
@@ -98,8 +98,8 @@ tt. Their figures come from the real-number model `model/vanth_th.sv`, which
 the model bench fits from its own block simulations at the corner (the
 follower's DC sweep, a small step and five DC levels on both halves, both
 halves at two tones, and the noise bench) and runs in Icarus. The bench also
-runs the sfdr deck once on transistors (77.24 dBc at tt), and the model's
-76.62 dBc is 0.62 dB from it. The figures at the other corners come from the
+runs the sfdr deck once on transistors (77.36 dBc at tt), and the model's
+76.62 dBc is 0.74 dB from it. The figures at the other corners come from the
 same run, which prints them there too.
 
 High-frequency mode (hf high) has rows of the project's own, with the
@@ -112,22 +112,22 @@ hold under a full-scale tone.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| SFDR at 39.6875 MHz | sfdr_hf | at least 64 dBc | 72.6 | 66.2 | 65.8 | 68.6 | 73.2 |
-| SFDR at 19.6875 / 29.6875 MHz | sfdr_hf | at least 64 dBc | 78.8 / 70.2 | | 70.4 / 71.6 | | |
-| SFDR at 9.6875 MHz | sfdr_hf | at least 72 dBc | 77.1 | **70.9** | 76.0 | 90.5 | 75.8 |
+| SFDR at 39.6875 MHz | sfdr_hf | at least 64 dBc | 72.7 | 66.2 | 65.9 | 68.6 | 73.1 |
+| SFDR at 19.6875 / 29.6875 MHz | sfdr_hf | at least 64 dBc | 78.4 / 70.3 | | 70.4 / 71.6 | | |
+| SFDR at 9.6875 MHz | sfdr_hf | at least 72 dBc | 77.0 | **70.9** | 75.9 | 90.7 | 75.8 |
 | SFDR at 39.6875 MHz, 10 mismatch samples | sfdr_hf | at least 64 dBc | 70.1 (worst) | | | | |
-| settling after a full-scale step | settle | at most 0.25 mV | 0.076 | 0.064 | 0.032 | 0.181 | 0.080 |
-| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.835 | 1.797 | 1.956 | 1.967 |
-| largest forward bias | stress | at most 0.3 V | 0.176 | 0.266 | 0.160 | 0.130 | 0.208 |
+| settling after a full-scale step | settle | at most 0.25 mV | 0.076 | 0.064 | 0.033 | 0.181 | 0.080 |
+| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.828 | 1.797 | 1.956 | 1.967 |
+| largest forward bias | stress | at most 0.3 V | 0.176 | 0.266 | 0.166 | 0.128 | 0.213 |
 | lowest gate voltage after the supply ramp | stress | at least 0 V | 0.080 | 0.080 | 0.082 | 0.097 | 0.083 |
-| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.075 | 0.048 | 0.165 | 0.172 | 0.046 |
-| mode in effect before the first step at 1505 ns | stress | at least 300 ns | 886 | 662 | 721 | 1039 | 1028 |
-| power | function | at most 12.5 mW | 5.87 | | | | |
-| held samples from the fourth edge after hf toggles | mode_change | at most 0.25 mV | 0.006 | 0.019 | 0.003 | 0.005 | 0.003 |
-| largest terminal voltage while hf toggles | mode_stress | at most 1.98 V | 1.884 | 1.822 | 1.797 | 1.956 | 1.966 |
-| largest forward bias while hf toggles | mode_stress | at most 0.3 V | 0.210 | 0.222 | 0.188 | 0.178 | 0.219 |
-| lowest gate voltage while hf toggles | mode_stress | at least 0 V | 0.070 | 0.069 | 0.073 | 0.081 | 0.068 |
-| model against the transistors at 39.6875 MHz | model | at most 3 dB | 0.95 | | | | |
+| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.075 | 0.049 | 0.164 | 0.177 | 0.054 |
+| mode in effect before the first step at 1505 ns | stress | at least 300 ns | 884 | 672 | 720 | 1038 | 1025 |
+| power | function | at most 12.5 mW | 5.85 | | | | |
+| held samples from the fourth edge after hf toggles | mode_change | at most 0.25 mV | 0.010 | 0.014 | 0.003 | 0.003 | 0.003 |
+| largest terminal voltage while hf toggles | mode_stress | at most 1.98 V | 1.884 | 1.826 | 1.797 | 1.956 | 1.966 |
+| largest forward bias while hf toggles | mode_stress | at most 0.3 V | 0.210 | 0.222 | 0.189 | 0.178 | 0.219 |
+| lowest gate voltage while hf toggles | mode_stress | at least 0 V | 0.070 | 0.068 | 0.073 | 0.081 | 0.068 |
+| model against the transistors at 39.6875 MHz | model | at most 3 dB | 1.04 | | | | |
 
 The follower's drain buffer has rows of its own on the followers bench, a DC
 sweep of both followers with an AC run of the buffer's loop and a start-up
@@ -136,20 +136,23 @@ transient.
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | drain loop phase margin | at least 60 deg | 72.8 | 71.1 | 70.3 | 76.9 | 75.5 |
-| drain start-up after the supply ramp | at most 100 ns | 24.4 | 38.3 | 35.4 | 15.3 | 14.9 |
+| drain start-up after the supply ramp | at most 100 ns | 24.5 | 38.3 | 35.5 | 15.3 | 14.9 |
 | drop across the mode switch in base mode | at most 10 mV | 1.16 | 0.84 | 1.30 | 1.77 | 0.91 |
 | top of src in high-frequency mode | at most 1.51 V | | 1.418 | | | |
 | current source above Vdsat at the top, high-frequency mode | at least 0.1 V | | 0.154 | | | |
 
 The power-on gate has rows of its own on the por bench: the bias cell and the
 clock generator alone on a 10 us ramp to 1.71 V, 5 ns steps to 1.89 V and
-back, a brown-out to 1.2 V, and a second copy on a 100 ns ramp.
+back, a brown-out to 1.2 V, and a second copy on a 100 ns ramp. Its detector
+also runs over ten fixed-seed mismatch samples at ss_cold, where it trips
+highest.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| bias current when hf_on rises, against its final value | at least 95 % | 99.8 | 100.0 | 100.0 | 96.2 | 97.6 |
+| bias current when hf_on rises, against its final value | at least 95 % | 100.0 | 100.0 | 100.0 | 97.1 | 97.8 |
 | hf_on toggles after start-up | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| end of a 100 ns ramp until hf_on rises (no row) | | 518 ns | 745 ns | 684 ns | 366 ns | 377 ns |
+| detector's rising trip, 10 mismatch samples | at most 1.67 V | | 1.640 (worst) | | | |
+| end of a 100 ns ramp until hf_on rises (no row) | | 521 ns | 732 ns | 685 ns | 367 ns | 380 ns |
 
 The drawn core alone is judged by `signoff run signoff/vanth_core.toml`: DRC
 in KLayout's and Magic's rules, LVS, extraction, and core_sfdr from the core
@@ -251,33 +254,32 @@ they are upper figures.
 
 | bench | cycles a run | runs in CI | cycles in CI | run time at tt |
 |---|---|---|---|---|
-| function | 21 | 5, 1 in high-frequency mode, and 1 for the planted phase swap | 147 | 34 s |
-| sfdr | 68 | 5 + 10 mismatch | 1020 | 102 s |
-| sfdr_hf | 68 | 5 at 39.6875 MHz, 5 at 9.6875 MHz, 4 at 19.6875 and 29.6875 MHz, 10 mismatch | 1632 | 135 s |
-| thd | 68 | 1 | 68 | 81 s |
-| settle | 11 | 5 in each mode | 110 | 26 s |
-| stress | 45 | 5 in each mode | 450 | 57 s |
-| mode_change | 3 x 22 | 5 | 335 | 85 s |
+| function | 21 | 5, 1 in high-frequency mode, and 1 for the planted phase swap | 147 | 33 s |
+| sfdr | 68 | 5 + 10 mismatch | 1020 | 87 s |
+| sfdr_hf | 68 | 5 at 39.6875 MHz, 5 at 9.6875 MHz, 4 at 19.6875 and 29.6875 MHz, 10 mismatch | 1632 | 117 s |
+| thd | 68 | 1 | 68 | 86 s |
+| settle | 11 | 5 in each mode | 110 | 25 s |
+| stress | 45 | 5 in each mode | 450 | 59 s |
+| mode_change | 3 x 22 | 5 | 335 | 81 s |
 | mode_stress | 16 | 5 | 80 | 25 s |
-| noise (its transient) | 9 | 1 | 9 | 11 s (ss_hot) |
+| noise (its transient) | 9 | 1 | 9 | 10 s (ss_hot) |
 | stability (its transient) | 9 | 5 | 45 | 12 s |
-| followers (one follower pair alone) | none | 5, and 5 for the planted mode switch | | 8 s |
-| por (bias cell and clock generator alone, 17 us) | none | 5 | | 21 s |
-| core (two cores alone) | 68 | 5 | 340 | 27 s |
-| model (both parameter sets: sfdr deck in each mode, both halves at two tones in each mode, step and levels in each mode, noise transient, and 31 Icarus records of 1024 samples) | about 460 | 1, and 1 for the planted width slip | about 920 | 435 s |
+| followers (one follower pair alone) | none | 5, and 5 for the planted mode switch | | 7 s |
+| por (bias cell and clock generator alone, 17 us) | none | 5 + 10 mismatch | | 23 s |
+| core (two cores alone) | 68 | 5 | 340 | 28 s |
+| model (both parameter sets: sfdr deck in each mode, both halves at two tones in each mode, step and levels in each mode, noise transient, and 31 Icarus records of 1024 samples) | about 460 | 1, and 1 for the planted width slip | about 920 | 437 s |
 | total | | | about 5160 | |
 
 The mode's rows add about 2,820 cycles to the 2,344 of base mode alone.
 
-A whole CI run (`.ci/run` on a clean clone of 41db4fc, with an empty HOME and
-`PATH=/usr/local/bin:/usr/bin:/bin`) took 1268 s on 8 cores, longer than the
-20 minutes aimed at. A run of `signoff sim` on the power-on bench at ss_cold
-with ten mismatch samples ran beside it at the lowest priority. The spec check
-of `signoff run signoff/vanth.toml` took 859 s and the planted faults 329 s,
-and it ended SIGNOFF OPEN, with sfdr_hf_nyquist open as `signoff/pending` lists it and every
-other row met. `signoff run signoff/vanth_core.toml` ended SIGNOFF PASS. The
-model bench is the longest single run (435 s at tt, and again for its planted
-fault).
+A whole CI run (`.ci/run` on a clean clone of 5b36646, which differs from
+this commit only in the documents and the plots, with an empty HOME and
+`PATH=/usr/local/bin:/usr/bin:/bin`) took 1278 s on 8 cores, longer than the
+20 minutes aimed at. The spec check of `signoff run signoff/vanth.toml` took
+870 s and the planted faults 336 s, and it ended SIGNOFF OPEN, with
+sfdr_hf_nyquist open as `signoff/pending` lists it and every other row met.
+`signoff run signoff/vanth_core.toml` ended SIGNOFF PASS. The model bench is
+the longest single run (437 s at tt, and again for its planted fault).
 
 ## Layout of the repository
 
