@@ -370,7 +370,6 @@ def mode_line(*edges):
 def test_hf_lead_on_the_steps(tmp_path, capsys, edges, lead, where):
     root = run_folder(tmp_path, lines={"xdut.hf_on": mode_line(*edges)})
     values, log = figures(capsys, stress_args(root, "--hf-on", "xdut.hf_on", "--steps-ns", "1505"))
-    print(values)
     assert values["hf_lead_ns"] == pytest.approx(lead, abs=1e-6)
     assert where in log
 
