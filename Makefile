@@ -125,11 +125,13 @@ build/spice/vanth_core.spice: cells/vanth_switch.sch cells/vanth_bootstrap.sch c
 # SFDR against input frequency at tt in both modes: the model's sweeps, the sfdr bench at
 # three base-mode tones, and the sfdr deck with hf high at four tones
 MODEL_DIR := build/signoff/vanth.sim.model/spec/model/tt
+MODEL_HF_DIR := build/signoff/vanth.sim.model_hf/spec/model_hf/tt
 HF_TONES := 9.6875e6,19.6875e6,29.6875e6,39.6875e6
 sweep: netlist layout deps
 	signoff sim signoff/vanth.toml model --corner tt --samples 0
-	@for csv in sweep.csv sweep_hf.csv; do \
-	  test -s $(MODEL_DIR)/$$csv || { echo "the model bench left no $(MODEL_DIR)/$$csv"; exit 1; }; \
+	signoff sim signoff/vanth.toml model_hf --corner tt --samples 0
+	@for csv in $(MODEL_DIR)/sweep.csv $(MODEL_HF_DIR)/sweep_hf.csv; do \
+	  test -s $$csv || { echo "the model benches left no $$csv"; exit 1; }; \
 	done
 	signoff sim benches/sweep.toml sfdr --corner tt --samples 0
 	signoff sim benches/sweep.toml sfdr_tone --corner tt --samples 0 --at tone=2.8125e6,6.5625e6
@@ -151,7 +153,7 @@ sweep: netlist layout deps
 	@test $$(wc -l < build/sweep/transistor_hf.csv) -eq 5 \
 	  || { echo "build/sweep/transistor_hf.csv does not hold the four high-frequency tones"; exit 1; }
 	$(PYTHON) scripts/sweep_png.py doc/sfdr_sweep.png \
-	  --model tt=$(MODEL_DIR)/sweep.csv --model-hf tt=$(MODEL_DIR)/sweep_hf.csv \
+	  --model tt=$(MODEL_DIR)/sweep.csv --model-hf tt=$(MODEL_HF_DIR)/sweep_hf.csv \
 	  --transistor build/sweep/transistor.csv --transistor-hf build/sweep/transistor_hf.csv
 
 # Settling of the settle bench at tt, for the documents

@@ -482,7 +482,8 @@ extracted core. The figures below are from that run.
    "Q3, R3", "4.60e-11 s/V^2, 1.13e-18 s^2/V^2", "both halves at 4.6875 and 7.8125 MHz, less the follower's static term"
    "NOISE_RMS", "68.6 uV", "the noise bench at tt (an estimate from .noise)"
 
-In high-frequency mode the bench fits a second set the same way with hf high.
+In high-frequency mode a bench of its own (``signoff sim signoff/vanth.toml
+model_hf --corner tt``) fits a second set the same way with hf high.
 Its follower is the cascoded one (A1 0.9842, A3 -0.00495 /V^2), and its core
 terms come from both halves at 34.6875 and 37.8125 MHz (Q3 and R3 in
 ``fit_hf.txt`` of the run). Pass the set that matches hf to the model.
@@ -500,13 +501,13 @@ driving the core, because a linear resistor in its place gave a third harmonic
    :widths: 20, 18, 30, 30
 
    "model_agreement", "at most 3 dB", "0.74 dB (model 76.62 dBc, transistors 77.36 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
-   "model_agreement_hf", "at most 3 dB", "1.04 dB (model 71.64 dBc, transistors 72.68 dBc)", "model bench, tt, high-frequency set, 64 samples at 39.6875 MHz"
+   "model_agreement_hf", "at most 3 dB", "1.04 dB (model 71.64 dBc, transistors 72.68 dBc)", "model_hf bench, tt, 64 samples at 39.6875 MHz"
    "model_sfdr", "at least 64 dBc", "76.62 dBc", "model bench, tt"
    "model_sweep (stretch)", "at least 66 dBc", "76.44 dBc at 9.98 MHz", "model bench, tt, 1024-sample records from 0.49 to 9.98 MHz"
 
-The bench also sweeps both sets to 40 MHz in 1024-sample records. The worst
-of the high-frequency set from 20 to 40 MHz is 71.61 dBc at 39.98 MHz
-(sweep_hf_sfdr_dbc).
+Both benches also sweep their set to 40 MHz in 1024-sample records. The worst
+of the high-frequency set from 20 to 40 MHz is 71.61 dBc at 39.98 MHz, which
+the project's row model_sweep_hf (at least 64 dBc, model_hf bench, tt) judges.
 In that mode the transistors' third harmonic is not monotonic in frequency
 (78.4, 70.3 and 72.7 dBc at 19.6875, 29.6875 and 39.6875 MHz), and the model
 is 1.3 dB pessimistic at 19.6875 MHz and 3.6 dB optimistic at 29.6875 MHz

@@ -205,7 +205,7 @@ def run_mode_change(args, log):
 
 def run_model(args, log):
     from measure import model
-    return model.run(_run_dir(args), Path.cwd(), log)
+    return model.run(_run_dir(args), Path.cwd(), log, args.mode)
 
 
 def run_stress(args, log):
@@ -349,9 +349,10 @@ def build_parser():
                       help="fewest compared samples after each toggle")
     mode.add_argument("--fs", type=float, default=20e6)
 
-    kinds.add_parser("model", parents=[common],
-                     help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sfdr_hf_dbc "
-                          "transistor_sfdr_hf_dbc sfdr_hf_error_db sweep_sfdr_dbc sweep_hf_sfdr_dbc")
+    fit = kinds.add_parser("model", parents=[common],
+                           help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sweep_sfdr_dbc")
+    fit.add_argument("--mode", choices=("base", "hf"), required=True,
+                     help="parameter set: base mode, or high-frequency mode")
     return parser
 
 

@@ -398,12 +398,15 @@ class Mode:
     record_tone: float
     check_tones: tuple
     sweep_bins: tuple
+    band: tuple
+    key: str
     suffix: str
 
 
-MODES = (Mode("base", 0, HALF_TONES, RECORD_TONE, CHECK_TONES, SWEEP_BINS + SWEEP_HIGH_BINS, ""),
+MODES = (Mode("base", 0, HALF_TONES, RECORD_TONE, CHECK_TONES, SWEEP_BINS + SWEEP_HIGH_BINS,
+              (0.0, BASE_TOP_HZ), "base", ""),
          Mode("high-frequency", 1, HF_HALF_TONES, HF_RECORD_TONE, HF_CHECK_TONES,
-              HF_SWEEP_LOW_BINS + SWEEP_HIGH_BINS, "_hf"))
+              HF_SWEEP_LOW_BINS + SWEEP_HIGH_BINS, HF_BAND_HZ, "hf", "_hf"))
 
 
 def submit_decks(pool, runner, mode, vicm, amplitude):
@@ -476,7 +479,11 @@ def worst(sweep, low, top):
     return min(inside)
 
 
-def run(folder, root, log):
+def run(folder, root, log, mode_name):
+    mode = next((mode for mode in MODES if mode.key == mode_name), None)
+    if mode is None:
+        raise MeasureError(f"no parameter set {mode_name!r}, only "
+                           f"{', '.join(known.key for known in MODES)}")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -486,43 +493,36 @@ def run(folder, root, log):
             raise MeasureError(f"{path}: no such file")
     vicm, amplitude = frame_params(root)
     runner = Runner(folder, root, header, netlist, log)
-    base, high = MODES
 
-    # Run every block simulation of both modes, at most three at once. Drop the queued
-    # decks when a fit fails, so that a broken corner costs no more simulation.
+    # Run the set's block simulations, at most three at once. Drop the queued decks when
+    # a fit fails, so that a broken corner costs no more simulation.
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:
-        jobs = {mode.name: submit_decks(pool, runner, mode, vicm, amplitude) for mode in MODES}
+        jobs = submit_decks(pool, runner, mode, vicm, amplitude)
         noise = pool.submit(runner.deck, "noise", "benches/noise.sp")
-        params = {mode.name: fit(jobs[mode.name], mode, vicm, amplitude, log) for mode in MODES}
-        transistors = {mode.name: transistor_sfdr(jobs[mode.name], mode, log) for mode in MODES}
+        params = fit(jobs, mode, vicm, amplitude, log)
+        transistors = transistor_sfdr(jobs, mode, log)
         noise_rms = need(noise.result()[1], "vn_uv", "the noise bench") * 1e-6
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
     # The noise bench runs in base mode only, and both sets carry its figure, because no
     # record of this bench uses the model's noise.
-    figures, sweeps = {}, {}
-    for mode in MODES:
-        fitted = replace(params[mode.name], NOISE_RMS=noise_rms)
-        (folder / f"fit{mode.suffix}.txt").write_text("\n".join(fitted.lines()) + "\n")
-        for line in fitted.lines():
-            log(f"fit, {mode.name} set: {line}")
+    fitted = replace(params, NOISE_RMS=noise_rms)
+    (folder / f"fit{mode.suffix}.txt").write_text("\n".join(fitted.lines()) + "\n")
+    for line in fitted.lines():
+        log(f"fit, {mode.name} set: {line}")
 
-        # Run the model noiseless on the same record, because transistors are silent in transient.
-        model = Model(folder / f"model{mode.suffix}", root, params[mode.name])
-        sfdr, hd3, spur = model_sfdr(model, mode.record_tone, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)
-        log(f"model, {mode.name} set at {mode.record_tone / 1e6:.4f} MHz: sfdr {sfdr:.2f} dBc, "
-            f"third harmonic {hd3:.2f} dBc, largest spur in bin {spur}")
-        for freq in mode.check_tones:
-            log(f"model, {mode.name} set at {freq / 1e6:.4f} MHz, {RECORD_SAMPLES} samples: sfdr "
-                f"{model_sfdr(model, freq, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)[0]:.2f} dBc")
-        figures[f"sfdr{mode.suffix}_dbc"] = sfdr
-        figures[f"transistor_sfdr{mode.suffix}_dbc"] = transistors[mode.name]
-        figures[f"sfdr{mode.suffix}_error_db"] = abs(sfdr - transistors[mode.name])
-        sweeps[mode.name] = sweep(model, mode, amplitude, folder, log)
+    # Run the model noiseless on the same record, because transistors are silent in transient.
+    model = Model(folder / f"model{mode.suffix}", root, params)
+    sfdr, hd3, spur = model_sfdr(model, mode.record_tone, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)
+    log(f"model, {mode.name} set at {mode.record_tone / 1e6:.4f} MHz: sfdr {sfdr:.2f} dBc, "
+        f"third harmonic {hd3:.2f} dBc, largest spur in bin {spur}")
+    for freq in mode.check_tones:
+        log(f"model, {mode.name} set at {freq / 1e6:.4f} MHz, {RECORD_SAMPLES} samples: sfdr "
+            f"{model_sfdr(model, freq, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)[0]:.2f} dBc")
+    swept = sweep(model, mode, amplitude, folder, log)
 
-    # Take each mode's worst over its own band.
-    figures["sweep_sfdr_dbc"] = worst(sweeps[base.name], 0.0, BASE_TOP_HZ)
-    figures["sweep_hf_sfdr_dbc"] = worst(sweeps[high.name], *HF_BAND_HZ)
-    return figures
+    # Take the worst of the set's own band.
+    return {"sfdr_dbc": sfdr, "transistor_sfdr_dbc": transistors,
+            "sfdr_error_db": abs(sfdr - transistors), "sweep_sfdr_dbc": worst(swept, *mode.band)}

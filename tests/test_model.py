@@ -109,7 +109,18 @@ def test_bench_needs_the_corner_files(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError):
-        model.run(tmp_path, ROOT, lambda message: None)
+        model.run(tmp_path, ROOT, lambda message: None, "base")
+
+
+def test_bench_refuses_an_unknown_set(tmp_path):
+    with pytest.raises(MeasureError, match="no parameter set 'nyquist'"):
+        model.run(tmp_path, ROOT, lambda message: None, "nyquist")
+
+
+def test_each_set_is_judged_over_its_own_band():
+    base, high = model.MODES
+    assert base.band == (0.0, model.BASE_TOP_HZ) and high.band == model.HF_BAND_HZ
+    assert (base.key, base.hf, high.key, high.hf) == ("base", 0, "hf", 1)
 
 
 @pytest.mark.parametrize("tone_bin", [79, 111])

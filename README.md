@@ -127,7 +127,8 @@ hold under a full-scale tone.
 | largest terminal voltage while hf toggles | mode_stress | at most 1.98 V | 1.884 | 1.826 | 1.797 | 1.956 | 1.966 |
 | largest forward bias while hf toggles | mode_stress | at most 0.3 V | 0.210 | 0.222 | 0.189 | 0.178 | 0.219 |
 | lowest gate voltage while hf toggles | mode_stress | at least 0 V | 0.070 | 0.068 | 0.073 | 0.081 | 0.068 |
-| model against the transistors at 39.6875 MHz | model | at most 3 dB | 1.04 | | | | |
+| model against the transistors at 39.6875 MHz | model_hf | at most 3 dB | 1.04 | | | | |
+| worst model SFDR from 20 to 40 MHz, 1024 samples | model_hf | at least 64 dBc | 71.61 | | | | |
 
 The follower's drain buffer has rows of its own on the followers bench, a DC
 sweep of both followers with an AC run of the buffer's loop and a start-up
