@@ -9,9 +9,11 @@ CELLS := vanth_follower vanth_switch vanth_bootstrap vanth_wellbuf vanth_core va
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist layout layout-png deps sim test pytest model-check followers switches blocks crossings overdrive tolerance sweep settle-png clean
+.PHONY: all netlist layout layout-png deps sim test pytest model-check followers switches blocks crossings overdrive tolerance sweep settle-png run-times clean
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The configurations run side by side in CI, so list the longest first.
+LONGEST := signoff/vanth.toml
+CONFIGS := $(LONGEST) $(filter-out $(LONGEST) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/vanth.sim.sfdr/spec/sfdr/tt
 
 all: netlist layout
@@ -57,12 +59,19 @@ model-check:
 
 # Python and model tests, then every configuration whole, then what is still open
 test: pytest model-check netlist layout
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@mkdir -p build/ci
+	@start=$$(date +%s); pids=""; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config started, log in build/ci/$$(basename $$config .toml).log"; \
+	  signoff run $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; set -- $(CONFIGS); \
+	for pid in $$pids; do \
+	  if wait $$pid; then result=ended; else result=failed; status=1; fi; \
+	  echo "== signoff run $$1 $$result after $$(( $$(date +%s) - start )) s"; \
+	  cat build/ci/$$(basename $$1 .toml).log; shift; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
@@ -155,6 +164,11 @@ sweep: netlist layout deps
 	$(PYTHON) scripts/sweep_png.py doc/sfdr_sweep.png \
 	  --model tt=$(MODEL_DIR)/sweep.csv --model-hf tt=$(MODEL_HF_DIR)/sweep_hf.csv \
 	  --transistor build/sweep/transistor.csv --transistor-hf build/sweep/transistor_hf.csv
+
+# Runs, run-seconds and the longest run of each bench, from the run folders of the
+# last signoff runs, for the README's cycle table
+run-times:
+	python3 scripts/run_times.py build/signoff
 
 # Settling of the settle bench at tt, for the documents
 settle-png: netlist layout deps
