@@ -350,7 +350,7 @@ def build_parser():
     mode.add_argument("--fs", type=float, default=20e6)
 
     fit = kinds.add_parser("model", parents=[common],
-                           help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sweep_sfdr_dbc")
+                           help="sfdr_dbc transistor_sfdr_dbc sfdr_error_db sweep_sfdr_dbc sfdr_minus6_dbc")
     fit.add_argument("--mode", choices=("base", "hf"), required=True,
                      help="parameter set: base mode, or high-frequency mode")
     return parser

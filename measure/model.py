@@ -28,19 +28,25 @@ PAD_FARAD = 2e-12
 RECORD_TONE = 9.6875e6
 RECORD_SAMPLES = 64
 
-# tones of make sweep's transistor points, for the log
-CHECK_TONES = (2.8125e6, 6.5625e6)
+# tones of make sweep's transistor points and of the datasheet's band, for the log
+CHECK_TONES = (2.8125e6, 6.5625e6, 19.6875e6, 29.6875e6, 39.6875e6)
 
-# tones of the halves' records that the core's terms are fitted from
-HALF_TONES = (4.6875e6, 7.8125e6)
+# The core's terms are fitted from both halves at full scale and at -6 dBFS, in records
+# of 16 samples after the first four, at tones that no row compares at (bins 7 and 23 of
+# 16 in base mode, 11, 19 and 31 in high-frequency mode). In high-frequency mode the
+# third harmonic is not monotonic in frequency and its fall with amplitude changes over
+# the band, so that set takes a tone low, one in the middle and one high in it.
+HALF_SAMPLES = 16
+HALF_LEVELS_DB = (0.0, -6.0)
+HALF_TONES = (8.75e6, 28.75e6)
 
-# The high-frequency set is compared at 39.6875 MHz and fitted below it, at bins 111
-# and 121 of the 64-sample record, which fold to bins 17 and 7. A fit at 24.6875 and
-# 34.6875 MHz missed the transistors by up to 3.7 dB over the band, because the third
-# harmonic in that mode is not monotonic in frequency.
 HF_RECORD_TONE = 39.6875e6
-HF_CHECK_TONES = (19.6875e6, 29.6875e6)
-HF_HALF_TONES = (34.6875e6, 37.8125e6)
+HF_CHECK_TONES = (9.6875e6, 19.6875e6, 29.6875e6)
+HF_HALF_TONES = (13.75e6, 23.75e6, 38.75e6)
+
+# model records against amplitude, for make amplitude
+AMPLITUDE_TONES = (9.6875e6, 39.6875e6)
+AMPLITUDE_LEVELS_DB = (0.0, -3.0, -6.0, -12.0)
 
 # Coherent bins of the 1024-sample sweep, odd so that no harmonic lands on the carrier
 # or on DC. Those up to 10 MHz give the base figure and those from 20 MHz the
@@ -75,6 +81,9 @@ class Parameters:
     P3: float = 0.0
     Q3: float = 0.0
     R3: float = 0.0
+    M3: float = 0.0
+    Q2: float = 0.0
+    R2: float = 0.0
     PED_OFFSET: float = 0.0
     PED_GAIN: float = 0.0
     NOISE_RMS: float = 0.0
@@ -312,33 +321,61 @@ def held_samples(folder, count):
     return held_at_edges(waves, clock, held, np.arange(SKIP, SKIP + count), BEFORE)
 
 
-def fit_core(records, follower, p3, amplitude, log):
-    """Q3 and R3 from the halves' third harmonic at two tones, less the follower's static
-    term and the static P3.
-
-    For a tracked excursion w = A cos(wt), w^2 (P3 w + Q3 w' + R3 w'') gives a third
-    harmonic of (A^2 / 4) (P3 + j w Q3 - w^2 R3) against the fundamental.
-    """
+def static_third(follower, pin):
+    """The follower's own third harmonic against its fundamental at a pin amplitude."""
     _, a1, _, a3 = follower
-    omegas, terms = [], []
-    for freq, (ratio, held) in records.items():
-        pin = pin_tone(freq, amplitude)[0]
-        static = (a3 * pin ** 3 / 4) / (a1 * pin + 0.75 * a3 * pin ** 3)
-        omegas.append(2 * np.pi * freq)
-        terms.append(4 * (ratio - static) / held ** 2 - p3)
-        log(f"half at {freq / 1e6:.4f} MHz: third harmonic {20 * np.log10(abs(ratio)):.2f} dBc "
-            f"at {np.degrees(cmath.phase(ratio)):.1f} deg, follower's static term "
-            f"{20 * np.log10(abs(static)):.2f} dBc, {held * 1e3:.2f} mV per half")
-    omegas, terms = np.array(omegas), np.array(terms)
-    q3 = float(np.sum(terms.imag * omegas) / np.sum(omegas ** 2))
-    r3 = float(-np.sum(terms.real * omegas ** 2) / np.sum(omegas ** 4))
-    for omega, term in zip(omegas, terms):
-        fitted = complex(-omega ** 2 * r3, omega * q3)
-        log(f"core at {omega / 2e6 / np.pi:.4f} MHz: dynamic term {abs(term):.4e} /V^2 at "
-            f"{np.degrees(cmath.phase(term)):.1f} deg, fitted {abs(fitted):.4e} /V^2 at "
-            f"{np.degrees(cmath.phase(fitted)):.1f} deg")
-    log(f"core: Q3 {q3:.4e} s/V^2, R3 {r3:.4e} s^2/V^2")
-    return q3, r3
+    return (a3 * pin ** 3 / 4) / (a1 * pin + 0.75 * a3 * pin ** 3)
+
+
+def core_columns(freq, held):
+    """Third harmonic of each fitted core term against the fundamental, per unit of the
+    term, for a tracked excursion of amplitude held: Q3, R3, M3, Q2 and R2 in that order."""
+    omega = 2 * np.pi * freq
+    cubic = held ** 2 / 4
+    memory = 1j * omega * (cmath.exp(-1j * omega / FS) - 1)
+    return np.array([cubic * 1j * omega, -cubic * omega ** 2, cubic * memory,
+                     held * 12j * omega / (15 * np.pi), -held * 8 * omega ** 2 / (15 * np.pi)])
+
+
+def fit_core(records, follower, p3, log):
+    """Q3, R3, M3, Q2 and R2 from the halves' third harmonic at several tones and two
+    amplitudes, less the follower's static term and the static P3.
+
+    For a tracked excursion w = A cos(wt), with T the clock period, the core's terms give
+    a third harmonic against the fundamental of
+        (A^2 / 4) (P3 + j w Q3 - w^2 R3 + j w (exp(-j w T) - 1) M3)
+        + (A / (15 pi)) (12 j w Q2 - 8 w^2 R2).
+    Each record is weighed by its own third harmonic, so that the fit minimizes the error
+    in decibels.
+    """
+    rows, targets, weights = [], [], []
+    for (freq, level), (ratio, held, pin) in sorted(records.items()):
+        static = static_third(follower, pin)
+        rows.append(core_columns(freq, held))
+        targets.append(ratio - static - p3 * held ** 2 / 4)
+        weights.append(1 / abs(ratio))
+        log(f"half at {freq / 1e6:.4f} MHz, {level:g} dBFS: third harmonic "
+            f"{20 * np.log10(abs(ratio)):.2f} dBc at {np.degrees(cmath.phase(ratio)):.1f} deg, "
+            f"follower's static term {20 * np.log10(abs(static)):.2f} dBc, {held * 1e3:.2f} mV per half")
+    rows, targets, weights = np.array(rows), np.array(targets), np.array(weights)
+
+    # Scale the columns to one, because their units span twenty decades.
+    scale = np.max(np.abs(rows), axis=0)
+    weighted = rows / scale * weights[:, None]
+    system = np.vstack([weighted.real, weighted.imag])
+    if np.linalg.matrix_rank(system) < system.shape[1]:
+        raise MeasureError(f"{len(records)} records cannot set the core's {system.shape[1]} terms")
+    solution, *_ = np.linalg.lstsq(system, np.concatenate([(targets * weights).real,
+                                                           (targets * weights).imag]), rcond=None)
+    q3, r3, m3, q2, r2 = solution / scale
+
+    for ((freq, level), (ratio, held, pin)), row in zip(sorted(records.items()), rows):
+        fitted = static_third(follower, pin) + p3 * held ** 2 / 4 + row @ (solution / scale)
+        log(f"fit at {freq / 1e6:.4f} MHz, {level:g} dBFS: third harmonic "
+            f"{20 * np.log10(abs(ratio)):.2f} dBc, fitted {20 * np.log10(abs(fitted)):.2f} dBc")
+    log(f"core: Q3 {q3:.4e} s/V^2, R3 {r3:.4e} s^2/V^2, M3 {m3:.4e} s/V^2, "
+        f"Q2 {q2:.4e} s/V, R2 {r2:.4e} s^2/V")
+    return float(q3), float(r3), float(m3), float(q2), float(r2)
 
 
 # Model records
@@ -419,10 +456,13 @@ def submit_decks(pool, runner, mode, vicm, amplitude):
     # resistor in place of the follower leaves the two terms about 3 dB off at 9.6875 MHz.
     jobs["tones"] = {}
     for freq in mode.half_tones:
-        swing, phase = pin_tone(freq, amplitude)
-        jobs["tones"][freq] = pool.submit(
-            runner.deck, f"tone{mode.suffix}_{freq / 1e6:g}MHz", "benches/model/half_tone.sp",
-            {"vicm": vicm, "tone": freq, "pin_swing": swing, "pin_phase": np.degrees(phase), **hf})
+        for level in HALF_LEVELS_DB:
+            swing, phase = pin_tone(freq, amplitude * 10 ** (level / 20))
+            jobs["tones"][freq, level] = pool.submit(
+                runner.deck, f"tone{mode.suffix}_{freq / 1e6:g}MHz_{abs(level):g}dB",
+                "benches/model/half_tone.sp",
+                {"vicm": vicm, "tone": freq, "pin_swing": swing, "pin_phase": np.degrees(phase),
+                 "samples": HALF_SAMPLES, **hf})
     jobs["half"] = pool.submit(runner.deck, f"half{mode.suffix}", "benches/model/half_step.sp",
                                {"vicm": vicm, **hf})
     jobs["follower"] = pool.submit(runner.deck, f"follower{mode.suffix}", "benches/model/follower_dc.sp",
@@ -440,9 +480,12 @@ def fit(jobs, mode, vicm, amplitude, log):
     follower = fit_follower(jobs["follower"].result()[0], amplitude, tagged)[:4]
     params.A0, params.A1, params.A2, params.A3 = follower
     params.TAU, params.PED_OFFSET, params.PED_GAIN, params.P3 = fit_half(jobs["half"].result()[0], tagged)
-    records = {freq: third_phasor(held_samples(job.result()[0], RECORD_SAMPLES), freq)
-               for freq, job in jobs["tones"].items()}
-    params.Q3, params.R3 = fit_core(records, follower, params.P3, amplitude, tagged)
+    records = {}
+    for (freq, level), job in jobs["tones"].items():
+        ratio, held = third_phasor(held_samples(job.result()[0], HALF_SAMPLES), freq)
+        records[freq, level] = ratio, held, pin_tone(freq, amplitude * 10 ** (level / 20))[0]
+    params.Q3, params.R3, params.M3, params.Q2, params.R2 = fit_core(records, follower, params.P3,
+                                                                     tagged)
     return params
 
 
@@ -469,6 +512,21 @@ def sweep(model, mode, amplitude, folder, log):
         rows.append(f"{freq:.6f},{tone_sfdr:.4f},{tone_hd3:.4f}")
     (folder / f"sweep{mode.suffix}.csv").write_text("\n".join(rows) + "\n")
     return {freq: result[0] for freq, result in zip(freqs, results)}
+
+
+def against_amplitude(model, mode, amplitude, folder, log):
+    """The model's 64-sample records at each amplitude and tone of make amplitude, as CSV."""
+    cases = [(level, freq) for freq in AMPLITUDE_TONES for level in AMPLITUDE_LEVELS_DB]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda case: model_sfdr(model, case[1], amplitude * 10 ** (case[0] / 20),
+                                                        RECORD_SAMPLES, RECORD_STEP_PS), cases))
+    rows = ["level_dbfs,freq_hz,sfdr_dbc,hd3_dbc"]
+    for (level, freq), (tone_sfdr, tone_hd3, _) in zip(cases, results):
+        log(f"amplitude, {mode.name} set: {freq / 1e6:.4f} MHz at {level:g} dBFS, sfdr "
+            f"{tone_sfdr:.2f} dBc, third harmonic {tone_hd3:.2f} dBc")
+        rows.append(f"{level:g},{freq:.6f},{tone_sfdr:.4f},{tone_hd3:.4f}")
+    (folder / f"amplitude{mode.suffix}.csv").write_text("\n".join(rows) + "\n")
+    return {case: result[0] for case, result in zip(cases, results)}
 
 
 def worst(sweep, low, top):
@@ -522,7 +580,9 @@ def run(folder, root, log, mode_name):
         log(f"model, {mode.name} set at {freq / 1e6:.4f} MHz, {RECORD_SAMPLES} samples: sfdr "
             f"{model_sfdr(model, freq, amplitude, RECORD_SAMPLES, RECORD_STEP_PS)[0]:.2f} dBc")
     swept = sweep(model, mode, amplitude, folder, log)
+    levels = against_amplitude(model, mode, amplitude, folder, log)
 
     # Take the worst of the set's own band.
     return {"sfdr_dbc": sfdr, "transistor_sfdr_dbc": transistors,
-            "sfdr_error_db": abs(sfdr - transistors), "sweep_sfdr_dbc": worst(swept, *mode.band)}
+            "sfdr_error_db": abs(sfdr - transistors), "sweep_sfdr_dbc": worst(swept, *mode.band),
+            "sfdr_minus6_dbc": levels[-6.0, mode.record_tone]}

@@ -12,10 +12,18 @@ module vanth_th #(
   // tracking pole, s
   parameter real TAU = 1.0e-9,
 
-  // core third-order terms on the tracked excursion and its first two derivatives
+  // core third-order terms on the tracked excursion and its first two derivatives,
+  // /V^2, s/V^2 and s^2/V^2
   parameter real P3 = 0.0,
   parameter real Q3 = 0.0,
   parameter real R3 = 0.0,
+
+  // core term on the change of slope since the previous sample, s/V^2
+  parameter real M3 = 0.0,
+
+  // core terms on the magnitude of the excursion, s/V and s^2/V
+  parameter real Q2 = 0.0,
+  parameter real R2 = 0.0,
 
   // pedestal per half
   parameter real PED_OFFSET = 0.0,
@@ -35,6 +43,7 @@ module vanth_th #(
   real track_p, track_n;
   real follow_p, follow_n;
   real rate_p, rate_n;
+  real memory_p, memory_n;
   real last, last_input;
   logic tracking;
   integer seed;
@@ -46,20 +55,23 @@ module vanth_th #(
     return A0 + u * (A1 + u * (A2 + u * A3));
   endfunction
 
-  // e = w^2 (P3 w + Q3 w' + R3 w''), where the pole gives w' = (s - y) / TAU and
-  // w'' = (s' - w') / TAU
-  function automatic real core(input real track, input real follow, input real rate);
+  // e = w^2 (P3 w + Q3 w' + R3 w'' + M3 (w'1 - w')) + |w| (Q2 w' + R2 w''), where the
+  // pole gives w' = (s - y) / TAU and w'' = (s' - w') / TAU, and w'1 is w' at the
+  // previous falling edge of clk
+  function automatic real core(input real track, input real follow, input real rate,
+                               input real memory);
     real w, slope, bend;
     w = track - A0;
     slope = (follow - track) / TAU;
     bend = (rate - slope) / TAU;
-    return w * w * (P3 * w + Q3 * slope + R3 * bend);
+    return w * w * (P3 * w + Q3 * slope + R3 * bend + M3 * (memory - slope))
+           + (w < 0.0 ? -w : w) * (Q2 * slope + R2 * bend);
   endfunction
 
   function automatic real held(input real track, input real follow, input real rate,
-                               input real noise);
+                               input real memory, input real noise);
     real sampled;
-    sampled = track + core(track, follow, rate);
+    sampled = track + core(track, follow, rate, memory);
     return sampled + PED_OFFSET + PED_GAIN * (sampled - A0) + noise;
   endfunction
 
@@ -77,6 +89,8 @@ module vanth_th #(
     last_input = 0.0;
     rate_p = 0.0;
     rate_n = 0.0;
+    memory_p = 0.0;
+    memory_n = 0.0;
     tracking = 1'b0;
     track_p = A0;
     track_n = A0;
@@ -102,8 +116,10 @@ module vanth_th #(
     // sample on the falling edge, before the new input is seen
     if (tracking && clk !== 1'b1) begin
       sigma = NOISE_RMS / $sqrt(2.0);
-      outp = held(track_p, follow_p, rate_p, sigma > 0.0 ? sigma * gauss() : 0.0);
-      outn = held(track_n, follow_n, rate_n, sigma > 0.0 ? sigma * gauss() : 0.0);
+      outp = held(track_p, follow_p, rate_p, memory_p, sigma > 0.0 ? sigma * gauss() : 0.0);
+      outn = held(track_n, follow_n, rate_n, memory_n, sigma > 0.0 ? sigma * gauss() : 0.0);
+      memory_p = (follow_p - track_p) / TAU;
+      memory_n = (follow_n - track_n) / TAU;
     end
     tracking = (clk === 1'b1);
 
@@ -120,8 +136,8 @@ module vanth_th #(
       follow_n = next_n;
     end
     if (tracking) begin
-      outp = track_p + core(track_p, follow_p, rate_p);
-      outn = track_n + core(track_n, follow_n, rate_n);
+      outp = track_p + core(track_p, follow_p, rate_p, memory_p);
+      outn = track_n + core(track_n, follow_n, rate_n, memory_n);
     end
   end
 

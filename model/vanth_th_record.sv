@@ -11,6 +11,9 @@ module vanth_th_record #(
   parameter real P3 = 0.0,
   parameter real Q3 = 0.0,
   parameter real R3 = 0.0,
+  parameter real M3 = 0.0,
+  parameter real Q2 = 0.0,
+  parameter real R2 = 0.0,
   parameter real PED_OFFSET = 0.0,
   parameter real PED_GAIN = 0.0,
   parameter real NOISE_RMS = 0.0,
@@ -26,6 +29,7 @@ module vanth_th_record #(
   logic clk;
 
   vanth_th #(.VCM(VCM), .A0(A0), .A1(A1), .A2(A2), .A3(A3), .TAU(TAU), .P3(P3), .Q3(Q3), .R3(R3),
+             .M3(M3), .Q2(Q2), .R2(R2),
              .PED_OFFSET(PED_OFFSET), .PED_GAIN(PED_GAIN), .NOISE_RMS(NOISE_RMS), .SEED(SEED))
     dut (.vinp(vinp), .vinn(vinn), .clk(clk), .outp(outp), .outn(outn));
 

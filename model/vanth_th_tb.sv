@@ -13,12 +13,18 @@ module vanth_th_tb;
   localparam real K3 = -0.2;
   localparam real Q3 = 2.0e-9;
   localparam real R3 = 1.0e-17;
+  localparam real M3 = 2.0e-9;
+  localparam real Q2 = 2.0e-10;
+  localparam real R2 = 5.0e-18;
+  localparam real PERIOD = 50.0e-9;
   localparam real POLE = 1.0 + (2.0 * PI * FREQ * 1.0e-9) ** 2;
 
   real vinp, vinn;
   logic clk;
   real ideal_p, ideal_n, cubic_p, cubic_n, slope_p, slope_n, bend_p, bend_n, broken_p, broken_n;
+  real memory_p, memory_n, magnitude_slope_p, magnitude_slope_n, magnitude_bend_p, magnitude_bend_n;
   real pin_at_fall, held_ideal, held_cubic[COUNT], held_slope[COUNT], held_bend[COUNT];
+  real held_memory[COUNT], held_magnitude_slope[COUNT], held_magnitude_bend[COUNT];
   integer errors = 0;
   integer sample = -4;
 
@@ -37,6 +43,20 @@ module vanth_th_tb;
   // one known term on the second derivative in the core
   vanth_th #(.VCM(VCM), .A0(VCM), .A1(1.0), .TAU(1.0e-9), .R3(R3))
     bend (.vinp(vinp), .vinn(vinn), .clk(clk), .outp(bend_p), .outn(bend_n));
+
+  // one known term on the change of slope since the previous sample
+  vanth_th #(.VCM(VCM), .A0(VCM), .A1(1.0), .TAU(1.0e-9), .M3(M3))
+    memory (.vinp(vinp), .vinn(vinn), .clk(clk), .outp(memory_p), .outn(memory_n));
+
+  // one known slope term on the magnitude of the excursion
+  vanth_th #(.VCM(VCM), .A0(VCM), .A1(1.0), .TAU(1.0e-9), .Q2(Q2))
+    magnitude_slope (.vinp(vinp), .vinn(vinn), .clk(clk), .outp(magnitude_slope_p),
+                     .outn(magnitude_slope_n));
+
+  // one known second-derivative term on the magnitude of the excursion
+  vanth_th #(.VCM(VCM), .A0(VCM), .A1(1.0), .TAU(1.0e-9), .R2(R2))
+    magnitude_bend (.vinp(vinp), .vinn(vinn), .clk(clk), .outp(magnitude_bend_p),
+                    .outn(magnitude_bend_n));
 
   // an overflowing coefficient, which the finite check must catch
   vanth_th #(.VCM(VCM), .A0(VCM), .A1(1.0), .A3(1.0e308 * 10.0), .TAU(1.0e-15))
@@ -57,7 +77,10 @@ module vanth_th_tb;
       case (record)
         0: value = held_cubic[n];
         1: value = held_slope[n];
-        default: value = held_bend[n];
+        2: value = held_bend[n];
+        3: value = held_memory[n];
+        4: value = held_magnitude_slope[n];
+        default: value = held_magnitude_bend[n];
       endcase
       re += value * $cos(2.0 * PI * index * n / COUNT);
       im += value * $sin(2.0 * PI * index * n / COUNT);
@@ -102,8 +125,13 @@ module vanth_th_tb;
       held_cubic[sample] = cubic_p - cubic_n;
       held_slope[sample] = slope_p - slope_n;
       held_bend[sample] = bend_p - bend_n;
+      held_memory[sample] = memory_p - memory_n;
+      held_magnitude_slope[sample] = magnitude_slope_p - magnitude_slope_n;
+      held_magnitude_bend[sample] = magnitude_bend_p - magnitude_bend_n;
       if (!finite(ideal_p) || !finite(ideal_n) || !finite(cubic_p) || !finite(cubic_n)
-          || !finite(slope_p) || !finite(slope_n) || !finite(bend_p) || !finite(bend_n)) begin
+          || !finite(slope_p) || !finite(slope_n) || !finite(bend_p) || !finite(bend_n)
+          || !finite(memory_p) || !finite(memory_n) || !finite(magnitude_slope_p)
+          || !finite(magnitude_slope_n) || !finite(magnitude_bend_p) || !finite(magnitude_bend_n)) begin
         $display("FAIL sample %0d: a model output is not finite", sample);
         errors++;
       end
@@ -148,6 +176,36 @@ module vanth_th_tb;
     $display("third harmonic of R3 = %.1e s^2/V^2: %.4f dBc, textbook %.4f dBc", R3, measured, expected);
     if ($abs(measured - expected) > 0.05) begin
       $display("FAIL third harmonic of the second-derivative term is %.4f dB off", measured - expected);
+      errors++;
+    end
+
+    // The previous sample's slope enters as w' delayed by one clock period, so the
+    // term's phasor is M3 j w (exp(-j w PERIOD) - 1) A^2 / 4.
+    expected = 20.0 * $log10(M3 * 2.0 * PI * FREQ * 2.0 * $abs($sin(PI * FREQ * PERIOD))
+                             * AMP ** 2 / 4.0 / POLE);
+    measured = dbc(3);
+    $display("third harmonic of M3 = %.1e s/V^2: %.4f dBc, textbook %.4f dBc", M3, measured, expected);
+    if ($abs(measured - expected) > 0.05) begin
+      $display("FAIL third harmonic of the memory term is %.4f dB off", measured - expected);
+      errors++;
+    end
+
+    // check |w| w' against 4 Q2 w A / (5 pi), whose level grows as the amplitude
+    expected = 20.0 * $log10(4.0 * Q2 * 2.0 * PI * FREQ * AMP / $sqrt(POLE) / (5.0 * PI));
+    measured = dbc(4);
+    $display("third harmonic of Q2 = %.1e s/V: %.4f dBc, textbook %.4f dBc", Q2, measured, expected);
+    if ($abs(measured - expected) > 0.05) begin
+      $display("FAIL third harmonic of the magnitude slope term is %.4f dB off", measured - expected);
+      errors++;
+    end
+
+    // check |w| w'' against 8 R2 w^2 A / (15 pi)
+    expected = 20.0 * $log10(8.0 * R2 * (2.0 * PI * FREQ) ** 2 * AMP / $sqrt(POLE) / (15.0 * PI));
+    measured = dbc(5);
+    $display("third harmonic of R2 = %.1e s^2/V: %.4f dBc, textbook %.4f dBc", R2, measured, expected);
+    if ($abs(measured - expected) > 0.05) begin
+      $display("FAIL third harmonic of the magnitude second-derivative term is %.4f dB off",
+               measured - expected);
       errors++;
     end
 

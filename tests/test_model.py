@@ -66,21 +66,72 @@ def test_follower_fit_rejects_a_short_file(tmp_path):
         model.fit_follower(tmp_path, 0.25, lambda message: None)
 
 
-@pytest.mark.parametrize("tones, q3, r3, p3, a3, held", [
-    (model.HALF_TONES, 6e-11, 1.2e-18, 1.5e-3, -0.005, 0.234),
-    (model.HF_HALF_TONES, 4e-11, 3e-19, 1e-3, -0.004, 0.2),
-], ids=["base", "high-frequency"])
-def test_core_fit_recovers_its_two_terms(tones, q3, r3, p3, a3, held):
-    follower = (1.0, 0.95, 0.0, a3)
+def textbook_third(freq, held, terms):
+    """Third harmonic against the fundamental of the core's terms, from the textbook
+    coefficients of each term on w = A cos(wt)."""
+    p3, q3, r3, m3, q2, r2 = terms
+    omega = 2 * np.pi * freq
+    cubic = p3 + 1j * omega * q3 - omega ** 2 * r3 + m3 * 1j * omega * (cmath.exp(-1j * omega / FS) - 1)
+    magnitude = 4j * omega * q2 / (5 * np.pi) - 8 * omega ** 2 * r2 / (15 * np.pi)
+    return held ** 2 / 4 * cubic + held * magnitude
+
+
+def fit_records(tones, terms, follower, full_held):
     records = {}
     for freq in tones:
-        omega = 2 * np.pi * freq
-        pin = model.pin_tone(freq, 0.25)[0]
-        static = (a3 * pin ** 3 / 4) / (0.95 * pin + 0.75 * a3 * pin ** 3)
-        ratio = static + held ** 2 / 4 * complex(p3 - omega ** 2 * r3, omega * q3)
-        records[freq] = (ratio, held)
-    fitted = model.fit_core(records, follower, p3, 0.25, lambda message: None)
-    assert fitted == pytest.approx((q3, r3), rel=1e-9)
+        for level in model.HALF_LEVELS_DB:
+            pin = model.pin_tone(freq, 0.25 * 10 ** (level / 20))[0]
+            held = full_held * 10 ** (level / 20)
+            ratio = model.static_third(follower, pin) + textbook_third(freq, held, terms)
+            records[freq, level] = ratio, held, pin
+    return records
+
+
+@pytest.mark.parametrize("tones, terms, a3, held", [
+    (model.HALF_TONES, (1.5e-3, 3e-11, 4e-19, -3e-11, -7e-12, 2e-19), -0.005, 0.234),
+    (model.HF_HALF_TONES, (6.8e-3, 1.3e-10, -2.6e-19, -4e-11, -1.5e-11, 1.9e-19), -0.004, 0.2),
+], ids=["base", "high-frequency"])
+def test_core_fit_recovers_its_five_terms(tones, terms, a3, held):
+    follower = (1.0, 0.95, 0.0, a3)
+    records = fit_records(tones, terms, follower, held)
+    fitted = model.fit_core(records, follower, terms[0], lambda message: None)
+    assert fitted == pytest.approx(terms[1:], rel=1e-6)
+
+
+def test_core_fit_refuses_too_few_records():
+    follower = (1.0, 0.95, 0.0, -0.005)
+    records = fit_records(model.HALF_TONES[:1], (1e-3, 3e-11, 4e-19, -3e-11, -7e-12, 2e-19),
+                          follower, 0.234)
+    with pytest.raises(MeasureError, match="cannot set the core's 5 terms"):
+        model.fit_core(records, follower, 1e-3, lambda message: None)
+
+
+def sampled_core(freq, count, held, terms):
+    """Held samples of w + e on a tone, with each core term evaluated as the model does."""
+    p3, q3, r3, m3, q2, r2 = terms
+    omega = 2 * np.pi * freq
+    angle = omega * np.arange(count) / FS + 0.4
+    w = held * np.cos(angle)
+    slope = -held * omega * np.sin(angle)
+    bend = -held * omega ** 2 * np.cos(angle)
+    memory = -held * omega * np.sin(angle - omega / FS)
+    core = w ** 2 * (p3 * w + q3 * slope + r3 * bend + m3 * (memory - slope)) + np.abs(w) * (q2 * slope + r2 * bend)
+    return 2 * (w + core)
+
+
+@pytest.mark.parametrize("terms", [
+    (0, 2e-10, 0, 0, 0, 0), (0, 0, 1e-18, 0, 0, 0), (0, 0, 0, 2e-10, 0, 0),
+    (0, 0, 0, 0, 2e-11, 0), (0, 0, 0, 0, 0, 2e-19),
+], ids=["Q3", "R3", "M3", "Q2", "R2"])
+@pytest.mark.parametrize("carrier", [31, 95, 127])
+def test_columns_give_each_term_its_sampled_third_harmonic(terms, carrier):
+    freq = carrier * FS / 64
+    ratio, held = model.third_phasor(sampled_core(freq, 64, 0.2, terms), freq)
+    expected = model.core_columns(freq, 0.2) @ np.array(terms[1:])
+
+    # Each term also moves the fundamental, and the kink of |w| w' folds its 61st and 67th
+    # harmonics onto the third, so the columns hold to first order, within 1 %.
+    assert abs(ratio - expected) < 1e-2 * abs(expected)
 
 
 def test_frame_gives_the_common_mode_and_swing():
@@ -123,19 +174,35 @@ def test_each_set_is_judged_over_its_own_band():
     assert (base.key, base.hf, high.key, high.hf) == ("base", 0, "hf", 1)
 
 
-@pytest.mark.parametrize("tone_bin", [79, 111])
-def test_third_phasor_at_the_high_frequency_fit_tones(tone_bin):
+@pytest.mark.parametrize("freq", model.HALF_TONES + model.HF_HALF_TONES)
+def test_third_phasor_at_the_fit_tones(freq):
     third = 2e-4 * cmath.exp(1j * math.radians(-75))
-    ratio, _ = model.third_phasor(held_record(tone_bin, 64, 0.21, third), tone_bin * FS / 64)
+    tone_bin = round(freq / FS * model.HALF_SAMPLES)
+    ratio, _ = model.third_phasor(held_record(tone_bin, model.HALF_SAMPLES, 0.21, third), freq)
     assert abs(ratio - third) < 1e-9
 
 
-def test_high_frequency_tones_fit_away_from_the_comparison():
-    for freq in model.HF_HALF_TONES + (model.HF_RECORD_TONE,):
-        assert freq / FS * 64 == round(freq / FS * 64)
-        assert 20e6 <= freq <= 40e6
-    assert model.HF_RECORD_TONE not in model.HF_HALF_TONES
-    assert not set(model.HF_CHECK_TONES) & set(model.HF_HALF_TONES)
+@pytest.mark.parametrize("mode", model.MODES, ids=lambda mode: mode.name)
+def test_fit_tones_lie_away_from_the_comparison(mode):
+    for freq in mode.half_tones:
+        cycles = freq / FS * model.HALF_SAMPLES
+        assert cycles == round(cycles) and round(cycles) % 2 == 1
+    compared = {mode.record_tone, *mode.check_tones}
+    assert not compared & set(mode.half_tones)
+    assert min(mode.half_tones) < 15e6 and max(mode.half_tones) > 25e6
+    assert model.HALF_LEVELS_DB == (0.0, -6.0)
+
+
+def test_high_frequency_set_is_fitted_across_its_band():
+    assert len(model.HF_HALF_TONES) == 3
+    assert min(model.HF_HALF_TONES) < 20e6 < sorted(model.HF_HALF_TONES)[1] < 30e6 < max(model.HF_HALF_TONES)
+
+
+@pytest.mark.parametrize("mode", model.MODES, ids=lambda mode: mode.name)
+def test_amplitude_records_hold_the_compared_tone(mode):
+    assert mode.record_tone in model.AMPLITUDE_TONES and -6.0 in model.AMPLITUDE_LEVELS_DB
+    for freq in model.AMPLITUDE_TONES:
+        assert freq / FS * model.RECORD_SAMPLES == round(freq / FS * model.RECORD_SAMPLES)
 
 
 @pytest.mark.parametrize("mode", model.MODES, ids=lambda mode: mode.name)

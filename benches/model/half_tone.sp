@@ -15,6 +15,8 @@ cadcp outp vss 0.1p
 cadcn outn vss 0.1p
 
 * the pins carry the tone that the source network would leave on them
+.param samples=64
+.csparam tstop={(samples + 4) * 50e-9 + 10e-9}
 vinp vinp 0 sin({vicm} {pin_swing} {tone} 0 0 {pin_phase})
 vinn vinn 0 sin({vicm} {-pin_swing} {tone} 0 0 {pin_phase})
 
@@ -23,7 +25,7 @@ vinn vinn 0 sin({vicm} {-pin_swing} {tone} 0 0 {pin_phase})
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-tran 20p 3.41u 0 0.2n
+tran 20p $&tstop 0 0.2n
 wrdata wave.txt v(clk_src) v(outp) v(outn)
 .endc
 .end
