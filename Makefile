@@ -9,7 +9,7 @@ CELLS := vanth_follower vanth_switch vanth_bootstrap vanth_wellbuf vanth_core va
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist layout layout-png deps sim test pytest model-check followers switches blocks crossings overdrive tolerance sweep settle-png run-times clean
+.PHONY: all netlist layout layout-png deps sim test pytest model-check followers switches blocks crossings overdrive tolerance sweep amplitude settle-png run-times clean
 
 # The configurations run side by side in CI, so list the longest first.
 LONGEST := signoff/vanth.toml
@@ -164,6 +164,36 @@ sweep: netlist layout deps
 	$(PYTHON) scripts/sweep_png.py doc/sfdr_sweep.png \
 	  --model tt=$(MODEL_DIR)/sweep.csv --model-hf tt=$(MODEL_HF_DIR)/sweep_hf.csv \
 	  --transistor build/sweep/transistor.csv --transistor-hf build/sweep/transistor_hf.csv
+
+# SFDR against amplitude at tt in both modes at 9.6875 and 39.6875 MHz: the model benches'
+# records and the sfdr deck at 0, -3, -6 and -12 dBFS (0.25 V per pin at full scale)
+AMPLITUDES := 0.25,0.17698,0.1253,0.0628
+AMPLITUDE_TONES := 9.6875e6,39.6875e6
+AMPLITUDE_RUNS := build/signoff/amplitude.sim
+amplitude: netlist layout deps
+	signoff sim signoff/vanth.toml model --corner tt --samples 0
+	signoff sim signoff/vanth.toml model_hf --corner tt --samples 0
+	@for csv in $(MODEL_DIR)/amplitude.csv $(MODEL_HF_DIR)/amplitude_hf.csv; do \
+	  test -s $$csv || { echo "the model benches left no $$csv"; exit 1; }; \
+	done
+	signoff sim benches/sweep.toml sfdr_amplitude --corner tt --samples 0 --at hf=0,1 \
+	  --at tone=$(AMPLITUDE_TONES) --at amp=$(AMPLITUDES) --out $(AMPLITUDE_RUNS)
+	@mkdir -p build/amplitude
+	@echo "hf,amp_v,freq_hz,sfdr_dbc,run" > build/amplitude/transistor.csv
+	@for run in $(AMPLITUDE_RUNS)/spec/sfdr_amplitude/tt_*; do \
+	  hf=$$(sed -n 's/^\.param hf=//p' $$run/run.sp | tail -n 1); \
+	  amp=$$(sed -n 's/^\.param amp=//p' $$run/run.sp | tail -n 1); \
+	  tone=$$(sed -n 's/^\.param tone=//p' $$run/run.sp | tail -n 1); \
+	  sfdr=$$(sed -n 's/^sfdr_dbc = //p' $$run/post.log); \
+	  test -n "$$hf" && test -n "$$amp" && test -n "$$tone" && test -n "$$sfdr" \
+	    || { echo "no hf, amp or tone in $$run/run.sp or no sfdr_dbc in $$run/post.log"; exit 1; }; \
+	  echo "$$hf,$$amp,$$tone,$$sfdr,$$run" >> build/amplitude/transistor.csv; \
+	done
+	@test $$(wc -l < build/amplitude/transistor.csv) -eq 17 \
+	  || { echo "build/amplitude/transistor.csv does not hold the sixteen points"; exit 1; }
+	$(PYTHON) scripts/amplitude_png.py doc/sfdr_amplitude.png \
+	  --model $(MODEL_DIR)/amplitude.csv --model-hf $(MODEL_HF_DIR)/amplitude_hf.csv \
+	  --transistor build/amplitude/transistor.csv
 
 # Runs, run-seconds and the longest run of each bench, from the run folders of the
 # last signoff runs, for the README's cycle table
