@@ -32,10 +32,10 @@ RECORD_SAMPLES = 64
 CHECK_TONES = (2.8125e6, 6.5625e6, 19.6875e6, 29.6875e6, 39.6875e6)
 
 # The core's terms are fitted from both halves at full scale and at -6 dBFS, in records
-# of 16 samples after the first four, at tones that no row compares at (bins 7 and 23 of
-# 16 in base mode, 11, 19 and 31 in high-frequency mode). In high-frequency mode the
-# third harmonic is not monotonic in frequency and its fall with amplitude changes over
-# the band, so that set takes a tone low, one in the middle and one high in it.
+# of 16 samples after the first four, at tones that no row compares at (7 and 23 cycles
+# in 16 samples in base mode, 11, 19 and 31 in high-frequency mode). In high-frequency
+# mode the third harmonic is not monotonic in frequency and its fall with amplitude
+# changes over the band, so that set takes a tone low, one in the middle and one high.
 HALF_SAMPLES = 16
 HALF_LEVELS_DB = (0.0, -6.0)
 HALF_TONES = (8.75e6, 28.75e6)
