@@ -241,7 +241,9 @@ halves. The follower, the clock generator and the bias cell run as schematics
 with junction areas and estimated wire loads, so signoff labels these rows
 "met on the schematic". core_sfdr was printed by ``signoff run
 signoff/vanth_core.toml``, which also passes DRC, LVS and extraction of the
-core. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
+core. The three model rows were printed by ``signoff sim
+signoff/vanth.toml model --corner tt`` as ``make amplitude`` runs it, after
+the model's fit changed (Model, below). The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
 (1.71 V, 125 C), ff_hot (1.89 V, 125 C) and ff_cold (1.89 V, -40 C).
 
 .. csv-table::
@@ -265,9 +267,9 @@ core. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
    "well_buffer_stability", "at least 60 deg", "89.1 deg", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "output_valid", "at most 0.12 mV", "0.0022 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "phase_chain", "at most 4.5 ns", "3.04 ns", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "model_agreement", "at most 3 dB", "0.74 dB", "tt", "model against extracted core", "``signoff run signoff/vanth.toml``"
-   "model_sweep (stretch)", "at least 66 dBc", "76.44 dBc", "tt, 9.98 MHz", "model", "``signoff run signoff/vanth.toml``"
-   "model_sfdr", "at least 64 dBc", "76.62 dBc", "tt", "model", "``signoff run signoff/vanth.toml``"
+   "model_agreement", "at most 3 dB", "0.22 dB", "tt", "model against extracted core", "``signoff sim signoff/vanth.toml model``"
+   "model_sweep (stretch)", "at least 66 dBc", "77.13 dBc", "tt, 9.98 MHz", "model", "``signoff sim signoff/vanth.toml model``"
+   "model_sfdr", "at least 64 dBc", "77.15 dBc", "tt", "model", "``signoff sim signoff/vanth.toml model``"
    "core_sfdr", "at least 64 dBc", "75.8 dBc", "ss_cold", "extracted core", "``signoff run signoff/vanth_core.toml``"
 
 SFDR and THD use a 64-sample coherent record at 20 MS/s with a full-scale
@@ -423,6 +425,15 @@ in base mode at 2.8125, 6.5625 and 9.6875 MHz, and the sfdr_hf bench in
 high-frequency mode at 9.6875, 19.6875, 29.6875 and 39.6875 MHz, all with the
 extracted core.
 
+.. image:: sfdr_amplitude.png
+
+SFDR against amplitude at tt in both modes at 9.6875 and 39.6875 MHz
+(``make amplitude``): the model's 64-sample records of both parameter sets as
+lines, and the sfdr deck at 0, -3, -6 and -12 dBFS as points, with the
+extracted core. At 39.6875 MHz the third harmonic falls far more slowly than a
+cubic as the amplitude drops, most of all in high-frequency mode, where SFDR
+gains only 2.4 dB from 0 to -6 dBFS.
+
 .. image:: vanth_core_layout.png
 
 The layout of vanth_core (``make layout-png``).
@@ -452,22 +463,39 @@ and w = y - A0.
 
    s      = A0 + A1 u + A2 u^2 + A3 u^3          follower, static
    dy/dt  = (s - y) / TAU                         tracking, clk high
-   e      = w^2 (P3 w + Q3 w' + R3 w'')           core's third-order terms
+   e      = w^2 (P3 w + Q3 w' + R3 w''            core's third-order terms
+                 + M3 (w'1 - w'))
+            + |w| (Q2 w' + R2 w'')                core's terms on the magnitude
    held   = y + e + PED_OFFSET + PED_GAIN (y + e - A0) + n
 
 The held value is taken when clk falls and stays on the output until clk
-rises. While clk is high the output is y + e. n is a Gaussian draw per held
-sample with NOISE_RMS / sqrt(2) on each half, from the seed SEED. The model
-takes w' from the pole and w'' from the follower's last two values, so drive
-the pins at a regular step of 50 ps or less. Compile it with ``iverilog
--g2012``. ``make model-check`` runs its self-checking testbench: with the
-nonlinear terms and noise off the held samples equal the pins at the falling
-edges, a known A3, Q3 and R3 each give their textbook third harmonic within
-0.05 dB, and an infinite coefficient is caught as a non-finite output.
+rises. While clk is high the output is y + e. w'1 is w' at the previous
+falling edge of clk, so M3 weighs the change of slope since the last sample.
+n is a Gaussian draw per held sample with NOISE_RMS / sqrt(2) on each half,
+from the seed SEED. The model takes w' from the pole and w'' from the
+follower's last two values, so drive the pins at a regular step of 50 ps or
+less. M3 is fitted at 20 MS/s, so it holds for that clock only. Compile the
+model with ``iverilog -g2012``. ``make model-check`` runs its self-checking
+testbench: with the nonlinear terms and noise off the held samples equal the
+pins at the falling edges, a known A3, Q3, R3, M3, Q2 and R2 each give their
+textbook third harmonic within 0.05 dB, and an infinite coefficient is caught
+as a non-finite output.
+
+For w = A cos(wt) and a clock period T, the terms give a third harmonic
+against the fundamental of
+
+.. code-block:: text
+
+   (A^2 / 4) (P3 + j w Q3 - w^2 R3 + j w (exp(-j w T) - 1) M3)
+   + (A / (15 pi)) (12 j w Q2 - 8 w^2 R2)
+
+so the terms in w^2 grow as the square of the amplitude and those in ``|w|`` as
+the amplitude itself.
 
 The model bench (``signoff sim signoff/vanth.toml model --corner tt``) fits
-every parameter from its own block simulations at the corner, with the
-extracted core. The figures below are from that run.
+every parameter of the base set from its own block simulations at the corner,
+with the extracted core. The figures below are from the run of that bench by
+``make amplitude``.
 
 .. csv-table::
    :header: "parameter", "value at tt", "fitted from"
@@ -476,23 +504,39 @@ extracted core. The figures below are from that run.
    "VCM", "0.37 V", "the bench frame's common mode"
    "A0, A1", "0.9996 V, 0.9499", "DC sweep of one follower, projected on a full-scale sine"
    "A2, A3", "0.00123 /V, -0.00581 /V^2", "the same sweep"
-   "TAU", "1.117 ns", "Elmore delay of a 5 mV step on both pins, in track"
-   "PED_OFFSET, PED_GAIN", "19.4 mV, -0.755 %", "held against tracked values at five DC levels"
-   "P3", "+0.00105 /V^2", "the cubic of held against tracked values at the same levels"
-   "Q3, R3", "4.60e-11 s/V^2, 1.13e-18 s^2/V^2", "both halves at 4.6875 and 7.8125 MHz, less the follower's static term"
+   "TAU", "1.115 ns", "Elmore delay of a 5 mV step on both pins, in track"
+   "PED_OFFSET, PED_GAIN", "19.5 mV, -0.761 %", "held against tracked values at five DC levels"
+   "P3", "+0.00116 /V^2", "the cubic of held against tracked values at the same levels"
+   "Q3, R3, M3", "2.56e-11 s/V^2, 3.94e-19 s^2/V^2, -3.36e-11 s/V^2", "both halves at 8.75 and 28.75 MHz, each at 0 and -6 dBFS in 16-sample records, less the follower's static term"
+   "Q2, R2", "-6.58e-12 s/V, 1.98e-19 s^2/V", "the same records"
    "NOISE_RMS", "68.6 uV", "the noise bench at tt (an estimate from .noise)"
 
 In high-frequency mode a bench of its own (``signoff sim signoff/vanth.toml
-model_hf --corner tt``) fits a second set the same way with hf high.
-Its follower is the cascoded one (A1 0.9842, A3 -0.00495 /V^2), and its core
-terms come from both halves at 34.6875 and 37.8125 MHz (Q3 and R3 in
-``fit_hf.txt`` of the run). Pass the set that matches hf to the model.
+model_hf --corner tt``) fits a second set the same way with hf high. Its
+follower is the cascoded one (A1 0.9842, A3 -0.00495 /V^2), and its core
+terms come from both halves at 13.75, 23.75 and 38.75 MHz, each at 0 and
+-6 dBFS (``fit_hf.txt`` of the run). Pass the set that matches hf to the
+model.
+
+.. csv-table::
+   :header: "parameter", "high-frequency set at tt"
+   :widths: 16, 40
+
+   "TAU", "1.158 ns"
+   "P3", "+0.00681 /V^2"
+   "Q3, R3, M3", "1.28e-10 s/V^2, -2.59e-19 s^2/V^2, -4.35e-11 s/V^2"
+   "Q2, R2", "-1.49e-11 s/V, 1.94e-19 s^2/V"
 
 The pedestal's static cubic (P3) has the opposite sign to the follower's, so
 at low frequency the held samples are more linear than the follower alone.
 The core's terms grow with frequency and set the third harmonic at the top of
-the band. The model keeps the sum as a phasor, so the two partly cancel as
-they do in the transistors. The core's terms are fitted with the follower
+the band. The model keeps the sum as a phasor, so the terms partly cancel as
+they do in the transistors. M3 makes the third harmonic ripple with a period
+of the clock rate, which is how the transistors' third harmonic in
+high-frequency mode rises from 19.6875 to 29.6875 MHz and falls again to
+39.6875 MHz. Q2 and R2 are nearly the same in both sets, and near 40 MHz they
+partly cancel the cubic terms at full scale, so the third harmonic falls
+slowly with amplitude there. The core's terms are fitted with the follower
 driving the core, because a linear resistor in its place gave a third harmonic
 3 dB worse than the whole circuit at 9.6875 MHz (design notes).
 
@@ -500,42 +544,54 @@ driving the core, because a linear resistor in its place gave a third harmonic
    :header: "row", "limit", "figure", "run"
    :widths: 20, 18, 30, 30
 
-   "model_agreement", "at most 3 dB", "0.74 dB (model 76.62 dBc, transistors 77.36 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
-   "model_agreement_hf", "at most 3 dB", "1.04 dB (model 71.64 dBc, transistors 72.68 dBc)", "model_hf bench, tt, 64 samples at 39.6875 MHz"
-   "model_sfdr", "at least 64 dBc", "76.62 dBc", "model bench, tt"
-   "model_sweep (stretch)", "at least 66 dBc", "76.44 dBc at 9.98 MHz", "model bench, tt, 1024-sample records from 0.49 to 9.98 MHz"
+   "model_agreement", "at most 3 dB", "0.22 dB (model 77.15 dBc, transistors 77.36 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
+   "model_agreement_hf", "at most 3 dB", "1.00 dB (model 71.68 dBc, transistors 72.68 dBc)", "model_hf bench, tt, 64 samples at 39.6875 MHz"
+   "model_sfdr", "at least 64 dBc", "77.15 dBc", "model bench, tt"
+   "model_sweep (stretch)", "at least 66 dBc", "77.13 dBc at 9.98 MHz", "model bench, tt, 1024-sample records from 0.49 to 9.98 MHz"
+   "model_sweep_hf", "at least 64 dBc", "68.70 dBc at 30.02 MHz", "model_hf bench, tt, 1024-sample records from 20.02 to 39.98 MHz"
 
-Both benches also sweep their set to 40 MHz in 1024-sample records. The worst
-of the high-frequency set from 20 to 40 MHz is 71.61 dBc at 39.98 MHz, which
-the project's row model_sweep_hf (at least 64 dBc, model_hf bench, tt) judges.
-In that mode the transistors' third harmonic is not monotonic in frequency
-(78.4, 70.3 and 72.7 dBc at 19.6875, 29.6875 and 39.6875 MHz), and the model
-is 1.3 dB pessimistic at 19.6875 MHz and 3.6 dB optimistic at 29.6875 MHz
-(design notes), so use the model for trends in that band and the transistor
-figures for margins. The high-frequency set is fitted in its own band and
-reads about 5 dB optimistic at 9.6875 MHz, where the base set applies.
-
-9.6875 MHz lies outside the fit, so model_agreement is a prediction. The sfdr
-bench at two more tones checks the model across the band (``make sweep``,
-extracted core at tt). The model bench logs the model's own figure at those
-tones on the same 64-sample record.
+Every fit tone lies away from the tones below, so each comparison is a
+prediction. The table gives the model's 64-sample records against the
+transistors' (the sfdr deck with hf low or high, extracted core, tt). The
+model figures come from the model and model_hf benches run by ``make
+amplitude``. The transistor figures come from the sfdr and sfdr_hf rows of the
+CI run, from ``make sweep`` (2.8125 and 6.5625 MHz), from ``signoff sim
+benches/sweep.toml sfdr_tone --at tone=19.6875e6,29.6875e6`` (base mode at
+19.6875 and 29.6875 MHz) and from ``make amplitude`` (base mode at
+39.6875 MHz and every -6 dBFS point). A positive difference means that the
+model reads optimistic.
 
 .. csv-table::
-   :header: "tone", "transistors (sfdr bench)", "model (64 samples)", "difference"
-   :widths: 16, 24, 24, 16
+   :header: "mode", "tone", "level", "transistors", "model", "difference"
+   :widths: 14, 14, 10, 16, 16, 14
 
-   "2.8125 MHz", "82.35 dBc", "81.37 dBc", "-0.98 dB"
-   "6.5625 MHz", "79.05 dBc", "79.05 dBc", "0.00 dB"
-   "9.6875 MHz", "77.36 dBc", "76.62 dBc", "-0.74 dB"
+   "base", "2.8125 MHz", "0 dBFS", "82.35 dBc", "80.94 dBc", "-1.41 dB"
+   "base", "6.5625 MHz", "0 dBFS", "79.05 dBc", "78.37 dBc", "-0.68 dB"
+   "base", "9.6875 MHz", "0 dBFS", "77.36 dBc", "77.15 dBc", "-0.22 dB"
+   "base", "19.6875 MHz", "0 dBFS", "69.52 dBc", "71.79 dBc", "+2.27 dB"
+   "base", "29.6875 MHz", "0 dBFS", "66.07 dBc", "66.07 dBc", "0.00 dB"
+   "base", "39.6875 MHz", "0 dBFS", "63.87 dBc", "62.88 dBc", "-0.99 dB"
+   "base", "9.6875 MHz", "-6 dBFS", "88.33 dBc", "87.93 dBc", "-0.41 dB"
+   "high-frequency", "9.6875 MHz", "0 dBFS", "77.04 dBc", "77.25 dBc", "+0.21 dB"
+   "high-frequency", "19.6875 MHz", "0 dBFS", "78.39 dBc", "78.97 dBc", "+0.58 dB"
+   "high-frequency", "29.6875 MHz", "0 dBFS", "70.25 dBc", "68.69 dBc", "-1.56 dB"
+   "high-frequency", "39.6875 MHz", "0 dBFS", "72.68 dBc", "71.68 dBc", "-1.00 dB"
+   "high-frequency", "39.6875 MHz", "-6 dBFS", "75.05 dBc", "75.83 dBc", "+0.78 dB"
 
-The model covers the third harmonic, the tracking pole, the pedestal and
-white noise per sample. It does not cover the fifth and higher harmonics, the
-second harmonic of mismatch (A2 cancels exactly between the halves), the
-bootstrap's memory from one sample to the next, the settling of the held
-value after clk falls (the model's output is valid at once, the IP's after
-t_valid), or the sampling instant's delay of 0.5 to 0.8 ns after clk falls.
-CI fits the model at tt alone, so its parameters at other corners were not
-run.
+Every point lies within 3 dB of the transistors, in both modes over the whole
+band and at -6 dBFS. The points of ``make amplitude`` at -3 and -12 dBFS and
+the high-frequency set at 9.6875 MHz at -6 dBFS are in the design notes. Each
+set is fitted in its own mode, so pass the base set below 10 MHz even though
+the high-frequency set holds there too.
+
+The model covers the third harmonic, the tracking pole, the pedestal, the
+change of slope since the previous sample and white noise per sample. It does
+not cover the fifth and higher harmonics, the second harmonic of mismatch (A2
+cancels exactly between the halves), memory of samples before the previous
+one, the settling of the held value after clk falls (the model's output is
+valid at once, the IP's after t_valid), or the sampling instant's delay of 0.5
+to 0.8 ns after clk falls. CI fits the model at tt alone, so its parameters at
+other corners were not run.
 
 Departures from the 5 V form of the technique
 ---------------------------------------------
@@ -586,7 +642,10 @@ What was not run
   outside CI. Their last results are in the design notes.
 * No run lies between full scale and the rails, and none lies at a common mode
   below 0.33 V.
-* The model is fitted and run at tt alone. Its stretch row judges the base
-  set's sweep up to 9.98 MHz, and the sweeps to 40 MHz are read, not judged.
+* The model is fitted and run at tt alone, at full scale and -6 dBFS, and
+  compared with the transistors down to -12 dBFS at 9.6875 and 39.6875 MHz.
+  Both sets' sweeps run to 40 MHz. model_sweep judges the base set up to
+  9.98 MHz and model_sweep_hf the high-frequency set from 20 to 40 MHz, and
+  the rest of each sweep is read, not judged.
 * Supply rejection, clock jitter, other clock rates or duty cycles, and
   records longer than 64 samples on transistors were not run.

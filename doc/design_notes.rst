@@ -2067,3 +2067,187 @@ The gate now costs about 16 uA at tt. The bias bench gives 253.8 uW for the
 cell against 270 uW before and 225 uW for R1 and M2 alone. M6 and M7 take
 about 12.5 uA, and the stacks about 3 uA where the single pair took about
 18 uA (DC study at 1.8 V).
+
+Model over the band and over amplitude
+--------------------------------------
+
+The model of 23b5f72 fitted each set's core from both halves at two full-scale
+tones (4.6875 and 7.8125 MHz in base mode, 34.6875 and 37.8125 MHz in
+high-frequency mode) with the terms P3, Q3 and R3 alone. Its high-frequency
+set read 5.7 dB optimistic at 9.6875 MHz and 3.6 dB optimistic at
+29.6875 MHz, and 8.6 dB optimistic at -6 dBFS at 39.6875 MHz, because those
+terms give a third harmonic that is monotonic in frequency and scales as the
+square of the amplitude, while the transistors' does neither.
+
+**Study.** ``benches/model/half_tone.sp`` ran through the model bench's
+Runner (study copies under ``build/``, the corner's header and cells of the
+CI model run at tt, extracted core) at 3.75 to 39.6875 MHz in both modes at 0
+and -6 dBFS, and at -12 dBFS at 8.75 and 38.75 MHz, 38 decks of 68 cycles.
+The transistor points came from ``signoff sim benches/sweep.toml
+sfdr_amplitude`` and ``sfdr_tone`` at tt. The study found these facts.
+
+* At full scale the halves' deck reads 1.13, 0.92, 0.65 and 0.05 dB more
+  third harmonic than the sfdr deck at 9.6875, 19.6875, 29.6875 and
+  39.6875 MHz in high-frequency mode, and 0.24 dB more at 9.6875 MHz in base
+  mode, so the halves' deck stands in for the whole circuit over the band.
+* Two amplitudes split each tone's third harmonic into a part that scales as
+  the square of the amplitude and a part that scales as the amplitude. The
+  second part is alike in both modes. It grows about as the square of
+  frequency above 15 MHz, its phase stays within -126 to -137 degrees in
+  high-frequency mode from 9.6875 to 39.6875 MHz, and near 40 MHz it nearly
+  opposes the first part, so that the two cancel in part at full scale. At
+  38.75 MHz the -12 dBFS record fits the two parts too, with a part
+  independent of amplitude 23 dB below them.
+* In high-frequency mode the imaginary part of the square-law part, divided
+  by the angular frequency, moves from 1.2e-10 to 2.5e-10 s/V^2 and back over
+  the band, highest near 10 and 30 MHz and lowest near 20 MHz. It
+  follows the change of the tracked slope from one sample to the next, which
+  is largest near odd multiples of half the clock rate. A term on the slope
+  at an earlier instant fitted best with that instant exactly one clock
+  period back (50 ns, scanned from 20 to 100 ns), and a term on the held
+  value's change since the last sample, or a term on the third derivative,
+  fitted worse.
+* In the study's 64-sample records at tones coherent in 16 samples, the four
+  16-sample blocks agreed within 0.15 dB at full scale and within 0.35 dB and
+  4 degrees at -6 dBFS. A 20-cycle deck gave exactly the first block (HF at
+  38.75 MHz, -6 dBFS, and base mode at 8.75 MHz, full scale), in 24 to 27 s
+  against about 80 s for 68 cycles.
+
+**Attempts.** Each row gives the model's SFDR against the transistors' (the
+sfdr deck with hf low or high, extracted core, tt), as the model minus the
+transistors, so a positive figure is optimistic. Row A is the CI run of
+23b5f72 (its compiled records rerun at these tones). Rows B, C and E are
+refits of the study's records by the bench's fit with terms left out, with
+the follower and step fits of that CI run. Row D is the kept fit, and its
+figures are those of the model and model_hf benches at tt.
+
+.. list-table:: model minus transistors (dB), base set
+   :header-rows: 1
+
+   * - attempt
+     - 9.6875 MHz
+     - 19.6875 MHz
+     - 29.6875 MHz
+     - 39.6875 MHz
+     - 9.6875 MHz, -6 dBFS
+   * - A: P3, Q3, R3 from 4.6875 and 7.8125 MHz
+     - -0.74
+     - -0.04
+     - -1.69
+     - -3.01
+     - +0.28
+   * - B: P3, Q3, R3 from 8.75 and 28.75 MHz
+     - -0.36
+     - +0.91
+     - -0.45
+     - -1.63
+     - +0.67
+   * - C: as B, with Q2 and R2 from both at 0 and -6 dBFS
+     - -0.28
+     - +1.01
+     - -0.49
+     - -1.95
+     - -0.51
+   * - D: as C, with M3 (kept)
+     - -0.22
+     - +2.27
+     - 0.00
+     - -0.99
+     - -0.41
+
+.. list-table:: model minus transistors (dB), high-frequency set
+   :header-rows: 1
+
+   * - attempt
+     - 9.6875 MHz
+     - 19.6875 MHz
+     - 29.6875 MHz
+     - 39.6875 MHz
+     - 39.6875 MHz, -6 dBFS
+   * - A: P3, Q3, R3 from 34.6875 and 37.8125 MHz
+     - +5.70
+     - -1.29
+     - +3.58
+     - -1.04
+     - +8.58
+   * - B: P3, Q3, R3 from 13.75, 23.75 and 38.75 MHz
+     - +5.34
+     - -1.78
+     - +2.94
+     - -1.81
+     - +7.81
+   * - C: as B, with Q2 and R2 from all three at 0 and -6 dBFS
+     - +4.51
+     - -2.31
+     - +2.71
+     - -2.06
+     - +1.85
+   * - E: as B, with M3, full scale only
+     - +1.00
+     - +0.64
+     - -1.15
+     - -0.88
+     - +8.74
+   * - D: as C, with M3 (kept)
+     - +0.21
+     - +0.58
+     - -1.56
+     - -1.00
+     - +0.78
+
+More fit tones alone (B) do not help, because the terms cannot turn over in
+frequency. M3 alone (E) brings the band within 1.6 dB but leaves the fall with
+amplitude a cubic's, and Q2 and R2 alone (C) mend the amplitude at
+39.6875 MHz but not the band. Both together (D) hold every point within
+2.3 dB. The study's first fits weighed each tone's two parts by their own
+size, which let parts at noise level below 10 MHz steer them and left errors
+near 100 %. The bench's fit weighs each record by its whole third harmonic, so
+it minimizes the error in decibels, and scales its columns to one, because
+their units span twenty decades.
+
+**Kept.** The base set is fitted at 8.75 and 28.75 MHz and the
+high-frequency set at 13.75, 23.75 and 38.75 MHz, each at 0 and -6 dBFS in
+20-cycle records (16 samples after the first four), so no fit tone is a
+compared tone. The model bench now simulates 172 cycles and model_hf 212,
+against about 460 for both sets before. Alone at tt under ``taskset -c 2,3``
+they took 225 s and 207 s. The rows gave model_agreement 0.22 dB,
+model_agreement_hf 1.00 dB, model_sfdr 77.15 dBc, model_sweep 77.13 dBc and
+model_sweep_hf 68.70 dBc (at 30.02 MHz).
+
+``make amplitude`` gave these figures at tt (model from the model and
+model_hf benches, transistors from the sfdr deck).
+
+.. list-table:: SFDR (dBc) against amplitude, model / transistors
+   :header-rows: 1
+
+   * - mode and tone
+     - 0 dBFS
+     - -3 dBFS
+     - -6 dBFS
+     - -12 dBFS
+   * - base, 9.6875 MHz
+     - 77.15 / 77.36
+     - 82.67 / 82.56
+     - 87.93 / 88.33
+     - 97.34 / 99.30
+   * - base, 39.6875 MHz
+     - 62.88 / 63.87
+     - 66.97 / 67.41
+     - 70.83 / 70.74
+     - 77.99 / 77.16
+   * - high-frequency, 9.6875 MHz
+     - 77.25 / 77.04
+     - 84.85 / 82.96
+     - 93.44 / 90.82
+     - 105.15 / 108.09
+   * - high-frequency, 39.6875 MHz
+     - 71.68 / 72.68
+     - 74.04 / 74.42
+     - 75.83 / 75.05
+     - 80.13 / 78.10
+
+Every point lies within 3 dB. The closest to the bound are the
+high-frequency set at 9.6875 MHz, 2.62 dB optimistic at -6 dBFS and 2.95 dB
+pessimistic at -12 dBFS, where the third harmonic is 90 to 108 dB below the
+carrier, and the base set at 19.6875 MHz, 2.27 dB optimistic. M3 is fitted
+at 20 MS/s and holds for that clock alone, and the fit still runs at tt only.

@@ -89,18 +89,21 @@ ff_hot.
 | well buffer phase margin | stability | at least 60 deg | 92.9 | 100.8 | 95.1 | 89.1 | 89.8 |
 | held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.0004 | 0.0007 | 0.0005 | 0.0022 | 0.0006 |
 | phase chain to a settled well | function | at most 4.5 ns | 2.36 | 2.81 | 3.04 | 2.01 | 1.88 |
-| model SFDR at 9.6875 MHz (model) | model | at least 64 dBc | 76.62 | | | | |
-| model against the transistors | model | at most 3 dB | 0.74 | | | | |
-| worst model SFDR to 10 MHz, 1024 samples (stretch) | model | at least 66 dBc | 76.44 | | | | |
+| model SFDR at 9.6875 MHz (model) | model | at least 64 dBc | 77.15 | | | | |
+| model against the transistors | model | at most 3 dB | 0.22 | | | | |
+| worst model SFDR to 10 MHz, 1024 samples (stretch) | model | at least 66 dBc | 77.13 | | | | |
 
 Power is a row at tt alone, and noise at ss_hot alone. The model rows run at
 tt. Their figures come from the real-number model `model/vanth_th.sv`, which
 the model bench fits from its own block simulations at the corner (the
 follower's DC sweep, a small step and five DC levels on both halves, both
-halves at two tones, and the noise bench) and runs in Icarus. The bench also
-runs the sfdr deck once on transistors (77.36 dBc at tt), and the model's
-76.62 dBc is 0.74 dB from it. The figures at the other corners come from the
-same run, which prints them there too.
+halves at two tones, each at full scale and at -6 dBFS in 16-sample records,
+and the noise bench) and runs in Icarus. The bench also runs the sfdr deck
+once on transistors (77.36 dBc at tt), and the model's 77.15 dBc is 0.22 dB
+from it. The model rows of both tables were printed by `signoff sim
+signoff/vanth.toml model` and `model_hf` at tt, as `make amplitude` runs them,
+because the model's fit changed after that CI run. The figures at the other
+corners come from the CI run, which prints them there too.
 
 High-frequency mode (hf high) has rows of the project's own, with the
 specification's limits where it has one. They run the same benches with
@@ -127,8 +130,8 @@ hold under a full-scale tone.
 | largest terminal voltage while hf toggles | mode_stress | at most 1.98 V | 1.884 | 1.826 | 1.797 | 1.956 | 1.966 |
 | largest forward bias while hf toggles | mode_stress | at most 0.3 V | 0.210 | 0.222 | 0.189 | 0.178 | 0.219 |
 | lowest gate voltage while hf toggles | mode_stress | at least 0 V | 0.070 | 0.068 | 0.073 | 0.081 | 0.068 |
-| model against the transistors at 39.6875 MHz | model_hf | at most 3 dB | 1.04 | | | | |
-| worst model SFDR from 20 to 40 MHz, 1024 samples | model_hf | at least 64 dBc | 71.61 | | | | |
+| model against the transistors at 39.6875 MHz | model_hf | at most 3 dB | 1.00 | | | | |
+| worst model SFDR from 20 to 40 MHz, 1024 samples | model_hf | at least 64 dBc | 68.70 | | | | |
 
 The follower's drain buffer has rows of its own on the followers bench, a DC
 sweep of both followers with an AC run of the buffer's loop and a start-up
@@ -222,7 +225,8 @@ The other targets are these.
 | `make overdrive` | the stress bench with the pins driven to the rails, at the five corners and at ss 1.89 V 125 C |
 | `make tolerance` | the sfdr bench at tt against a copy with reltol and the maximum step halved |
 | `make model-check` | the model's self-checking Icarus testbench (also part of `make test`) |
-| `make sweep` | SFDR against input frequency at tt in both modes: the model bench's 1024-sample sweeps to 40 MHz, the sfdr bench at 2.8125, 6.5625 and 9.6875 MHz, and the sfdr_hf bench at 9.6875, 19.6875, 29.6875 and 39.6875 MHz, plotted to `doc/sfdr_sweep.png` |
+| `make sweep` | SFDR against input frequency at tt in both modes: the model benches' 1024-sample sweeps to 40 MHz, the sfdr bench at 2.8125, 6.5625 and 9.6875 MHz, and the sfdr_hf bench at 9.6875, 19.6875, 29.6875 and 39.6875 MHz, plotted to `doc/sfdr_sweep.png` |
+| `make amplitude` | SFDR against amplitude at tt in both modes at 9.6875 and 39.6875 MHz: the model benches' 64-sample records and the sfdr deck at 0, -3, -6 and -12 dBFS, plotted to `doc/sfdr_amplitude.png` |
 | `make settle-png` | the settle bench at tt, plotted to `doc/settle_tt.png` |
 
 The block targets, the crossings, the overdrive runs, the tolerance check,
@@ -268,10 +272,11 @@ they are upper figures.
 | followers (one follower pair alone) | none | 5, and 5 for the planted mode switch | | 7 s |
 | por (bias cell and clock generator alone, 17 us) | none | 5 + 10 mismatch | | 23 s |
 | core (two cores alone) | 68 | 5 | 340 | 28 s |
-| model (both parameter sets: sfdr deck in each mode, both halves at two tones in each mode, step and levels in each mode, noise transient, and 31 Icarus records of 1024 samples) | about 460 | 1, and 1 for the planted width slip | about 920 | 437 s |
-| total | | | about 5160 | |
+| model (base set: sfdr deck, both halves at 8.75 and 28.75 MHz at 0 and -6 dBFS in 20-cycle records, step and levels, noise transient, 19 Icarus records of 1024 samples and 14 of 64) | 172 | 1, and 1 for the planted width slip | 344 | 225 s (see below) |
+| model_hf (high-frequency set: the same with hf high and three tones, 13.75, 23.75 and 38.75 MHz, 12 Icarus records of 1024 samples and 12 of 64) | 212 | 1 | 212 | 207 s (see below) |
+| total | | | about 4790 | |
 
-The mode's rows add about 2,820 cycles to the 2,344 of base mode alone.
+The mode's rows add about 2,560 cycles to the 2,232 of base mode alone.
 
 A whole CI run (`.ci/run` on a clean clone of 5b36646, which differs from
 this commit only in the documents and the plots, with an empty HOME and
@@ -279,8 +284,12 @@ this commit only in the documents and the plots, with an empty HOME and
 20 minutes aimed at. The spec check of `signoff run signoff/vanth.toml` took
 870 s and the planted faults 336 s, and it ended SIGNOFF OPEN, with
 sfdr_hf_nyquist open as `signoff/pending` lists it and every other row met.
-`signoff run signoff/vanth_core.toml` ended SIGNOFF PASS. The model bench is
-the longest single run (437 s at tt, and again for its planted fault).
+`signoff run signoff/vanth_core.toml` ended SIGNOFF PASS. The model bench,
+which then fitted both sets from 64-sample records in one run of about 460
+cycles, was the longest single run (437 s at tt, and again for its planted
+fault). The two model benches of this commit were not timed in CI. Run alone
+at tt under `taskset -c 2,3` (two decks at once), the model bench took 225 s
+and model_hf 207 s.
 
 ## Layout of the repository
 
