@@ -2251,3 +2251,7 @@ high-frequency set at 9.6875 MHz, 2.62 dB optimistic at -6 dBFS and 2.95 dB
 pessimistic at -12 dBFS, where the third harmonic is 90 to 108 dB below the
 carrier, and the base set at 19.6875 MHz, 2.27 dB optimistic. M3 is fitted
 at 20 MS/s and holds for that clock alone, and the fit still runs at tt only.
+
+With the planted width slip (``signoff run signoff/vanth.toml --only
+faults``, tt) the model bench gave model.sfdr_dbc = 37.61 dBc and the
+transistors 38.95 dBc, so model_sfdr still catches it by 26 dB.

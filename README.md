@@ -190,9 +190,12 @@ project. Its first lines say that it is a deliberate test bug.
 | fault | slip | caught by |
 |---|---|---|
 | `half_hold_phases_swapped.patch` | hld and hld_b swapped on the half's core instance | function_typical in `signoff/vanth.toml` |
-| `follower_source_width_slip.patch` | the follower's current source drawn 4000 um wide in place of 400 um | model_sfdr in `signoff/vanth.toml` (40.0 dBc) |
+| `follower_source_width_slip.patch` | the follower's current source drawn 4000 um wide in place of 400 um | model_sfdr in `signoff/vanth.toml` (37.6 dBc) |
 | `follower_mode_switch_inverted.patch` | the follower's mode switch M3 driven by hf_on in place of hf_off, so it shorts the drain in high-frequency mode | drain_loop_stability in `signoff/vanth.toml` (the drain loop has no crossover at any corner) |
 | `core_well_via_missing.patch` | the via from the switch's well ring to the well net left out of the layout | lvs in `signoff/vanth_core.toml` |
+
+The width slip's 37.6 dBc comes from `signoff run signoff/vanth.toml --only faults` on
+this commit's model fit, and the other figures from the CI run above.
 
 ## Use
 
