@@ -303,8 +303,10 @@ high-frequency mode.
      - The configurations run side by side with the macro's extraction
        first, one macro cycle is timed before the claim, and the README gives
        the measured time.
-     - not built yet, the macro is not drawn. The README gives the measured
-       CI time of the current build.
+     - partly built. ``make test`` starts every configuration at once, the
+       longest first, and the README gives the measured CI time and each
+       bench's run time. The macro is not drawn yet, so its extraction and
+       the timing of one macro cycle come with it.
    * - 32
      - No row judged device voltage, forward bias or the gate floor across an
        hf toggle, and earlier toggle studies had come within 15 mV of the
