@@ -9,7 +9,7 @@ CELLS := vanth_follower vanth_switch vanth_bootstrap vanth_wellbuf vanth_core va
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist layout layout-png deps sim test pytest model-check followers switches blocks crossings overdrive tolerance sweep settle-png clean
+.PHONY: all netlist layout layout-png deps sim test pytest model-check followers switches blocks crossings overdrive tolerance tolerance-decks sweep settle-png clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/vanth.sim.sfdr/spec/sfdr/tt
@@ -101,7 +101,11 @@ overdrive: netlist layout deps
 	  signoff sim benches/crossings.toml overdrive --corner $$corner || exit 1; \
 	done
 
-# sfdr at tt against a copy with reltol and the maximum step halved
+# Decks of the solver and step study, and their maximum transient steps
+STUDY_DECKS := function sfdr thd settle stress mode_change mode_stress noise stability followers por core
+
+# sfdr at tt against a copy with reltol and the maximum step halved, then every studied
+# bench with KLU, with twice its maximum step and with both (scripts/tolerance.py)
 tolerance: netlist layout deps
 	@mkdir -p build/tolerance
 	sed -e 's/reltol=1e-4/reltol=5e-5/' -e 's/^tran 20p 3.41u 0 0.2n$$/tran 20p 3.41u 0 0.1n/' \
@@ -110,6 +114,33 @@ tolerance: netlist layout deps
 	  || { echo "benches/sfdr.sp no longer has the tolerances that make tolerance halves"; exit 1; }
 	signoff sim signoff/vanth.toml sfdr --corner tt --samples 0
 	signoff sim benches/crossings.toml sfdr_tight --corner tt --samples 0
+	$(MAKE) --no-print-directory tolerance-decks
+	$(PYTHON) scripts/tolerance.py
+
+# Copies of the studied decks. Each step names the committed tran line by its own pattern,
+# so a deck whose step has changed fails here rather than being studied unchanged.
+tolerance-decks:
+	@rm -rf build/tolerance/klu build/tolerance/step build/tolerance/both
+	@mkdir -p build/tolerance/klu build/tolerance/step build/tolerance/both
+	@for deck in $(STUDY_DECKS); do \
+	  case $$deck in \
+	    settle) old='^tran 20p 560n 0 0\.1n$$'; edit='s/^(tran 20p 560n 0) 0\.1n$$/\1 0.2n/';; \
+	    followers) old='^tran 0\.1n 600n$$'; edit='s/^tran 0\.1n 600n$$/tran 0.2n 600n/';; \
+	    por) old='^tran 1n 17u$$'; edit='s/^tran 1n 17u$$/tran 2n 17u/';; \
+	    *) old='^tran 20p [0-9.]+[nu] 0 0\.2n$$'; edit='s/^(tran 20p [0-9.]+[nu] 0) 0\.2n$$/\1 0.4n/';; \
+	  esac; \
+	  grep -Eq "$$old" benches/$$deck.sp \
+	    || { echo "benches/$$deck.sp has no tran line matching $$old"; exit 1; }; \
+	  sed -E "$$edit" benches/$$deck.sp > build/tolerance/step/$$deck.sp; \
+	  ! grep -Eq "$$old" build/tolerance/step/$$deck.sp \
+	    || { echo "build/tolerance/step/$$deck.sp kept a tran line of $$old"; exit 1; }; \
+	  test $$deck = noise && continue; \
+	  grep -q '^\.option num_threads=1' benches/$$deck.sp \
+	    || { echo "benches/$$deck.sp has no .option num_threads=1 line for klu"; exit 1; }; \
+	  sed 's/^\.option num_threads=1/& klu/' benches/$$deck.sp > build/tolerance/klu/$$deck.sp; \
+	  sed 's/^\.option num_threads=1/& klu/' build/tolerance/step/$$deck.sp > build/tolerance/both/$$deck.sp; \
+	  echo "wrote the study copies of benches/$$deck.sp"; \
+	done
 
 # Give xschem a private HOME, because it fails where HOME has no .xschem folder.
 build/spice/%.spice: cells/%.sch cells/%.sym
