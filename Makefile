@@ -101,44 +101,48 @@ overdrive: netlist layout deps
 	  signoff sim benches/crossings.toml overdrive --corner $$corner || exit 1; \
 	done
 
-# Decks of the solver and step study, and their maximum transient steps
+# Decks of the solver and step study
 STUDY_DECKS := function sfdr thd settle stress mode_change mode_stress noise stability followers por core
 
 # sfdr at tt against a copy with reltol and the maximum step halved, then every studied
-# bench with KLU, with twice its maximum step and with both (scripts/tolerance.py)
+# bench at its tightest corners (scripts/tolerance.py)
 tolerance: netlist layout deps
 	@mkdir -p build/tolerance
-	sed -e 's/reltol=1e-4/reltol=5e-5/' -e 's/^tran 20p 3.41u 0 0.2n$$/tran 20p 3.41u 0 0.1n/' \
+	sed -e 's/reltol=1e-4/reltol=5e-5/' -e 's/^tran 20p 3.41u 0 0.4n$$/tran 20p 3.41u 0 0.2n/' \
 	  benches/sfdr.sp > build/tolerance/sfdr.sp
-	@grep -q 'reltol=5e-5' build/tolerance/sfdr.sp && grep -q '^tran 20p 3.41u 0 0.1n$$' build/tolerance/sfdr.sp \
+	@grep -q 'reltol=5e-5' build/tolerance/sfdr.sp && grep -q '^tran 20p 3.41u 0 0.2n$$' build/tolerance/sfdr.sp \
 	  || { echo "benches/sfdr.sp no longer has the tolerances that make tolerance halves"; exit 1; }
 	signoff sim signoff/vanth.toml sfdr --corner tt --samples 0
 	signoff sim benches/crossings.toml sfdr_tight --corner tt --samples 0
 	$(MAKE) --no-print-directory tolerance-decks
 	$(PYTHON) scripts/tolerance.py
 
-# Copies of the studied decks. Each step names the committed tran line by its own pattern,
-# so a deck whose step has changed fails here rather than being studied unchanged.
+# Four copies of each studied deck: the reference (default solver and the step of each
+# deck before the study), KLU, twice the reference step, and both. A committed deck whose
+# tran line has neither step fails here rather than being studied unchanged.
 tolerance-decks:
-	@rm -rf build/tolerance/klu build/tolerance/step build/tolerance/both
-	@mkdir -p build/tolerance/klu build/tolerance/step build/tolerance/both
+	@rm -rf build/tolerance/reference build/tolerance/klu build/tolerance/step build/tolerance/both
+	@mkdir -p build/tolerance/reference build/tolerance/klu build/tolerance/step build/tolerance/both
 	@for deck in $(STUDY_DECKS); do \
 	  case $$deck in \
-	    settle) old='^tran 20p 560n 0 0\.1n$$'; edit='s/^(tran 20p 560n 0) 0\.1n$$/\1 0.2n/';; \
-	    followers) old='^tran 0\.1n 600n$$'; edit='s/^tran 0\.1n 600n$$/tran 0.2n 600n/';; \
-	    por) old='^tran 1n 17u$$'; edit='s/^tran 1n 17u$$/tran 2n 17u/';; \
-	    *) old='^tran 20p [0-9.]+[nu] 0 0\.2n$$'; edit='s/^(tran 20p [0-9.]+[nu] 0) 0\.2n$$/\1 0.4n/';; \
+	    settle) tran='^(tran 20p 560n 0) (0\.1n|0\.2n)$$'; reference='\1 0.1n'; double='\1 0.2n';; \
+	    followers) tran='^tran (0\.1n|0\.2n) 600n$$'; reference='tran 0.1n 600n'; double='tran 0.2n 600n';; \
+	    por) tran='^tran (1n|2n) 17u$$'; reference='tran 1n 17u'; double='tran 2n 17u';; \
+	    *) tran='^(tran 20p [0-9.]+[nu] 0) (0\.2n|0\.4n)$$'; reference='\1 0.2n'; double='\1 0.4n';; \
 	  esac; \
-	  grep -Eq "$$old" benches/$$deck.sp \
-	    || { echo "benches/$$deck.sp has no tran line matching $$old"; exit 1; }; \
-	  sed -E "$$edit" benches/$$deck.sp > build/tolerance/step/$$deck.sp; \
-	  ! grep -Eq "$$old" build/tolerance/step/$$deck.sp \
-	    || { echo "build/tolerance/step/$$deck.sp kept a tran line of $$old"; exit 1; }; \
-	  test $$deck = noise && continue; \
+	  grep -Eq "$$tran" benches/$$deck.sp \
+	    || { echo "benches/$$deck.sp has no tran line matching $$tran"; exit 1; }; \
 	  grep -q '^\.option num_threads=1' benches/$$deck.sp \
-	    || { echo "benches/$$deck.sp has no .option num_threads=1 line for klu"; exit 1; }; \
-	  sed 's/^\.option num_threads=1/& klu/' benches/$$deck.sp > build/tolerance/klu/$$deck.sp; \
-	  sed 's/^\.option num_threads=1/& klu/' build/tolerance/step/$$deck.sp > build/tolerance/both/$$deck.sp; \
+	    || { echo "benches/$$deck.sp has no .option num_threads=1 line"; exit 1; }; \
+	  sed -E -e 's/^(\.option num_threads=1) klu/\1/' -e "s/$$tran/$$reference/" \
+	    benches/$$deck.sp > build/tolerance/reference/$$deck.sp; \
+	  sed -E "s/$$tran/$$double/" build/tolerance/reference/$$deck.sp > build/tolerance/step/$$deck.sp; \
+	  cmp -s build/tolerance/reference/$$deck.sp build/tolerance/step/$$deck.sp \
+	    && { echo "the step copy of benches/$$deck.sp is the reference"; exit 1; }; \
+	  if test $$deck != noise; then \
+	    sed 's/^\.option num_threads=1/& klu/' build/tolerance/reference/$$deck.sp > build/tolerance/klu/$$deck.sp; \
+	    sed 's/^\.option num_threads=1/& klu/' build/tolerance/step/$$deck.sp > build/tolerance/both/$$deck.sp; \
+	  fi; \
 	  echo "wrote the study copies of benches/$$deck.sp"; \
 	done
 

@@ -5,6 +5,7 @@ import csv
 import re
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/tolerance/runs"
 TABLE = ROOT / "build/tolerance/table.csv"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+PRINT_LOCK = threading.Lock()
 SOLVER = {"klu": "Using KLU as Direct Linear Solver", "sparse": "Using SPARSE 1.3 as Direct Linear Solver"}
 
 
@@ -82,6 +84,19 @@ def load_rows(config):
     return rows
 
 
+def report(message):
+    with PRINT_LOCK:
+        print(message, flush=True)
+
+
+@dataclass
+class Run:
+    figures: dict
+    solvers: set
+    wall: float
+    failure: str = ""
+
+
 def run_folder(out):
     folders = [path.parent for path in out.glob("spec/*/*/run.sp")]
     if len(folders) != 1:
@@ -103,43 +118,53 @@ def read_run(out):
     text = (folder / "run.log").read_text(errors="replace")
     solvers = {name for name, line in SOLVER.items() if line in text}
     wall = (folder / "run.log").stat().st_mtime - (folder / "run.sp").stat().st_mtime
-    return figures, solvers, wall
+    return Run(figures, solvers, wall)
 
 
 def command(point, variant, out):
-    if variant == "base":
-        config, bench = point.config, point.bench
-    else:
-        config, bench = point.study, f"{point.bench}_study"
-    args = ["signoff", "sim", config, bench, "-j", "1", "--corner", point.corner, "--samples", "0"]
-    if variant != "base":
-        args += ["-D", f"variant={variant}"]
+    args = ["signoff", "sim", point.study, f"{point.bench}_study", "-D", f"variant={variant}",
+            "-j", "1", "--corner", point.corner, "--samples", "0"]
     for setting in point.at:
         args += ["--at", setting]
     return args + ["--out", str(out)]
 
 
+def collect(out, log):
+    """The run's figures, or the first ngspice error when it printed none."""
+    try:
+        run = read_run(out)
+    except (RuntimeError, OSError) as error:
+        run = Run({}, set(), float("nan"), str(error))
+    if not run.figures and not run.failure:
+        lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+        errors = [line for line in lines if "ngspice:" in line or "error" in line.lower()]
+        run.failure = errors[0].strip() if errors else "no figures"
+    return run
+
+
 def simulate(point, variant, reuse):
     out = RUNS / f"{point.name}_{variant}"
+    log = RUNS / f"{point.name}_{variant}.log"
     label = f"{point.name} {variant}"
-    if reuse and out.is_dir():
-        try:
-            figures, solvers, wall = read_run(out)
-            if figures:
-                print(f"reuse {label}: {out.relative_to(ROOT)}", flush=True)
-                return figures, solvers, wall
-        except (RuntimeError, OSError):
-            pass
-    print(f"start {label}", flush=True)
+
+    # Reuse only a run that signoff sim finished, so that a killed run is made again.
+    if reuse and out.is_dir() and log.is_file() and "Not a sign-off" in log.read_text(errors="replace"):
+        report(f"reuse {label}: {out.relative_to(ROOT)}")
+        return collect(out, log)
+
+    report(f"start {label}")
     start = time.monotonic()
     out.parent.mkdir(parents=True, exist_ok=True)
-    with open(RUNS / f"{point.name}_{variant}.log", "w") as log:
-        result = subprocess.run(command(point, variant, out), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"{label}: signoff sim failed, see {log.name}")
-    figures, solvers, wall = read_run(out)
-    print(f"done {label} in {time.monotonic() - start:.0f} s (ngspice {wall:.1f} s)", flush=True)
-    return figures, solvers, wall
+    with open(log, "w") as stream:
+        result = subprocess.run(command(point, variant, out), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+
+    run = collect(out, log)
+    if run.failure:
+        report(f"failed {label} in {time.monotonic() - start:.0f} s: {run.failure}")
+    else:
+        note = f", signoff sim exit {result.returncode}" if result.returncode else ""
+        report(f"done {label} in {time.monotonic() - start:.0f} s (ngspice {run.wall:.1f} s{note})")
+    return run
 
 
 def check_solver(point, variant, solvers):
@@ -180,32 +205,39 @@ def limit_text(row):
 
 def evaluate(point, results, rows):
     """Table lines of one point and the verdict of each variant run there."""
-    base = results[(point.name, "base")][0]
+    reference = results[(point.name, "reference")]
+    if reference.failure:
+        raise RuntimeError(f"{point.name}: the reference deck failed ({reference.failure})")
+    base = reference.figures
     lines, verdicts = [], {}
     for name in point.rows:
         row = rows[point.config][name]
         key = row["figure"].split(".", 1)[1]
         if key not in base:
-            raise RuntimeError(f"{point.name}: the committed deck printed no {key}")
+            raise RuntimeError(f"{point.name}: the reference deck printed no {key}")
         margin = point.margins.get(name, margin_of(row, base[key]))
         line = {"point": point.name, "row": name, "corner": " ".join((point.corner,) + point.at),
-                "limit": limit_text(row), "unit": row.get("unit", ""), "committed": base[key],
+                "limit": limit_text(row), "unit": row.get("unit", ""), "reference": base[key],
                 "margin": margin, "bound": margin / 10 if margin > 0 else 0.0}
         for variant in ("klu", "step", "both"):
             if (point.name, variant) not in results:
                 continue
-            figures = results[(point.name, variant)][0]
-            if key not in figures:
+            run = results[(point.name, variant)]
+            if run.failure:
+                line[f"{variant}_pass"] = kept = False
+                line["failure"] = f"{variant}: {run.failure}"
+            elif key not in run.figures:
                 raise RuntimeError(f"{point.name} {variant}: printed no {key}")
-            change, kept = judge(row, base[key], figures[key], margin)
-            line[variant] = figures[key]
-            line[f"{variant}_change"] = change
-            line[f"{variant}_pass"] = kept
+            else:
+                change, kept = judge(row, base[key], run.figures[key], margin)
+                line[variant] = run.figures[key]
+                line[f"{variant}_change"] = change
+                line[f"{variant}_pass"] = kept
             verdicts[variant] = verdicts.get(variant, True) and kept
         lines.append(line)
-    for variant in ("base", "klu", "step", "both"):
+    for variant in ("reference", "klu", "step", "both"):
         if (point.name, variant) in results:
-            lines[0][f"{variant}_wall_s"] = results[(point.name, variant)][2]
+            lines[0][f"{variant}_wall_s"] = results[(point.name, variant)].wall
     return lines, verdicts
 
 
@@ -225,10 +257,10 @@ def deck_decision(verdicts):
 
 
 def write_table(lines):
-    columns = ["point", "row", "corner", "limit", "unit", "committed", "margin", "bound",
+    columns = ["point", "row", "corner", "limit", "unit", "reference", "margin", "bound",
                "klu", "klu_change", "klu_pass", "step", "step_change", "step_pass",
                "both", "both_change", "both_pass",
-               "base_wall_s", "klu_wall_s", "step_wall_s", "both_wall_s"]
+               "reference_wall_s", "klu_wall_s", "step_wall_s", "both_wall_s", "failure"]
     TABLE.parent.mkdir(parents=True, exist_ok=True)
     with open(TABLE, "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=columns, restval="")
@@ -241,7 +273,7 @@ def write_table(lines):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", help="points to run, with commas between them")
-    parser.add_argument("--reuse", action="store_true", help="keep run folders that already hold figures")
+    parser.add_argument("--reuse", action="store_true", help="keep the runs that signoff sim finished")
     parser.add_argument("--workers", type=int, default=2, help="signoff sim runs at once")
     args = parser.parse_args()
 
@@ -254,11 +286,11 @@ def main():
         points = tuple(point for point in POINTS if point.name in wanted)
     rows = {config: load_rows(config) for config in {point.config for point in points}}
 
-    # Run the committed decks and each change on its own
+    # Run the reference decks and each change on its own
     results = {}
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         jobs = {(point.name, variant): pool.submit(simulate, point, variant, args.reuse)
-                for point in points for variant in ("base",) + point.variants}
+                for point in points for variant in ("reference",) + point.variants}
         for key, job in jobs.items():
             results[key] = job.result()
 
@@ -279,9 +311,9 @@ def main():
             results[key] = job.result()
 
     # Check that each run used the solver it was meant to
-    for (name, variant), (_, solvers, _) in results.items():
-        point = next(point for point in points if point.name == name)
-        check_solver(point, variant, solvers)
+    for (name, variant), run in results.items():
+        if not run.failure:
+            check_solver(next(point for point in points if point.name == name), variant, run.solvers)
 
     # Tabulate every row and decide each deck
     lines = []
@@ -291,10 +323,11 @@ def main():
     write_table(lines)
     print(f"wrote {TABLE.relative_to(ROOT)}")
     for line in lines:
-        changes = "  ".join(f"{variant} {line[variant + '_change']:+.4g} "
-                            f"({'pass' if line[variant + '_pass'] else 'FAIL'})"
-                            for variant in ("klu", "step", "both") if variant in line)
-        print(f"{line['point']:<22} {line['row']:<24} {line['committed']:.6g} {line['unit']}, "
+        changes = "  ".join(
+            f"{variant} {line[variant + '_change']:+.4g} ({'pass' if line[variant + '_pass'] else 'FAIL'})"
+            if variant in line else f"{variant} run failed"
+            for variant in ("klu", "step", "both") if f"{variant}_pass" in line)
+        print(f"{line['point']:<22} {line['row']:<24} {line['reference']:.6g} {line['unit']}, "
               f"bound {line['bound']:.3g}: {changes}")
     for deck, members in decks.items():
         print(f"benches/{deck}.sp: {deck_decision([verdicts[point.name] for point in members])}")
