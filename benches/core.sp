@@ -1,5 +1,5 @@
 VANTH core: both sampling cores, 64-sample coherent record
-.option num_threads=1 reltol=1e-4
+.option num_threads=1 klu reltol=1e-4
 
 * Stand in for the follower with its tt figures. The level and the swing per side
 * are the sine fitted to src in a 1.05 us run of the sfdr deck at tt.
@@ -67,7 +67,7 @@ cadcn outn vss 0.1p
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-tran 20p 3.41u 0 0.2n
+tran 20p 3.41u 0 0.4n
 wrdata wave.txt v(clk_src) v(outp) v(outn)
 
 * report the lowest gate voltage of either core after the first four cycles

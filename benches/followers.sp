@@ -159,7 +159,7 @@ end
 * Start up from the supply ramp in high-frequency mode at the common mode, and time
 * the drain from the end of the ramp until it is within 1 % of its final VSD.
 alter vx dc = 0
-tran 0.1n 600n
+tran 0.2n 600n
 let vsd = v(srcp) - v(xfollowp.drain)
 meas tran final_vsd find vsd at=600n
 let settle_error = abs(vsd - final_vsd) - 0.01 * abs(final_vsd)

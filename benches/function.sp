@@ -1,5 +1,5 @@
 VANTH function: 1.25 MHz full-scale tone from a DC start in hold
-.option num_threads=1 reltol=1e-4
+.option num_threads=1 klu reltol=1e-4
 .param source_noise=1
 .include benches/frame.spice
 
@@ -13,7 +13,7 @@ vsn vsn 0 sin({vicm} {-amp} 1.25e6)
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-tran 20p 1.06u 0 0.2n
+tran 20p 1.06u 0 0.4n
 wrdata wave.txt v(clk_src) v(outp) v(outn)
 
 * supply power over the 16 sampled periods

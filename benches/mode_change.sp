@@ -1,5 +1,5 @@
 VANTH mode change: hf toggled under a full-scale 9.6875 MHz tone, against runs that stay in each mode
-.option num_threads=1 reltol=1e-4
+.option num_threads=1 klu reltol=1e-4
 .param source_noise=1
 .include benches/frame.spice
 
@@ -20,14 +20,14 @@ set numdgt=10
 * stay in base mode
 alterparam hf=0
 reset
-tran 20p 1.11u 0 0.2n
+tran 20p 1.11u 0 0.4n
 wrdata wave_base.txt v(clk_src) v(outp) v(outn)
 echo "base-mode run done"
 
 * stay in high-frequency mode
 alterparam hf=1
 reset
-tran 20p 1.11u 0 0.2n
+tran 20p 1.11u 0 0.4n
 wrdata wave_hf.txt v(clk_src) v(outp) v(outn)
 echo "high-frequency run done"
 
@@ -36,7 +36,7 @@ alterparam hf=0
 alterparam hf_toggle=337n
 alterparam hf_return=737n
 reset
-tran 20p 1.11u 0 0.2n
+tran 20p 1.11u 0 0.4n
 wrdata wave.txt v(clk_src) v(outp) v(outn)
 echo "toggled run done"
 .endc

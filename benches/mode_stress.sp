@@ -1,5 +1,5 @@
 VANTH mode stress: hf toggled both ways in track and in hold under a full-scale tone
-.option num_threads=1 reltol=1e-4
+.option num_threads=1 klu reltol=1e-4
 .param source_noise=1
 .param tone=9.6875e6
 .include benches/frame.spice
@@ -16,7 +16,7 @@ vsn vsn 0 sin({vicm} {-amp} {tone})
 .param hf=0 hf_toggle=158n hf_return=329n hf_toggle2=501n hf_return2=625n
 
 .control
-tran 20p 800n 0 0.2n
+tran 20p 800n 0 0.4n
 write stress.raw
 .endc
 .end

@@ -23,7 +23,7 @@ rholdn holdn xdut.xn.boot_lo {rhold} noisy=0
 
 .control
 * measure Vboot late in the tenth track window
-tran 20p 472n 0 0.2n
+tran 20p 472n 0 0.4n
 let vboot_wave_p = v(xdut.xp.boot_hi) - v(xdut.xp.boot_lo)
 meas tran vboot_meas_p find vboot_wave_p at=470n
 let vboot_wave_n = v(xdut.xn.boot_hi) - v(xdut.xn.boot_lo)

@@ -1,5 +1,5 @@
 VANTH power-on gate: bias cell and clock generator on a slow ramp, supply steps and a brown-out
-.option num_threads=1
+.option num_threads=1 klu
 
 * Slow ramp to 1.71 V, a 5 ns step to 1.89 V and back, then a brown-out to 1.2 V
 vdd vdd 0 pwl(0 0 10u 1.71 11u 1.71 11.005u 1.89 11.5u 1.89 11.505u 1.71
@@ -39,7 +39,7 @@ xfast fast hf_on_fast hf_en_fast por_pair
 
 .control
 save v(vdd) v(fast) v(hf_on) v(hf_on_fast) v(xslow.xbias.ok) @r.xslow.xbias.xr1.rbody[i]
-tran 1n 17u
+tran 2n 17u
 echo "ramp, steps and brown-out done"
 
 * hf_on against half of its own supply

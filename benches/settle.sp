@@ -1,5 +1,5 @@
 VANTH settle: full-scale differential steps at the opening of track windows 4 and 8
-.option num_threads=1 reltol=1e-5
+.option num_threads=1 klu reltol=1e-5
 .param source_noise=1
 .include benches/frame.spice
 
@@ -15,7 +15,7 @@ vsn vsn 0 pwl(0 {vicm+amp} 155n {vicm+amp} 155.1n {vicm-amp} 355n {vicm-amp} 355
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-tran 20p 560n 0 0.1n
+tran 20p 560n 0 0.2n
 wrdata wave.txt v(clk_src) v(outp) v(outn)
 .endc
 .end

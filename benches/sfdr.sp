@@ -1,5 +1,5 @@
 VANTH sfdr: 9.6875 MHz full-scale tone, 64-sample coherent record
-.option num_threads=1 reltol=1e-4
+.option num_threads=1 klu reltol=1e-4
 .param source_noise=1
 .param tone=9.6875e6
 .include benches/frame.spice
@@ -14,7 +14,7 @@ vsn vsn 0 sin({vicm} {-amp} {tone})
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-tran 20p 3.41u 0 0.2n
+tran 20p 3.41u 0 0.4n
 wrdata wave.txt v(clk_src) v(outp) v(outn)
 .endc
 .end

@@ -1,5 +1,5 @@
 VANTH stability: loop gain of the well buffer at its own load, in track
-.option num_threads=1 reltol=1e-4
+.option num_threads=1 klu reltol=1e-4
 .include netlist/vanth_half.spice
 .param vicm=0.37 amp=0.25
 .param vboot=0 rhold=1e12
@@ -58,7 +58,7 @@ rhold hold boot_lo {rhold}
 .control
 * measure Vboot late in the tenth track window
 save v(boot_hi) v(boot_lo) v(buf) v(sense) v(refa) v(vdd)
-tran 20p 472n 0 0.2n
+tran 20p 472n 0 0.4n
 let vboot_wave = v(boot_hi) - v(boot_lo)
 meas tran vboot_meas find vboot_wave at=470n
 

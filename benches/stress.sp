@@ -1,4 +1,6 @@
 VANTH stress: supply ramp with the clock running, full-scale tone, then full-scale steps
+* The default solver stays, because KLU stops in the first picoseconds of the supply
+* ramp with a timestep too small at xdut.xp.src.
 .option num_threads=1 reltol=1e-4
 .param source_noise=1
 .include benches/frame.spice
@@ -14,7 +16,7 @@ bsp vsp 0 v = {vicm} + {amp} * (time < 1505n ? sin(2 * pi * 9.6875e6 * time) : v
 bsn vsn 0 v = {vicm} - {amp} * (time < 1505n ? sin(2 * pi * 9.6875e6 * time) : v(square))
 
 .control
-tran 20p 2.26u 0 0.2n
+tran 20p 2.26u 0 0.4n
 write stress.raw
 .endc
 .end
