@@ -2067,3 +2067,567 @@ The gate now costs about 16 uA at tt. The bias bench gives 253.8 uW for the
 cell against 270 uW before and 225 uW for R1 and M2 alone. M6 and M7 take
 about 12.5 uA, and the stacks about 3 uA where the single pair took about
 18 uA (DC study at 1.8 V).
+
+Solver and step study
+---------------------
+
+Every bench that CI runs was run with ``.option klu`` and with twice its
+maximum transient step, each change against the deck as committed at 23b5f72
+(the reference), and with both changes where each passed on its own. The
+reference steps were 0.2 ns in the whole-circuit decks, the stability and
+noise decks and the core deck, 0.1 ns in the settle deck, and the print step
+of the followers' start-up (0.1 ns) and of the por deck (1 ns), which ngspice
+takes as the maximum step when a tran line gives none. Each bench was judged
+on its rows with the least margin, at the corner where that margin is least.
+
+A deck takes a setting only where the setting moves every judged figure by
+less than a tenth of that row's margin, in the figure's own unit. A row
+without margin must not move towards failing. These are sfdr_hf_nyquist
+(70.89 dBc at ss_cold against 72 dBc, listed in ``signoff/pending``),
+gate_floor, which is 0 V at t = 0 before the supply ramps, and por_toggles. A
+deck that serves several benches (``benches/sfdr.sp`` serves sfdr, sfdr_hf and
+the model bench's transistor record) takes a setting only if it passes for
+each of them. KLU never runs in the noise deck, because it breaks ``.noise``,
+so that deck was studied for its step alone.
+
+You run the study with ``make tolerance``. After the sfdr bench's reltol
+check below, it writes four copies of each studied deck into
+``build/tolerance/`` (reference, klu, step and both) and fails when a
+committed deck's tran line carries neither of the two studied steps.
+``scripts/tolerance.py`` then runs each point of the table as ``signoff sim
+benches/tolerance.toml BENCH_study -D variant=VARIANT --corner CORNER
+--samples 0`` with the row's ``--at`` settings (``benches/tolerance_core.toml``
+for the core), two runs at once, into
+``build/tolerance/runs/POINT_VARIANT``. It runs both changes together on every
+deck where each passed alone, writes ``build/tolerance/table.csv`` and prints
+the setting that each deck may take. ``--only`` picks points, and ``--reuse``
+keeps the runs that signoff finished.
+
+Every figure below comes from those runs (extracted core in both halves, two
+runs at once on two cores). The reference runs reproduced every committed
+figure of the clean-clone CI run of 23b5f72 at the same corners to the digits
+printed, and so did the committed benches run through ``signoff sim
+signoff/vanth.toml`` at those corners. The por_trip_mismatch row judges ten
+mismatch samples, which these runs leave out, so the nominal trip at ss_cold
+(1.630 V) was bounded by the margin of the row's worst sample in CI (sample 7,
+1.640 V, margin 30.2 mV). Each cell gives the figure and, in parentheses, its
+change from the reference.
+
+.. list-table:: Least-margin figures, reference deck against each change
+   :header-rows: 1
+
+   * - bench
+     - row
+     - corner
+     - limit
+     - reference
+     - margin
+     - bound
+     - KLU
+     - twice the step
+     - both
+   * - sfdr_hf
+     - sfdr_hf
+     - ss_hot, hf = 1, 39.6875 MHz
+     - at least 64 dBc
+     - 65.8551
+     - 1.8551
+     - 0.18551
+     - 65.7817 (-0.073)
+     - 65.7707 (-0.084)
+     - 65.7841 (-0.071)
+   * - sfdr_hf
+     - sfdr_hf_nyquist
+     - ss_cold, hf = 1, 9.6875 MHz
+     - at least 72 dBc
+     - 70.8906
+     - none
+     - no move down
+     - 70.9658 (+0.075)
+     - 70.9872 (+0.097)
+     - 70.9799 (+0.089)
+   * - sfdr
+     - sfdr
+     - ff_hot
+     - at least 64 dBc
+     - 69.1106
+     - 5.1106
+     - 0.51106
+     - 69.1273 (+0.017)
+     - 69.1612 (+0.051)
+     - 69.165 (+0.054)
+   * - thd
+     - thd
+     - tt
+     - at most -68 dB
+     - -82.4702
+     - 14.4702
+     - 1.44702
+     - -82.4485 (+0.022)
+     - -82.3821 (+0.088)
+     - -82.3503 (+0.12)
+   * - mode_change
+     - mode_change
+     - ss_cold
+     - at most 0.25 mV
+     - 0.0137493
+     - 0.236251
+     - 0.0236251
+     - 0.0112858 (-0.0025)
+     - 0.0114998 (-0.0022)
+     - 0.0152669 (+0.0015)
+   * - stress
+     - device_voltage
+     - ff_cold
+     - at most 1.98 V
+     - 1.9667
+     - 0.0133
+     - 0.00133
+     - run failed
+     - 1.96696 (+0.00026)
+     - not run
+   * - stress
+     - gate_floor
+     - ff_cold
+     - at least 0 V
+     - 0
+     - 0
+     - no move down
+     - run failed
+     - 0 (0)
+     - not run
+   * - stress
+     - gate_floor_running
+     - ff_cold
+     - at least 0 V
+     - 0.059796
+     - 0.059796
+     - 0.0059796
+     - run failed
+     - 0.059792 (-4e-06)
+     - not run
+   * - stress
+     - device_voltage_hf
+     - ff_cold, hf = 1
+     - at most 1.98 V
+     - 1.96724
+     - 0.01276
+     - 0.001276
+     - run failed
+     - 1.96703 (-0.00021)
+     - not run
+   * - stress
+     - junction_forward_hf
+     - ss_cold, hf = 1
+     - at most 0.3 V
+     - 0.266269
+     - 0.033731
+     - 0.0033731
+     - run failed
+     - 0.267225 (+0.00096)
+     - not run
+   * - function
+     - output_valid
+     - ff_hot
+     - at most 0.12 mV
+     - 0.00217949
+     - 0.117821
+     - 0.0117821
+     - 0.00218263 (+3.1e-06)
+     - 0.00217905 (-4.4e-07)
+     - 0.00217755 (-1.9e-06)
+   * - function
+     - function
+     - ss_cold
+     - 0.8 to 1.0 V/V
+     - 0.946558
+     - 0.053442
+     - 0.0053442
+     - 0.946559 (+1e-06)
+     - 0.946559 (+1e-06)
+     - 0.946559 (+1e-06)
+   * - settle
+     - settling
+     - ff_hot
+     - at most 0.25 mV
+     - 0.168102
+     - 0.081898
+     - 0.0081898
+     - 0.168102 (0)
+     - 0.16807 (-3.2e-05)
+     - 0.16807 (-3.2e-05)
+   * - settle
+     - settle_hf
+     - ff_hot, hf = 1
+     - at most 0.25 mV
+     - 0.181289
+     - 0.068711
+     - 0.0068711
+     - 0.181375 (+8.6e-05)
+     - 0.181312 (+2.3e-05)
+     - 0.181317 (+2.8e-05)
+   * - mode_stress
+     - mode_change_voltage
+     - ff_cold
+     - at most 1.98 V
+     - 1.96631
+     - 0.01369
+     - 0.001369
+     - 1.96631 (0)
+     - 1.96633 (+2e-05)
+     - 1.96633 (+2e-05)
+   * - noise
+     - noise
+     - ss_hot
+     - at most 110 uV rms
+     - 74.3704
+     - 35.6296
+     - 3.56296
+     - not run
+     - 74.3704 (0)
+     - not run
+   * - stability
+     - well_buffer_stability
+     - ff_hot
+     - at least 60 deg
+     - 89.1322
+     - 29.1322
+     - 2.91322
+     - 89.1322 (0)
+     - 89.1322 (0)
+     - 89.1322 (0)
+   * - followers
+     - src_top_hf
+     - ss_cold
+     - at most 1.51 V
+     - 1.4182
+     - 0.0918
+     - 0.00918
+     - 1.4182 (0)
+     - 1.4182 (0)
+     - 1.4182 (0)
+   * - followers
+     - drain_loop_stability
+     - ss_hot
+     - at least 60 deg
+     - 70.2751
+     - 10.2751
+     - 1.02751
+     - 70.2751 (0)
+     - 70.2751 (0)
+     - 70.2751 (0)
+   * - por
+     - por_bias_share
+     - ff_hot
+     - at least 95 %
+     - 97.1487
+     - 2.14874
+     - 0.214874
+     - 97.1487 (0)
+     - 97.1253 (-0.023)
+     - 97.1253 (-0.023)
+   * - por
+     - por_trip_mismatch
+     - ss_cold, nominal trip
+     - at most 1.67 V
+     - 1.63025
+     - 0.030235
+     - 0.0030235
+     - 1.63025 (0)
+     - 1.6302 (-4.8e-05)
+     - 1.6302 (-4.8e-05)
+   * - por
+     - por_toggles
+     - ss_cold
+     - at most 0
+     - 0
+     - 0
+     - no move up
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+   * - core
+     - core_sfdr
+     - ss_cold
+     - at least 64 dBc
+     - 75.8053
+     - 11.8053
+     - 1.18053
+     - 75.8053 (0)
+     - 75.8066 (+0.0013)
+     - 75.8066 (+0.0013)
+
+
+The other rows printed by the same runs stayed inside their own bounds too:
+the gate floor after the ramp, the forward bias and the Cb start-up of the
+stress bench in both modes, hf_before_steps, phase_chain, the mode_stress
+forward bias and gate floor, source_margin_hf, drain_startup, mode_switch_drop
+and drain_loop_stability at ss_cold. gate_floor stayed at 0 V and por_toggles
+at 0 in every run.
+
+KLU stopped every stress run within 16 ps of the start of the supply ramp,
+with "Timestep too small" at xdut.xp.src (ff_cold in both modes and ss_cold
+with hf = 1), where the default solver runs the same deck. The stress deck
+therefore keeps the default solver, with a comment saying why. KLU passed the
+bound on the followers bench but made it slower. Timed with one run at a
+time, the followers bench at ss_hot took 5.9 s with the reference deck and
+9.3 s with KLU, and 4.2 s with twice the step against 6.6 s with both, so
+that deck takes the step alone. The stability bench at ff_hot, timed the
+same way, took 11.0 s, 10.0 s with KLU, 8.6 s with twice the step and 8.1 s
+with both. Each of these times is the mean of two runs in
+``build/tolerance/timing/``.
+
+.. list-table:: Settings taken by the committed decks
+   :header-rows: 1
+
+   * - deck
+     - solver
+     - maximum step
+   * - ``sfdr.sp`` (sfdr, sfdr_hf, model)
+     - KLU
+     - 0.4 ns
+   * - ``thd.sp``
+     - KLU
+     - 0.4 ns
+   * - ``function.sp``
+     - KLU
+     - 0.4 ns
+   * - ``settle.sp``
+     - KLU
+     - 0.2 ns
+   * - ``stress.sp``
+     - default
+     - 0.4 ns
+   * - ``mode_change.sp``
+     - KLU
+     - 0.4 ns
+   * - ``mode_stress.sp``
+     - KLU
+     - 0.4 ns
+   * - ``noise.sp``
+     - default
+     - 0.4 ns
+   * - ``stability.sp``
+     - KLU
+     - 0.4 ns
+   * - ``followers.sp``
+     - default
+     - 0.2 ns (``tran 0.2n 600n``)
+   * - ``por.sp``
+     - KLU
+     - 2 ns (``tran 2n 17u``)
+   * - ``core.sp``
+     - KLU
+     - 0.4 ns
+
+``benches/overdrive.sp`` runs outside CI and was not studied, so it keeps
+0.2 ns and the default solver.
+
+The wall times below are ngspice's own, the mtime of run.log less that of
+run.sp in each run folder ``build/tolerance/runs/POINT_VARIANT``. Two runs
+shared the two cores, so a time can vary by about 10 % from run to run. Over
+the twenty points the reference decks took 816 s and the settings taken 585 s,
+28 % less. A failed KLU run stopped after about 1.5 s.
+
+.. list-table:: ngspice wall time of each run (s)
+   :header-rows: 1
+
+   * - run
+     - reference
+     - KLU
+     - twice the step
+     - both
+   * - sfdr_hf_ss_hot
+     - 76.1
+     - 63.2
+     - 67.6
+     - 53.3
+   * - sfdr_hf_ss_cold
+     - 85.7
+     - 74.7
+     - 75.5
+     - 60.4
+   * - sfdr_ff_hot
+     - 68.5
+     - 64.6
+     - 62.2
+     - 47.9
+   * - thd_tt
+     - 77.1
+     - 67.8
+     - 67.5
+     - 54.9
+   * - mode_change_ss_cold
+     - 84.7
+     - 70.3
+     - 66.3
+     - 60.2
+   * - stress_ff_cold
+     - 60.7
+     - 1.5 (failed)
+     - 48.1
+     - not run
+   * - stress_hf_ff_cold
+     - 61.5
+     - 1.7 (failed)
+     - 43.6
+     - not run
+   * - stress_hf_ss_cold
+     - 58.9
+     - 1.3 (failed)
+     - 52.0
+     - not run
+   * - function_ff_hot
+     - 24.9
+     - 20.9
+     - 20.1
+     - 18.0
+   * - function_ss_cold
+     - 30.0
+     - 23.4
+     - 25.6
+     - 24.1
+   * - settle_hf_ff_hot
+     - 24.3
+     - 19.4
+     - 19.7
+     - 17.2
+   * - settle_ff_hot
+     - 26.8
+     - 18.1
+     - 19.3
+     - 21.8
+   * - core_ss_cold
+     - 27.4
+     - 20.3
+     - 17.1
+     - 16.6
+   * - mode_stress_ff_cold
+     - 27.2
+     - 17.7
+     - 18.2
+     - 15.1
+   * - por_ss_cold
+     - 26.9
+     - 17.2
+     - 10.4
+     - 9.5
+   * - por_ff_hot
+     - 19.1
+     - 17.6
+     - 10.0
+     - 9.6
+   * - stability_ff_hot
+     - 11.1
+     - 15.3
+     - 11.8
+     - 12.4
+   * - followers_ss_cold
+     - 8.4
+     - 8.6
+     - 6.5
+     - 7.0
+   * - followers_ss_hot
+     - 6.1
+     - 10.4
+     - 4.7
+     - 6.9
+   * - noise_ss_hot
+     - 10.8
+     - not run
+     - 9.3
+     - not run
+
+The committed decks with these settings were then run at every corner that CI
+runs, one corner at a time (``signoff sim signoff/vanth.toml`` on every
+studied bench with ``--samples 0``, sfdr_hf at its four tones, the core bench
+through ``signoff/vanth_core.toml``, thd at tt and noise at ss_hot, into
+``build/tolerance/corners/``). Every run converged, and every met row at every
+corner moved by less than a tenth of its own margin at that corner. The largest shares were
+mode_change_voltage at ss_cold (1.8255 to 1.8352 V, 0.63 of the bound),
+sfdr_hf_nyquist at ff_hot (90.68 to 91.73 dBc, 0.56) and device_voltage_hf at
+ss_cold (1.8284 to 1.8348 V, 0.43). The stretch row moved up at ss_hot by
+0.10 dB, more than a tenth of its 0.71 dB margin, but it gates nothing.
+sfdr_hf_nyquist at ss_cold went from 70.89 to 70.98 dBc and is still unmet.
+
+The table lists every row whose figure changed at the precision that the
+README prints it (sfdr_hf at 39.6875 MHz, sfdr_hf_band at its two tones and
+sfdr_hf_nyquist at 9.6875 MHz).
+
+.. list-table:: Printed figures that moved, committed decks at every corner
+   :header-rows: 1
+
+   * - row
+     - unit
+     - corner: 23b5f72 to these settings
+   * - sfdr
+     - dBc
+     - tt 77.4 to 77.2, ss_cold 79.5 to 79.2, ss_hot 72.7 to 72.8, ff_hot 69.1 to 69.2, ff_cold 80.8 to 80.9
+   * - thd
+     - dB
+     - tt -82.5 to -82.4
+   * - settling
+     - mV
+     - ff_cold 0.073 to 0.072
+   * - device_voltage
+     - V
+     - ss_cold 1.834 to 1.832
+   * - junction_forward
+     - V
+     - ss_cold 0.252 to 0.251, ff_hot 0.105 to 0.101
+   * - gate_floor_running
+     - V
+     - ff_hot 0.073 to 0.074
+   * - bootstrap_startup
+     - %
+     - tt 0.053 to 0.052, ff_hot 0.142 to 0.143
+   * - output_valid
+     - mV
+     - ss_cold 0.0007 to 0.0006, ff_cold 0.0006 to 0.0004
+   * - phase_chain
+     - ns
+     - tt 2.36 to 2.37, ss_cold 2.81 to 2.80, ss_hot 3.04 to 3.02, ff_hot 2.01 to 2.02, ff_cold 1.88 to 1.87
+   * - sfdr_hf
+     - dBc
+     - ss_cold 66.2 to 66.3, ss_hot 65.9 to 65.8, ff_hot 68.6 to 68.8, ff_cold 73.1 to 72.8
+   * - sfdr_hf_band
+     - dBc
+     - tt (19.6875 MHz) 78.4 to 78.5, tt (29.6875 MHz) 70.3 to 70.0, ss_hot (19.6875 MHz) 70.4 to 70.3, ss_hot (29.6875 MHz) 71.6 to 71.7
+   * - sfdr_hf_nyquist
+     - dBc
+     - tt 77.0 to 76.8, ss_cold 70.9 to 71.0, ss_hot 75.9 to 76.0, ff_hot 90.7 to 91.7
+   * - settle_hf
+     - mV
+     - ss_cold 0.064 to 0.065
+   * - device_voltage_hf
+     - V
+     - ss_cold 1.828 to 1.835
+   * - junction_forward_hf
+     - V
+     - ss_cold 0.266 to 0.267, ss_hot 0.166 to 0.169, ff_hot 0.128 to 0.130
+   * - mode_change
+     - mV
+     - tt 0.010 to 0.009, ss_cold 0.014 to 0.015
+   * - mode_change_voltage
+     - V
+     - ss_cold 1.826 to 1.835
+   * - mode_change_forward
+     - V
+     - tt 0.210 to 0.211, ss_cold 0.222 to 0.221, ss_hot 0.189 to 0.188, ff_cold 0.219 to 0.220
+   * - mode_change_gate_floor
+     - V
+     - tt 0.070 to 0.069, ss_cold 0.068 to 0.069, ff_hot 0.081 to 0.082
+
+The other rows kept their printed figures, and noise stayed at 74.3704 uV
+rms at ss_hot. Rows under mismatch (sfdr_mismatch, sfdr_hf_mismatch and
+por_trip_mismatch) and the model bench were not rerun, so they need a CI run
+before they are quoted. The model bench takes its transistor record from
+``benches/sfdr.sp`` and its noise from ``benches/noise.sp``. Its model side
+runs with the noise off, so model_agreement should follow the sfdr bench at
+tt (77.36 to 77.21 dBc, which would take 0.74 dB to about 0.58 dB) and
+model_agreement_hf the sfdr_hf bench at tt (72.68 to 72.65 dBc).
+
+The sfdr bench's reltol check of ``make tolerance`` now halves the committed
+step, so its copy runs KLU at reltol 5e-5 and 0.2 ns. At tt it gave 77.261 dBc
+against 77.206 dBc from the committed deck, a change of 0.055 dB
+(``signoff sim benches/crossings.toml sfdr_tight`` and the tt run above).
