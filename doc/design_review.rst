@@ -294,8 +294,9 @@ high-frequency mode.
      - Each bench's least-margin figure is studied at its worst corner and a
        setting is kept only where it moves that figure by less than a tenth
        of its margin.
-     - not built yet, every bench still runs the default solver at its
-       committed step
+     - ``make tolerance`` and its table in the design notes (solver and
+       step study). Every bench but stress, noise and followers runs KLU,
+       and every bench runs at twice its former step
    * - 31
      - The 30-minute CI claim does not add up once the macro adds its
        extraction, leaf configurations and cycles.

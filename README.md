@@ -220,7 +220,7 @@ The other targets are these.
 | `make blocks` | clock phases and bias currents at the five corners |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make overdrive` | the stress bench with the pins driven to the rails, at the five corners and at ss 1.89 V 125 C |
-| `make tolerance` | the sfdr bench at tt against a copy with reltol and the maximum step halved |
+| `make tolerance` | each bench's least-margin figure at its worst corner with KLU and with twice the maximum step, against copies at the former settings, and the sfdr bench at tt against a copy with reltol and the maximum step halved |
 | `make model-check` | the model's self-checking Icarus testbench (also part of `make test`) |
 | `make sweep` | SFDR against input frequency at tt in both modes: the model bench's 1024-sample sweeps to 40 MHz, the sfdr bench at 2.8125, 6.5625 and 9.6875 MHz, and the sfdr_hf bench at 9.6875, 19.6875, 29.6875 and 39.6875 MHz, plotted to `doc/sfdr_sweep.png` |
 | `make settle-png` | the settle bench at tt, plotted to `doc/settle_tt.png` |
