@@ -295,8 +295,9 @@ high-frequency mode.
        setting is kept only where it moves that figure by less than a tenth
        of its margin.
      - ``make tolerance`` and its table in the design notes (solver and
-       step study). Every bench but stress, noise and followers runs KLU,
-       and every bench runs at twice its former step
+       step study). Every studied deck runs at twice its former step, and
+       all but stress, noise and followers with KLU. The model bench's own
+       block decks were not studied and keep their settings
    * - 31
      - The 30-minute CI claim does not add up once the macro adds its
        extraction, leaf configurations and cycles.
