@@ -294,8 +294,10 @@ high-frequency mode.
      - Each bench's least-margin figure is studied at its worst corner and a
        setting is kept only where it moves that figure by less than a tenth
        of its margin.
-     - not built yet, every bench still runs the default solver at its
-       committed step
+     - ``make tolerance`` and its table in the design notes (solver and
+       step study). Every studied deck runs at twice its former step, and
+       all but stress, noise and followers with KLU. The model bench's own
+       block decks were not studied and keep their settings
    * - 31
      - The 30-minute CI claim does not add up once the macro adds its
        extraction, leaf configurations and cycles.
@@ -303,8 +305,10 @@ high-frequency mode.
      - The configurations run side by side with the macro's extraction
        first, one macro cycle is timed before the claim, and the README gives
        the measured time.
-     - not built yet, the macro is not drawn. The README gives the measured
-       CI time of the current build.
+     - partly built. ``make test`` starts every configuration at once, the
+       longest first, and the README gives the measured CI time and each
+       bench's run time. The macro is not drawn yet, so its extraction and
+       the timing of one macro cycle come with it.
    * - 32
      - No row judged device voltage, forward bias or the gate floor across an
        hf toggle, and earlier toggle studies had come within 15 mV of the
