@@ -267,7 +267,7 @@ the model's fit changed (Model, below). The corners are tt (1.80 V, 27 C), ss_co
    "well_buffer_stability", "at least 60 deg", "89.1 deg", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "output_valid", "at most 0.12 mV", "0.0022 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "phase_chain", "at most 4.5 ns", "3.04 ns", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "model_agreement", "at most 3 dB", "0.22 dB", "tt", "model against extracted core", "``signoff sim signoff/vanth.toml model``"
+   "model_agreement", "at most 3 dB", "0.06 dB", "tt", "model against extracted core", "``signoff sim signoff/vanth.toml model``"
    "model_sweep (stretch)", "at least 66 dBc", "77.13 dBc", "tt, 9.98 MHz", "model", "``signoff sim signoff/vanth.toml model``"
    "model_sfdr", "at least 64 dBc", "77.15 dBc", "tt", "model", "``signoff sim signoff/vanth.toml model``"
    "core_sfdr", "at least 64 dBc", "75.8 dBc", "ss_cold", "extracted core", "``signoff run signoff/vanth_core.toml``"
@@ -432,7 +432,7 @@ SFDR against amplitude at tt in both modes at 9.6875 and 39.6875 MHz
 lines, and the sfdr deck at 0, -3, -6 and -12 dBFS as points, with the
 extracted core. At 39.6875 MHz the third harmonic falls far more slowly than a
 cubic as the amplitude drops, most of all in high-frequency mode, where SFDR
-gains only 2.4 dB from 0 to -6 dBFS.
+gains only 2.5 dB from 0 to -6 dBFS.
 
 .. image:: vanth_core_layout.png
 
@@ -544,8 +544,8 @@ driving the core, because a linear resistor in its place gave a third harmonic
    :header: "row", "limit", "figure", "run"
    :widths: 20, 18, 30, 30
 
-   "model_agreement", "at most 3 dB", "0.22 dB (model 77.15 dBc, transistors 77.36 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
-   "model_agreement_hf", "at most 3 dB", "1.00 dB (model 71.68 dBc, transistors 72.68 dBc)", "model_hf bench, tt, 64 samples at 39.6875 MHz"
+   "model_agreement", "at most 3 dB", "0.06 dB (model 77.15 dBc, transistors 77.21 dBc)", "model bench, tt, noise off, 64 samples at 9.6875 MHz"
+   "model_agreement_hf", "at most 3 dB", "0.98 dB (model 71.68 dBc, transistors 72.65 dBc)", "model_hf bench, tt, 64 samples at 39.6875 MHz"
    "model_sfdr", "at least 64 dBc", "77.15 dBc", "model bench, tt"
    "model_sweep (stretch)", "at least 66 dBc", "77.13 dBc at 9.98 MHz", "model bench, tt, 1024-sample records from 0.49 to 9.98 MHz"
    "model_sweep_hf", "at least 64 dBc", "68.70 dBc at 30.02 MHz", "model_hf bench, tt, 1024-sample records from 20.02 to 39.98 MHz"
@@ -554,35 +554,34 @@ Every fit tone lies away from the tones below, so each comparison is a
 prediction. The table gives the model's 64-sample records against the
 transistors' (the sfdr deck with hf low or high, extracted core, tt). The
 model figures come from the model and model_hf benches run by ``make
-amplitude``. The transistor figures come from the sfdr and sfdr_hf rows of the
-CI run, from ``make sweep`` (2.8125 and 6.5625 MHz), from ``signoff sim
-benches/sweep.toml sfdr_tone --at tone=19.6875e6,29.6875e6`` (base mode at
-19.6875 and 29.6875 MHz) and from ``make amplitude`` (base mode at
-39.6875 MHz and every -6 dBFS point). A positive difference means that the
-model reads optimistic.
+amplitude``. The transistor figures come from ``make sweep`` (base mode up to
+9.6875 MHz and high-frequency mode), from ``signoff sim benches/sweep.toml
+sfdr_tone --at tone=19.6875e6,29.6875e6`` (base mode at 19.6875 and
+29.6875 MHz) and from ``make amplitude`` (base mode at 39.6875 MHz and every
+-6 dBFS point). A positive difference means that the model reads optimistic.
 
 .. csv-table::
    :header: "mode", "tone", "level", "transistors", "model", "difference"
    :widths: 14, 14, 10, 16, 16, 14
 
-   "base", "2.8125 MHz", "0 dBFS", "82.35 dBc", "80.94 dBc", "-1.41 dB"
-   "base", "6.5625 MHz", "0 dBFS", "79.05 dBc", "78.37 dBc", "-0.68 dB"
-   "base", "9.6875 MHz", "0 dBFS", "77.36 dBc", "77.15 dBc", "-0.22 dB"
-   "base", "19.6875 MHz", "0 dBFS", "69.52 dBc", "71.79 dBc", "+2.27 dB"
-   "base", "29.6875 MHz", "0 dBFS", "66.07 dBc", "66.07 dBc", "0.00 dB"
-   "base", "39.6875 MHz", "0 dBFS", "63.87 dBc", "62.88 dBc", "-0.99 dB"
-   "base", "9.6875 MHz", "-6 dBFS", "88.33 dBc", "87.93 dBc", "-0.41 dB"
-   "high-frequency", "9.6875 MHz", "0 dBFS", "77.04 dBc", "77.25 dBc", "+0.21 dB"
-   "high-frequency", "19.6875 MHz", "0 dBFS", "78.39 dBc", "78.97 dBc", "+0.58 dB"
-   "high-frequency", "29.6875 MHz", "0 dBFS", "70.25 dBc", "68.69 dBc", "-1.56 dB"
-   "high-frequency", "39.6875 MHz", "0 dBFS", "72.68 dBc", "71.68 dBc", "-1.00 dB"
-   "high-frequency", "39.6875 MHz", "-6 dBFS", "75.05 dBc", "75.83 dBc", "+0.78 dB"
+   "base", "2.8125 MHz", "0 dBFS", "82.33 dBc", "80.94 dBc", "-1.39 dB"
+   "base", "6.5625 MHz", "0 dBFS", "79.06 dBc", "78.37 dBc", "-0.69 dB"
+   "base", "9.6875 MHz", "0 dBFS", "77.21 dBc", "77.15 dBc", "-0.06 dB"
+   "base", "19.6875 MHz", "0 dBFS", "69.62 dBc", "71.79 dBc", "+2.17 dB"
+   "base", "29.6875 MHz", "0 dBFS", "65.95 dBc", "66.07 dBc", "+0.12 dB"
+   "base", "39.6875 MHz", "0 dBFS", "63.98 dBc", "62.88 dBc", "-1.10 dB"
+   "base", "9.6875 MHz", "-6 dBFS", "88.34 dBc", "87.93 dBc", "-0.41 dB"
+   "high-frequency", "9.6875 MHz", "0 dBFS", "76.84 dBc", "77.25 dBc", "+0.41 dB"
+   "high-frequency", "19.6875 MHz", "0 dBFS", "78.47 dBc", "78.97 dBc", "+0.50 dB"
+   "high-frequency", "29.6875 MHz", "0 dBFS", "70.03 dBc", "68.69 dBc", "-1.33 dB"
+   "high-frequency", "39.6875 MHz", "0 dBFS", "72.65 dBc", "71.68 dBc", "-0.98 dB"
+   "high-frequency", "39.6875 MHz", "-6 dBFS", "75.12 dBc", "75.83 dBc", "+0.72 dB"
 
-Every point lies within 3 dB of the transistors, in both modes over the whole
-band and at -6 dBFS. The points of ``make amplitude`` at -3 and -12 dBFS and
-the high-frequency set at 9.6875 MHz at -6 dBFS are in the design notes. Each
-set is fitted in its own mode, so pass the base set below 10 MHz even though
-the high-frequency set holds there too.
+Every point lies within 3 dB of the transistors. The other points of ``make
+amplitude`` are in the design notes. Of those, the high-frequency set at
+9.6875 MHz misses by 3.4 dB at -6 dBFS and by 4.0 dB at -12 dBFS, where the
+third harmonic lies 90 to 109 dB below the carrier. Each set is fitted in its
+own mode, so pass the base set below 10 MHz.
 
 The model covers the third harmonic, the tracking pole, the pedestal, the
 change of slope since the previous sample and white noise per sample. It does

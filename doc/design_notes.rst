@@ -2638,8 +2638,8 @@ Model over the band and over amplitude
 The model of 23b5f72 fitted each set's core from both halves at two full-scale
 tones (4.6875 and 7.8125 MHz in base mode, 34.6875 and 37.8125 MHz in
 high-frequency mode) with the terms P3, Q3 and R3 alone. Its high-frequency
-set read 5.7 dB optimistic at 9.6875 MHz and 3.6 dB optimistic at
-29.6875 MHz, and 8.6 dB optimistic at -6 dBFS at 39.6875 MHz, because those
+set read 5.9 dB optimistic at 9.6875 MHz and 3.8 dB optimistic at
+29.6875 MHz, and 8.5 dB optimistic at -6 dBFS at 39.6875 MHz, because those
 terms give a third harmonic that is monotonic in frequency and scales as the
 square of the amplitude, while the transistors' does neither.
 
@@ -2647,12 +2647,14 @@ square of the amplitude, while the transistors' does neither.
 Runner (study copies under ``build/``, the corner's header and cells of the
 CI model run at tt, extracted core) at 3.75 to 39.6875 MHz in both modes at 0
 and -6 dBFS, and at -12 dBFS at 8.75 and 38.75 MHz, 38 decks of 68 cycles.
-The transistor points came from ``signoff sim benches/sweep.toml
-sfdr_amplitude`` and ``sfdr_tone`` at tt. The study found these facts.
+Every transistor figure in this entry comes from the sfdr deck at tt as
+merged from main with KLU and a 0.4 ns step (``make amplitude``, ``make
+sweep``, and ``signoff sim benches/sweep.toml sfdr_tone --at
+tone=19.6875e6,29.6875e6``). The study found these facts.
 
-* At full scale the halves' deck reads 1.13, 0.92, 0.65 and 0.05 dB more
+* At full scale the halves' deck reads 0.93, 1.00, 0.43 and 0.02 dB more
   third harmonic than the sfdr deck at 9.6875, 19.6875, 29.6875 and
-  39.6875 MHz in high-frequency mode, and 0.24 dB more at 9.6875 MHz in base
+  39.6875 MHz in high-frequency mode, and 0.09 dB more at 9.6875 MHz in base
   mode, so the halves' deck stands in for the whole circuit over the band.
 * Two amplitudes split each tone's third harmonic into a part that scales as
   the square of the amplitude and a part that scales as the amplitude. The
@@ -2695,28 +2697,28 @@ figures are those of the model and model_hf benches at tt.
      - 39.6875 MHz
      - 9.6875 MHz, -6 dBFS
    * - A: P3, Q3, R3 from 4.6875 and 7.8125 MHz
-     - -0.74
-     - -0.04
-     - -1.69
-     - -3.01
+     - -0.58
+     - -0.13
+     - -1.57
+     - -3.12
      - +0.28
    * - B: P3, Q3, R3 from 8.75 and 28.75 MHz
-     - -0.36
-     - +0.91
-     - -0.45
-     - -1.63
-     - +0.67
+     - -0.20
+     - +0.82
+     - -0.33
+     - -1.74
+     - +0.66
    * - C: as B, with Q2 and R2 from both at 0 and -6 dBFS
-     - -0.28
-     - +1.01
-     - -0.49
-     - -1.95
+     - -0.13
+     - +0.92
+     - -0.37
+     - -2.05
      - -0.51
    * - D: as C, with M3 (kept)
-     - -0.22
-     - +2.27
-     - 0.00
-     - -0.99
+     - -0.06
+     - +2.17
+     - +0.12
+     - -1.10
      - -0.41
 
 .. list-table:: model minus transistors (dB), high-frequency set
@@ -2729,41 +2731,41 @@ figures are those of the model and model_hf benches at tt.
      - 39.6875 MHz
      - 39.6875 MHz, -6 dBFS
    * - A: P3, Q3, R3 from 34.6875 and 37.8125 MHz
-     - +5.70
-     - -1.29
-     - +3.58
-     - -1.04
-     - +8.58
+     - +5.90
+     - -1.37
+     - +3.80
+     - -1.01
+     - +8.52
    * - B: P3, Q3, R3 from 13.75, 23.75 and 38.75 MHz
-     - +5.34
+     - +5.54
+     - -1.86
+     - +3.17
      - -1.78
-     - +2.94
-     - -1.81
-     - +7.81
+     - +7.75
    * - C: as B, with Q2 and R2 from all three at 0 and -6 dBFS
-     - +4.51
-     - -2.31
-     - +2.71
-     - -2.06
-     - +1.85
+     - +4.71
+     - -2.39
+     - +2.93
+     - -2.03
+     - +1.79
    * - E: as B, with M3, full scale only
-     - +1.00
-     - +0.64
-     - -1.15
-     - -0.88
-     - +8.74
+     - +1.20
+     - +0.56
+     - -0.93
+     - -0.85
+     - +8.68
    * - D: as C, with M3 (kept)
-     - +0.21
-     - +0.58
-     - -1.56
-     - -1.00
-     - +0.78
+     - +0.41
+     - +0.50
+     - -1.33
+     - -0.98
+     - +0.72
 
 More fit tones alone (B) do not help, because the terms cannot turn over in
-frequency. M3 alone (E) brings the band within 1.6 dB but leaves the fall with
+frequency. M3 alone (E) brings the band within 1.2 dB but leaves the fall with
 amplitude a cubic's, and Q2 and R2 alone (C) mend the amplitude at
 39.6875 MHz but not the band. Both together (D) hold every point within
-2.3 dB. The study's first fits weighed each tone's two parts by their own
+2.2 dB. The study's first fits weighed each tone's two parts by their own
 size, which let parts at noise level below 10 MHz steer them and left errors
 near 100 %. The bench's fit weighs each record by its whole third harmonic, so
 it minimizes the error in decibels, and scales its columns to one, because
@@ -2773,10 +2775,11 @@ their units span twenty decades.
 high-frequency set at 13.75, 23.75 and 38.75 MHz, each at 0 and -6 dBFS in
 20-cycle records (16 samples after the first four), so no fit tone is a
 compared tone. The model bench now simulates 172 cycles and model_hf 212,
-against about 460 for both sets before. Alone at tt under ``taskset -c 2,3``
-they took 225 s and 207 s. The rows gave model_agreement 0.22 dB,
-model_agreement_hf 1.00 dB, model_sfdr 77.15 dBc, model_sweep 77.13 dBc and
-model_sweep_hf 68.70 dBc (at 30.02 MHz).
+against about 460 for both sets before. At tt under ``taskset -c 2,3`` they
+took 225 s and 207 s before the merge, and up to 399 s and 301 s after it
+while a CI run shared the machine's cores. The rows gave model_agreement
+0.06 dB, model_agreement_hf 0.98 dB, model_sfdr 77.15 dBc, model_sweep
+77.13 dBc and model_sweep_hf 68.70 dBc (at 30.02 MHz).
 
 ``make amplitude`` gave these figures at tt (model from the model and
 model_hf benches, transistors from the sfdr deck).
@@ -2790,32 +2793,36 @@ model_hf benches, transistors from the sfdr deck).
      - -6 dBFS
      - -12 dBFS
    * - base, 9.6875 MHz
-     - 77.15 / 77.36
-     - 82.67 / 82.56
-     - 87.93 / 88.33
-     - 97.34 / 99.30
+     - 77.15 / 77.21
+     - 82.67 / 82.71
+     - 87.93 / 88.34
+     - 97.34 / 99.43
    * - base, 39.6875 MHz
-     - 62.88 / 63.87
-     - 66.97 / 67.41
-     - 70.83 / 70.74
-     - 77.99 / 77.16
+     - 62.88 / 63.98
+     - 66.97 / 67.21
+     - 70.83 / 70.67
+     - 77.99 / 76.99
    * - high-frequency, 9.6875 MHz
-     - 77.25 / 77.04
-     - 84.85 / 82.96
-     - 93.44 / 90.82
-     - 105.15 / 108.09
+     - 77.25 / 76.84
+     - 84.85 / 82.74
+     - 93.44 / 90.05
+     - 105.15 / 109.11
    * - high-frequency, 39.6875 MHz
-     - 71.68 / 72.68
-     - 74.04 / 74.42
-     - 75.83 / 75.05
-     - 80.13 / 78.10
+     - 71.68 / 72.65
+     - 74.04 / 74.50
+     - 75.83 / 75.12
+     - 80.13 / 78.38
 
-Every point lies within 3 dB. The closest to the bound are the
-high-frequency set at 9.6875 MHz, 2.62 dB optimistic at -6 dBFS and 2.95 dB
-pessimistic at -12 dBFS, where the third harmonic is 90 to 108 dB below the
-carrier, and the base set at 19.6875 MHz, 2.27 dB optimistic. M3 is fitted
-at 20 MS/s and holds for that clock alone, and the fit still runs at tt only.
+Two points miss the 3 dB, both in the high-frequency set at 9.6875 MHz,
+where that set does not apply and the third harmonic lies 90 to 109 dB below
+the carrier. The model reads 3.39 dB optimistic at -6 dBFS and 3.96 dB
+pessimistic at -12 dBFS there. The transistors' figure at such levels moves
+with the solver, because before main's KLU and step change the same points
+gave 90.82 and 108.09 dBc, misses of 2.62 and 2.95 dB. Every other point lies
+within 2.2 dB. M3 is fitted at 20 MS/s and holds for that clock alone, and the
+fit still runs at tt only.
 
 With the planted width slip (``signoff run signoff/vanth.toml --only
-faults``, tt) the model bench gave model.sfdr_dbc = 37.61 dBc and the
-transistors 38.95 dBc, so model_sfdr still catches it by 26 dB.
+faults``, tt, before the merge) the model bench gave model.sfdr_dbc =
+37.61 dBc and the transistors 38.95 dBc, so model_sfdr still catches it by
+26 dB. The merge changed only the transistor side of that run.

@@ -90,7 +90,7 @@ ff_hot.
 | held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.0004 | 0.0007 | 0.0005 | 0.0022 | 0.0006 |
 | phase chain to a settled well | function | at most 4.5 ns | 2.36 | 2.81 | 3.04 | 2.01 | 1.88 |
 | model SFDR at 9.6875 MHz (model) | model | at least 64 dBc | 77.15 | | | | |
-| model against the transistors | model | at most 3 dB | 0.22 | | | | |
+| model against the transistors | model | at most 3 dB | 0.06 | | | | |
 | worst model SFDR to 10 MHz, 1024 samples (stretch) | model | at least 66 dBc | 77.13 | | | | |
 
 Power is a row at tt alone, and noise at ss_hot alone. The model rows run at
@@ -99,7 +99,7 @@ the model bench fits from its own block simulations at the corner (the
 follower's DC sweep, a small step and five DC levels on both halves, both
 halves at two tones, each at full scale and at -6 dBFS in 16-sample records,
 and the noise bench) and runs in Icarus. The bench also runs the sfdr deck
-once on transistors (77.36 dBc at tt), and the model's 77.15 dBc is 0.22 dB
+once on transistors (77.21 dBc at tt), and the model's 77.15 dBc is 0.06 dB
 from it. The model rows of both tables were printed by `signoff sim
 signoff/vanth.toml model` and `model_hf` at tt, as `make amplitude` runs them,
 because the model's fit changed after that CI run. The figures at the other
@@ -130,7 +130,7 @@ hold under a full-scale tone.
 | largest terminal voltage while hf toggles | mode_stress | at most 1.98 V | 1.884 | 1.826 | 1.797 | 1.956 | 1.966 |
 | largest forward bias while hf toggles | mode_stress | at most 0.3 V | 0.210 | 0.222 | 0.189 | 0.178 | 0.219 |
 | lowest gate voltage while hf toggles | mode_stress | at least 0 V | 0.070 | 0.068 | 0.073 | 0.081 | 0.068 |
-| model against the transistors at 39.6875 MHz | model_hf | at most 3 dB | 1.00 | | | | |
+| model against the transistors at 39.6875 MHz | model_hf | at most 3 dB | 0.98 | | | | |
 | worst model SFDR from 20 to 40 MHz, 1024 samples | model_hf | at least 64 dBc | 68.70 | | | | |
 
 The follower's drain buffer has rows of its own on the followers bench, a DC
@@ -290,9 +290,11 @@ sfdr_hf_nyquist open as `signoff/pending` lists it and every other row met.
 `signoff run signoff/vanth_core.toml` ended SIGNOFF PASS. The model bench,
 which then fitted both sets from 64-sample records in one run of about 460
 cycles, was the longest single run (437 s at tt, and again for its planted
-fault). The two model benches of this commit were not timed in CI. Run alone
-at tt under `taskset -c 2,3` (two decks at once), the model bench took 225 s
-and model_hf 207 s.
+fault). The two model benches of this commit were not timed in CI. Run by
+`signoff sim` at tt under `taskset -c 2,3` (two decks at once), the model
+bench took 225 s and model_hf 207 s before the sfdr deck took KLU and the
+0.4 ns step, and up to 399 s and 301 s after it while a CI run shared the
+machine's cores.
 
 ## Layout of the repository
 
