@@ -2646,7 +2646,7 @@ square of the amplitude, while the transistors' does neither.
 **Study.** ``benches/model/half_tone.sp`` ran through the model bench's
 Runner (study copies under ``build/``, the corner's header and cells of the
 CI model run at tt, extracted core) at 3.75 to 39.6875 MHz in both modes at 0
-and -6 dBFS, and at -12 dBFS at 8.75 and 38.75 MHz, 38 decks of 68 cycles.
+and -6 dBFS, and at -12 dBFS at 8.75 and 38.75 MHz, 40 decks of 68 cycles.
 Every transistor figure in this entry comes from the sfdr deck at tt as
 merged from main with KLU and a 0.4 ns step (``make amplitude``, ``make
 sweep``, and ``signoff sim benches/sweep.toml sfdr_tone --at
@@ -2675,9 +2675,9 @@ tone=19.6875e6,29.6875e6``). The study found these facts.
   fitted worse.
 * In the study's 64-sample records at tones coherent in 16 samples, the four
   16-sample blocks agreed within 0.15 dB at full scale and within 0.35 dB and
-  4 degrees at -6 dBFS. A 20-cycle deck gave exactly the first block (HF at
-  38.75 MHz, -6 dBFS, and base mode at 8.75 MHz, full scale), in 24 to 27 s
-  against about 80 s for 68 cycles.
+  4 degrees at -6 dBFS. A 20-cycle deck gave exactly the first block
+  (high-frequency mode at 38.75 MHz, -6 dBFS, and base mode at 8.75 MHz,
+  full scale), in 24 to 27 s against about 80 s for 68 cycles.
 
 **Attempts.** Each row gives the model's SFDR against the transistors' (the
 sfdr deck with hf low or high, extracted core, tt), as the model minus the
