@@ -60,15 +60,17 @@ model-check:
 # Python and model tests, then every configuration whole, then what is still open
 test: pytest model-check netlist layout
 	@mkdir -p build/ci
-	@start=$$(date +%s); pids=""; \
+	@pids=""; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config started, log in build/ci/$$(basename $$config .toml).log"; \
-	  signoff run $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  ( start=$$(date +%s); signoff run $$config; status=$$?; \
+	    echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; exit $$status ) \
+	    > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; set -- $(CONFIGS); \
 	for pid in $$pids; do \
 	  if wait $$pid; then result=ended; else result=failed; status=1; fi; \
-	  echo "== signoff run $$1 $$result after $$(( $$(date +%s) - start )) s"; \
+	  echo "== signoff run $$1 $$result"; \
 	  cat build/ci/$$(basename $$1 .toml).log; shift; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

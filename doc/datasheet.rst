@@ -102,11 +102,11 @@ the extracted core.
    :header: "corner", "hld_b falls", "well_b falls", "non-overlap (ps)", "well within 5 mV"
    :widths: 12, 14, 14, 18, 18
 
-   "tt", "0.64 ns", "1.29 ns", "303 to 350", "2.36 ns"
-   "ss_cold", "0.81 ns", "1.69 ns", "392 to 531", "2.81 ns"
-   "ss_hot", "0.80 ns", "1.71 ns", "377 to 471", "3.04 ns"
-   "ff_hot", "0.55 ns", "1.06 ns", "243 to 276", "2.01 ns"
-   "ff_cold", "0.51 ns", "0.99 ns", "240 to 244", "1.88 ns"
+   "tt", "0.64 ns", "1.29 ns", "303 to 350", "2.37 ns"
+   "ss_cold", "0.81 ns", "1.69 ns", "392 to 531", "2.80 ns"
+   "ss_hot", "0.80 ns", "1.71 ns", "377 to 471", "3.02 ns"
+   "ff_hot", "0.55 ns", "1.06 ns", "243 to 276", "2.02 ns"
+   "ff_cold", "0.51 ns", "0.99 ns", "240 to 244", "1.87 ns"
 
 With the schematic of the core and its estimated wire loads the function
 bench gave 4.20 ns at ss_hot, which set t_valid at 4.5 ns (design notes,
@@ -241,9 +241,9 @@ halves. The follower, the clock generator and the bias cell run as schematics
 with junction areas and estimated wire loads, so signoff labels these rows
 "met on the schematic". core_sfdr was printed by ``signoff run
 signoff/vanth_core.toml``, which also passes DRC, LVS and extraction of the
-core. The three model rows were printed by ``signoff sim
-signoff/vanth.toml model --corner tt`` as ``make amplitude`` runs it, after
-the model's fit changed (Model, below). The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
+core. The figures come from the clean-clone CI run of b15da6a, whose circuit,
+benches and model this document describes. The corners are tt (1.80 V,
+27 C), ss_cold (1.71 V, -40 C), ss_hot
 (1.71 V, 125 C), ff_hot (1.89 V, 125 C) and ff_cold (1.89 V, -40 C).
 
 .. csv-table::
@@ -252,24 +252,24 @@ the model's fit changed (Model, below). The corners are tt (1.80 V, 27 C), ss_co
 
    "function_typical", "0.8 to 1.0 V/V", "0.943", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
    "function", "0.8 to 1.0 V/V", "0.937 to 0.947", "ff_hot, ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
-   "sfdr", "at least 64 dBc", "69.1 dBc", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr", "at least 64 dBc", "69.2 dBc", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "sfdr_mismatch", "at least 64 dBc", "77.0 dBc", "tt, worst of 10 samples", "extracted core", "``signoff run signoff/vanth.toml``"
-   "sfdr_stretch", "at least 72 dBc", "69.1 dBc, missed", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "thd", "at most -68 dB", "-82.5 dB", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
+   "sfdr_stretch", "at least 72 dBc", "69.2 dBc, missed", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "thd", "at most -68 dB", "-82.4 dB", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
    "settling", "at most 0.25 mV", "0.168 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "device_voltage", "at most 1.98 V", "1.967 V", "ff_cold", "extracted core", "``signoff run signoff/vanth.toml``"
-   "junction_forward", "at most 0.3 V", "0.252 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
+   "junction_forward", "at most 0.3 V", "0.251 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
    "gate_floor", "at least 0 V", "0 V", "every corner", "extracted core", "``signoff run signoff/vanth.toml``"
    "gate_floor_running", "at least 0 V", "0.059 V", "ss_cold", "extracted core", "``signoff run signoff/vanth.toml``"
-   "bootstrap_startup", "at most 2 %", "0.142 %", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "bootstrap_startup", "at most 2 %", "0.143 %", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "noise", "at most 110 uV rms", "74.4 uV rms (estimate)", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "power", "at most 12.5 mW", "4.76 mW", "tt", "extracted core", "``signoff run signoff/vanth.toml``"
    "well_buffer_stability", "at least 60 deg", "89.1 deg", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
    "output_valid", "at most 0.12 mV", "0.0022 mV", "ff_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "phase_chain", "at most 4.5 ns", "3.04 ns", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
-   "model_agreement", "at most 3 dB", "0.06 dB", "tt", "model against extracted core", "``signoff sim signoff/vanth.toml model``"
-   "model_sweep (stretch)", "at least 66 dBc", "77.13 dBc", "tt, 9.98 MHz", "model", "``signoff sim signoff/vanth.toml model``"
-   "model_sfdr", "at least 64 dBc", "77.15 dBc", "tt", "model", "``signoff sim signoff/vanth.toml model``"
+   "phase_chain", "at most 4.5 ns", "3.02 ns", "ss_hot", "extracted core", "``signoff run signoff/vanth.toml``"
+   "model_agreement", "at most 3 dB", "0.06 dB", "tt", "model against extracted core", "``signoff run signoff/vanth.toml``"
+   "model_sweep (stretch)", "at least 66 dBc", "77.13 dBc", "tt, 9.98 MHz", "model", "``signoff run signoff/vanth.toml``"
+   "model_sfdr", "at least 64 dBc", "77.15 dBc", "tt", "model", "``signoff run signoff/vanth.toml``"
    "core_sfdr", "at least 64 dBc", "75.8 dBc", "ss_cold", "extracted core", "``signoff run signoff/vanth_core.toml``"
 
 SFDR and THD use a 64-sample coherent record at 20 MS/s with a full-scale
@@ -279,11 +279,11 @@ all-zero state at t = 0, before the supply ramps. After the ramp the gate
 stays at or above 59 mV at every corner (gate_floor_running). The largest
 terminal voltage at ff_cold is on S3, from the gate node to its body.
 
-The stretch row of 72 dBc is missed at ff_hot with 69.1 dBc. The third
+The stretch row of 72 dBc is missed at ff_hot with 69.2 dBc. The third
 harmonic sets SFDR at every corner, and at ff_hot it comes mainly from the
 input follower's own output conductance at 125 C. A DC sweep of both followers
 gives a static third-order term of -68.3 dBc there. High-frequency mode
-removes that term (90.7 dBc at ff_hot, next section), so use it where the
+removes that term (91.7 dBc at ff_hot, next section), so use it where the
 72 dBc matters at ff_hot. The stretch row gates
 nothing, and the case stays on the pending list.
 
@@ -293,11 +293,11 @@ The figures at every corner are these.
    :header: "figure", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
    :widths: 26, 10, 10, 10, 10, 10
 
-   "SFDR at 9.6875 MHz (dBc)", "77.4", "79.5", "72.7", "69.1", "80.8"
+   "SFDR at 9.6875 MHz (dBc)", "77.2", "79.2", "72.8", "69.2", "80.9"
    "core SFDR at 9.6875 MHz (dBc)", "82.1", "75.8", "81.1", "86.9", "81.6"
-   "settling error (mV)", "0.072", "0.067", "0.052", "0.168", "0.073"
-   "largest terminal voltage (V)", "1.884", "1.834", "1.797", "1.956", "1.967"
-   "largest forward bias (V)", "0.176", "0.252", "0.126", "0.105", "0.208"
+   "settling error (mV)", "0.072", "0.067", "0.052", "0.168", "0.072"
+   "largest terminal voltage (V)", "1.884", "1.832", "1.797", "1.956", "1.967"
+   "largest forward bias (V)", "0.176", "0.251", "0.126", "0.101", "0.208"
    "power (mW)", "4.76", "3.57", "3.64", "6.20", "6.29"
    "well buffer phase margin (deg)", "92.9", "100.8", "95.1", "89.1", "89.8"
 
@@ -331,20 +331,20 @@ their limit and stand in the project's pending list.
    :header: "figure", "limit", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
    :widths: 30, 14, 9, 9, 9, 9, 9
 
-   "SFDR at 39.6875 MHz (dBc)", "at least 64", "72.7", "66.2", "65.9", "68.6", "73.1"
-   "SFDR at 29.6875 MHz (dBc)", "at least 64", "70.3", "", "71.6", "", ""
-   "SFDR at 19.6875 MHz (dBc)", "at least 64", "78.4", "", "70.4", "", ""
-   "SFDR at 9.6875 MHz (dBc)", "at least 72", "77.0", "**70.9**", "75.9", "90.7", "75.8"
-   "SFDR at 39.6875 MHz, worst of 10 mismatch samples (dBc)", "at least 64", "70.1", "", "", "", ""
-   "settling error (mV)", "at most 0.25", "0.076", "0.064", "0.033", "0.181", "0.080"
-   "largest terminal voltage (V)", "at most 1.98", "1.884", "1.828", "1.797", "1.956", "1.967"
-   "largest forward bias (V)", "at most 0.3", "0.176", "0.266", "0.166", "0.128", "0.213"
+   "SFDR at 39.6875 MHz (dBc)", "at least 64", "72.7", "66.3", "65.8", "68.8", "72.8"
+   "SFDR at 29.6875 MHz (dBc)", "at least 64", "70.0", "", "71.7", "", ""
+   "SFDR at 19.6875 MHz (dBc)", "at least 64", "78.5", "", "70.3", "", ""
+   "SFDR at 9.6875 MHz (dBc)", "at least 72", "76.8", "**71.0**", "76.0", "91.7", "75.8"
+   "SFDR at 39.6875 MHz, worst of 10 mismatch samples (dBc)", "at least 64", "70.0", "", "", "", ""
+   "settling error (mV)", "at most 0.25", "0.076", "0.065", "0.033", "0.181", "0.080"
+   "largest terminal voltage (V)", "at most 1.98", "1.884", "1.835", "1.797", "1.956", "1.967"
+   "largest forward bias (V)", "at most 0.3", "0.176", "0.267", "0.169", "0.130", "0.213"
    "lowest gate after the supply ramp (V)", "at least 0", "0.080", "0.080", "0.082", "0.097", "0.083"
    "Cb at cycle 10 against cycle 40 (%)", "at most 2", "0.075", "0.049", "0.164", "0.177", "0.054"
    "high-frequency mode in effect before the first step (ns)", "at least 300", "884", "672", "720", "1038", "1025"
-   "largest terminal voltage while hf toggles (V)", "at most 1.98", "1.884", "1.826", "1.797", "1.956", "1.966"
-   "largest forward bias while hf toggles (V)", "at most 0.3", "0.210", "0.222", "0.189", "0.178", "0.219"
-   "lowest gate while hf toggles (V)", "at least 0", "0.070", "0.068", "0.073", "0.081", "0.068"
+   "largest terminal voltage while hf toggles (V)", "at most 1.98", "1.884", "1.835", "1.797", "1.956", "1.966"
+   "largest forward bias while hf toggles (V)", "at most 0.3", "0.211", "0.221", "0.188", "0.178", "0.220"
+   "lowest gate while hf toggles (V)", "at least 0", "0.069", "0.069", "0.073", "0.082", "0.068"
 
 Tones above Nyquist are read from their alias. 39.6875 MHz is bin 127 of the
 64-sample record and folds to bin 1, with its second and third harmonics in
@@ -359,7 +359,7 @@ hold boot_hi at vdd in hold against the leakage of the off S7 fingers.
 
 **Mode change under stress.** While hf toggles both ways inside track and
 inside hold under a full-scale tone (mode_stress bench), no device sees more
-than 1.966 V and no junction more than 0.222 V of forward bias. The mode
+than 1.966 V and no junction more than 0.221 V of forward bias. The mode
 buffer lowers hf_on before it raises hf_off, and the reverse, so the drain
 buffer and the mode switch that ties the drain to vss are never on together.
 
@@ -376,14 +376,14 @@ the end of a 100 ns supply ramp (por bench).
    :header: "", "tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"
    :widths: 30, 10, 10, 10, 10, 10
 
-   "hf in effect after the ramp (ns)", "521", "732", "685", "367", "380"
+   "hf in effect after the ramp (ns)", "521", "731", "685", "366", "380"
 
 On a slower ramp the gate releases the mode near the top of the ramp, with
 the bias current at 97 % of its final value or more (10 us ramp to 1.71 V).
 
 **Mode change.** hf may change at any time, also while a tone runs. The held
 samples from the fourth rising edge of clk after hf changes agree with a run
-that stayed in the new mode within 0.014 mV at every corner in both
+that stayed in the new mode within 0.015 mV at every corner in both
 directions (mode_change row, 9.6875 MHz full-scale tone). The follower's and
 the reference's currents do not change with the mode, so Vboot does not step.
 

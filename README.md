@@ -59,7 +59,7 @@ that in the differential output.
 ## Results
 
 Every figure below was printed by `signoff run signoff/vanth.toml` in a
-clean-clone CI run of commit 5b36646, whose circuit this commit keeps, with vanth_core extracted from its layout (capacitance
+clean-clone CI run of commit b15da6a, whose circuit and benches this commit keeps, with vanth_core extracted from its layout (capacitance
 only) in both halves. The follower, the clock generator and the bias are not
 drawn, so they run as schematics with junction areas on every device and the
 estimated loads of their wires in `netlist/`. signoff therefore labels each
@@ -75,20 +75,20 @@ ff_hot.
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | held gain | function | 0.8 to 1.0 V/V | 0.943 | 0.947 | 0.943 | 0.937 | 0.943 |
-| SFDR at 9.6875 MHz | sfdr | at least 64 dBc | 77.4 | 79.5 | 72.7 | 69.1 | 80.8 |
+| SFDR at 9.6875 MHz | sfdr | at least 64 dBc | 77.2 | 79.2 | 72.8 | 69.2 | 80.9 |
 | SFDR, 10 mismatch samples | sfdr | at least 64 dBc | 77.0 (worst) | | | | |
-| THD at 1.5625 MHz | thd | at most -68 dB | -82.5 | | | | |
-| settling after a full-scale step | settle | at most 0.25 mV | 0.072 | 0.067 | 0.052 | 0.168 | 0.073 |
-| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.834 | 1.797 | 1.956 | 1.967 |
-| largest forward bias | stress | at most 0.3 V | 0.176 | 0.252 | 0.126 | 0.105 | 0.208 |
+| THD at 1.5625 MHz | thd | at most -68 dB | -82.4 | | | | |
+| settling after a full-scale step | settle | at most 0.25 mV | 0.072 | 0.067 | 0.052 | 0.168 | 0.072 |
+| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.832 | 1.797 | 1.956 | 1.967 |
+| largest forward bias | stress | at most 0.3 V | 0.176 | 0.251 | 0.126 | 0.101 | 0.208 |
 | lowest gate voltage | stress | at least 0 V | 0 | 0 | 0 | 0 | 0 |
-| lowest gate voltage after the supply ramp | stress | at least 0 V | 0.061 | 0.059 | 0.064 | 0.073 | 0.060 |
-| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.053 | 0.031 | 0.133 | 0.142 | 0.041 |
+| lowest gate voltage after the supply ramp | stress | at least 0 V | 0.061 | 0.059 | 0.064 | 0.074 | 0.060 |
+| Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.052 | 0.031 | 0.133 | 0.143 | 0.041 |
 | sampled noise (estimate from .noise) | noise | at most 110 uV rms | | | 74.4 | | |
 | power | function | at most 12.5 mW | 4.76 | 3.57 | 3.64 | 6.20 | 6.29 |
 | well buffer phase margin | stability | at least 60 deg | 92.9 | 100.8 | 95.1 | 89.1 | 89.8 |
-| held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.0004 | 0.0007 | 0.0005 | 0.0022 | 0.0006 |
-| phase chain to a settled well | function | at most 4.5 ns | 2.36 | 2.81 | 3.04 | 2.01 | 1.88 |
+| held value at t_valid (4.5 ns) | function | at most 0.12 mV | 0.0004 | 0.0006 | 0.0005 | 0.0022 | 0.0004 |
+| phase chain to a settled well | function | at most 4.5 ns | 2.37 | 2.80 | 3.02 | 2.02 | 1.87 |
 | model SFDR at 9.6875 MHz (model) | model | at least 64 dBc | 77.15 | | | | |
 | model against the transistors | model | at most 3 dB | 0.06 | | | | |
 | worst model SFDR to 10 MHz, 1024 samples (stretch) | model | at least 66 dBc | 77.13 | | | | |
@@ -100,10 +100,8 @@ follower's DC sweep, a small step and five DC levels on both halves, both
 halves at two tones, each at full scale and at -6 dBFS in 16-sample records,
 and the noise bench) and runs in Icarus. The bench also runs the sfdr deck
 once on transistors (77.21 dBc at tt), and the model's 77.15 dBc is 0.06 dB
-from it. The model rows of both tables were printed by `signoff sim
-signoff/vanth.toml model` and `model_hf` at tt, as `make amplitude` runs them,
-because the model's fit changed after that CI run. The figures at the other
-corners come from the CI run, which prints them there too.
+from it. The figures at the other corners come from the same run, which
+prints them there too.
 
 High-frequency mode (hf high) has rows of the project's own, with the
 specification's limits where it has one. They run the same benches with
@@ -115,21 +113,21 @@ hold under a full-scale tone.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| SFDR at 39.6875 MHz | sfdr_hf | at least 64 dBc | 72.7 | 66.2 | 65.9 | 68.6 | 73.1 |
-| SFDR at 19.6875 / 29.6875 MHz | sfdr_hf | at least 64 dBc | 78.4 / 70.3 | | 70.4 / 71.6 | | |
-| SFDR at 9.6875 MHz | sfdr_hf | at least 72 dBc | 77.0 | **70.9** | 75.9 | 90.7 | 75.8 |
-| SFDR at 39.6875 MHz, 10 mismatch samples | sfdr_hf | at least 64 dBc | 70.1 (worst) | | | | |
-| settling after a full-scale step | settle | at most 0.25 mV | 0.076 | 0.064 | 0.033 | 0.181 | 0.080 |
-| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.828 | 1.797 | 1.956 | 1.967 |
-| largest forward bias | stress | at most 0.3 V | 0.176 | 0.266 | 0.166 | 0.128 | 0.213 |
+| SFDR at 39.6875 MHz | sfdr_hf | at least 64 dBc | 72.7 | 66.3 | 65.8 | 68.8 | 72.8 |
+| SFDR at 19.6875 / 29.6875 MHz | sfdr_hf | at least 64 dBc | 78.5 / 70.0 | | 70.3 / 71.7 | | |
+| SFDR at 9.6875 MHz | sfdr_hf | at least 72 dBc | 76.8 | **71.0** | 76.0 | 91.7 | 75.8 |
+| SFDR at 39.6875 MHz, 10 mismatch samples | sfdr_hf | at least 64 dBc | 70.0 (worst) | | | | |
+| settling after a full-scale step | settle | at most 0.25 mV | 0.076 | 0.065 | 0.033 | 0.181 | 0.080 |
+| largest terminal voltage | stress | at most 1.98 V | 1.884 | 1.835 | 1.797 | 1.956 | 1.967 |
+| largest forward bias | stress | at most 0.3 V | 0.176 | 0.267 | 0.169 | 0.130 | 0.213 |
 | lowest gate voltage after the supply ramp | stress | at least 0 V | 0.080 | 0.080 | 0.082 | 0.097 | 0.083 |
 | Cb at cycle 10 against cycle 40 | stress | at most 2 % | 0.075 | 0.049 | 0.164 | 0.177 | 0.054 |
 | mode in effect before the first step at 1505 ns | stress | at least 300 ns | 884 | 672 | 720 | 1038 | 1025 |
 | power | function | at most 12.5 mW | 5.85 | | | | |
-| held samples from the fourth edge after hf toggles | mode_change | at most 0.25 mV | 0.010 | 0.014 | 0.003 | 0.003 | 0.003 |
-| largest terminal voltage while hf toggles | mode_stress | at most 1.98 V | 1.884 | 1.826 | 1.797 | 1.956 | 1.966 |
-| largest forward bias while hf toggles | mode_stress | at most 0.3 V | 0.210 | 0.222 | 0.189 | 0.178 | 0.219 |
-| lowest gate voltage while hf toggles | mode_stress | at least 0 V | 0.070 | 0.068 | 0.073 | 0.081 | 0.068 |
+| held samples from the fourth edge after hf toggles | mode_change | at most 0.25 mV | 0.009 | 0.015 | 0.006 | 0.003 | 0.006 |
+| largest terminal voltage while hf toggles | mode_stress | at most 1.98 V | 1.884 | 1.835 | 1.797 | 1.956 | 1.966 |
+| largest forward bias while hf toggles | mode_stress | at most 0.3 V | 0.211 | 0.221 | 0.188 | 0.178 | 0.220 |
+| lowest gate voltage while hf toggles | mode_stress | at least 0 V | 0.069 | 0.069 | 0.073 | 0.082 | 0.068 |
 | model against the transistors at 39.6875 MHz | model_hf | at most 3 dB | 0.98 | | | | |
 | worst model SFDR from 20 to 40 MHz, 1024 samples | model_hf | at least 64 dBc | 68.70 | | | | |
 
@@ -156,7 +154,7 @@ highest.
 | bias current when hf_on rises, against its final value | at least 95 % | 100.0 | 100.0 | 100.0 | 97.1 | 97.8 |
 | hf_on toggles after start-up | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | detector's rising trip, 10 mismatch samples | at most 1.67 V | | 1.640 (worst) | | | |
-| end of a 100 ns ramp until hf_on rises (no row) | | 521 ns | 732 ns | 685 ns | 367 ns | 380 ns |
+| end of a 100 ns ramp until hf_on rises (no row) | | 521 ns | 731 ns | 685 ns | 366 ns | 380 ns |
 
 The drawn core alone is judged by `signoff run signoff/vanth_core.toml`: DRC
 in KLayout's and Magic's rules, LVS, extraction, and core_sfdr from the core
@@ -194,8 +192,8 @@ project. Its first lines say that it is a deliberate test bug.
 | `follower_mode_switch_inverted.patch` | the follower's mode switch M3 driven by hf_on in place of hf_off, so it shorts the drain in high-frequency mode | drain_loop_stability in `signoff/vanth.toml` (the drain loop has no crossover at any corner) |
 | `core_well_via_missing.patch` | the via from the switch's well ring to the well net left out of the layout | lvs in `signoff/vanth_core.toml` |
 
-The width slip's 37.6 dBc comes from `signoff run signoff/vanth.toml --only faults` on
-this commit's model fit, and the other figures from the CI run above.
+The width slip's 37.6 dBc (transistors 38.96 dBc) comes from the faults stage
+of the CI run above.
 
 ## Use
 
@@ -255,46 +253,45 @@ SIGNOFF OPEN, and any other failure SIGNOFF FAIL.
 
 ## Simulation cost
 
-One whole-circuit clock cycle is 50 ns. The run times are those of the tt run
-in one `signoff run signoff/vanth.toml` on 8 cores, one ngspice thread a run,
-while up to eight runs and the model bench's own three decks ran at once, so
-they are upper figures.
+One whole-circuit clock cycle is 50 ns. The run-seconds are the ngspice wall
+times of every run of a bench in one clean-clone CI run (`.ci/run` on a clean
+clone of b15da6a, whose benches, model and configurations this commit keeps),
+added up, as `make run-times` prints them from the run folders. Each run is
+one ngspice thread, up to eight ran at once, and during the first part of the
+CI run two to four more ngspice runs of a model study shared the 8 cores, so
+the times are upper figures.
 
-| bench | cycles a run | runs in CI | cycles in CI | run time at tt |
-|---|---|---|---|---|
-| function | 21 | 5, 1 in high-frequency mode, and 1 for the planted phase swap | 147 | 33 s |
-| sfdr | 68 | 5 + 10 mismatch | 1020 | 87 s |
-| sfdr_hf | 68 | 5 at 39.6875 MHz, 5 at 9.6875 MHz, 4 at 19.6875 and 29.6875 MHz, 10 mismatch | 1632 | 117 s |
-| thd | 68 | 1 | 68 | 86 s |
-| settle | 11 | 5 in each mode | 110 | 25 s |
-| stress | 45 | 5 in each mode | 450 | 59 s |
-| mode_change | 3 x 22 | 5 | 335 | 81 s |
-| mode_stress | 16 | 5 | 80 | 25 s |
-| noise (its transient) | 9 | 1 | 9 | 10 s (ss_hot) |
-| stability (its transient) | 9 | 5 | 45 | 12 s |
-| followers (one follower pair alone) | none | 5, and 5 for the planted mode switch | | 7 s |
-| por (bias cell and clock generator alone, 17 us) | none | 5 + 10 mismatch | | 23 s |
-| core (two cores alone) | 68 | 5 | 340 | 28 s |
-| model (base set: sfdr deck, both halves at 8.75 and 28.75 MHz at 0 and -6 dBFS in 20-cycle records, step and levels, noise transient, 19 Icarus records of 1024 samples and 14 of 64) | 172 | 1, and 1 for the planted width slip | 344 | 225 s (see below) |
-| model_hf (high-frequency set: the same with hf high and three tones, 13.75, 23.75 and 38.75 MHz, 12 Icarus records of 1024 samples and 12 of 64) | 212 | 1 | 212 | 207 s (see below) |
-| total | | | about 4790 | |
+| bench | cycles a run | runs in CI | cycles in CI | run-seconds in CI | longest run |
+|---|---|---|---|---|---|
+| function | 21 | 5, 1 in high-frequency mode, and 1 for the planted phase swap | 147 | 346 | 64 s |
+| sfdr | 68 | 5 + 10 mismatch | 1020 | 1669 | 145 s |
+| sfdr_hf | 68 | 5 at 39.6875 MHz, 5 at 9.6875 MHz, 4 at 19.6875 and 29.6875 MHz, 10 mismatch | 1632 | 2574 | 143 s |
+| thd | 68 | 1 | 68 | 90 | 90 s |
+| settle | 11 | 5 in each mode | 110 | 288 | 37 s |
+| stress | 45 | 5 in each mode | 450 | 742 | 102 s |
+| mode_change | 3 x 22 | 5 | 335 | 413 | 88 s |
+| mode_stress | 16 | 5 | 80 | 158 | 36 s |
+| noise (its transient) | 9 | 1 | 9 | 17 | 17 s |
+| stability (its transient) | 9 | 5 | 45 | 117 | 37 s |
+| followers (one follower pair alone) | none | 5, and 5 for the planted mode switch | | 107 | 26 s |
+| por (bias cell and clock generator alone, 17 us) | none | 5 + 10 mismatch | | 313 | 28 s |
+| core (two cores alone, `signoff/vanth_core.toml`) | 68 | 5 | 340 | 281 | 60 s |
+| model (base set: sfdr deck, both halves at 8.75 and 28.75 MHz at 0 and -6 dBFS in 20-cycle records, step and levels, noise transient, 19 Icarus records of 1024 samples and 14 of 64) | 172 | 1, and 1 for the planted width slip | 344 | 811 in 16 decks | 130 s (the bench 321 s, and 231 s for the slip) |
+| model_hf (high-frequency set: the same with hf high and three tones, 13.75, 23.75 and 38.75 MHz, 12 Icarus records of 1024 samples and 12 of 64) | 212 | 1 | 212 | 491 in 10 decks | 120 s (the bench 259 s) |
+| total | | | about 4790 | 8418 | |
 
 The mode's rows add about 2,560 cycles to the 2,232 of base mode alone.
 
-A whole CI run (`.ci/run` on a clean clone of 5b36646, which differs from
-this commit only in the documents and the plots, with an empty HOME and
-`PATH=/usr/local/bin:/usr/bin:/bin`) took 1278 s on 8 cores, longer than the
-20 minutes aimed at. The spec check of `signoff run signoff/vanth.toml` took
-870 s and the planted faults 336 s, and it ended SIGNOFF OPEN, with
-sfdr_hf_nyquist open as `signoff/pending` lists it and every other row met.
-`signoff run signoff/vanth_core.toml` ended SIGNOFF PASS. The model bench,
-which then fitted both sets from 64-sample records in one run of about 460
-cycles, was the longest single run (437 s at tt, and again for its planted
-fault). The two model benches of this commit were not timed in CI. Run by
-`signoff sim` at tt under `taskset -c 2,3` (two decks at once), the model
-bench took 225 s and model_hf 207 s before the sfdr deck took KLU and the
-0.4 ns step, and up to 399 s and 301 s after it while a CI run shared the
-machine's cores.
+That CI run, with an empty HOME and `PATH=/usr/local/bin:/usr/bin:/bin`, took
+1341 s on 8 cores, within the 30 minutes aimed at. `make test` starts every
+configuration at once, the longest first. The spec check of `signoff run
+signoff/vanth.toml` took 1041 s and the planted faults 237 s, and it ended
+SIGNOFF OPEN, with sfdr_hf_nyquist open as `signoff/pending` lists it and
+every other row met. `signoff run signoff/vanth_core.toml`, beside it, ended
+SIGNOFF PASS. Splitting the model bench in two halved the planted width slip's
+rerun, and the solver and step study (`make tolerance`, design notes) gave
+every bench KLU and twice its former step where its least-margin figure moved
+by less than a tenth of its margin.
 
 ## Layout of the repository
 
