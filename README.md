@@ -288,10 +288,11 @@ configuration at once, the longest first. The spec check of `signoff run
 signoff/vanth.toml` took 1041 s and the planted faults 237 s, and it ended
 SIGNOFF OPEN, with sfdr_hf_nyquist open as `signoff/pending` lists it and
 every other row met. `signoff run signoff/vanth_core.toml`, beside it, ended
-SIGNOFF PASS. Splitting the model bench in two halved the planted width slip's
-rerun, and the solver and step study (`make tolerance`, design notes) gave
-every bench KLU and twice its former step where its least-margin figure moved
-by less than a tenth of its margin.
+SIGNOFF PASS. With the model bench split in two, the planted width slip
+reruns the base set alone (321 run-seconds in 8 decks, against 576 in 11 for
+both sets in the CI run of 23b5f72). The solver and step study (`make
+tolerance`, design notes) gave each bench KLU and twice its former step where
+its least-margin figure moved by less than a tenth of its margin.
 
 ## Layout of the repository
 
