@@ -10,45 +10,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from sweep_png import InputError, read_rows
+
 MODEL_COLUMNS = ("level_dbfs", "freq_hz", "sfdr_dbc", "hd3_dbc")
 TRANSISTOR_COLUMNS = ("hf", "amp_v", "freq_hz", "sfdr_dbc", "run")
 MODES = {0: "base", 1: "high-frequency"}
-
-
-class InputError(Exception):
-    pass
-
-
-def read_rows(path, columns, numbers):
-    """Rows of a CSV file whose header is exactly columns, the names in numbers as finite numbers."""
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or tuple(name.strip() for name in lines[0]) != columns:
-        raise InputError(f"{path}: line 1: expected the header {','.join(columns)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(columns):
-            raise InputError(f"{path}: line {number}: {len(fields)} fields, expected {len(columns)}")
-        row = {}
-        for name, field in zip(columns, fields):
-            field = field.strip()
-            if name in numbers:
-                try:
-                    row[name] = float(field)
-                except ValueError:
-                    row[name] = math.nan
-                if not math.isfinite(row[name]):
-                    raise InputError(f"{path}: line {number}: {name} is {field!r}, not a finite number")
-            elif not field:
-                raise InputError(f"{path}: line {number}: {name} is empty")
-            else:
-                row[name] = field
-        rows.append(row)
-    if not rows:
-        raise InputError(f"{path}: no points after the header")
-    return rows
 
 
 def curves(rows, level):

@@ -10,29 +10,25 @@ def seconds(start, end):
     return end.stat().st_mtime - start.stat().st_mtime
 
 
-def collect(root):
-    """Deck times by configuration, stage and bench, from each run folder's files."""
-    decks = defaultdict(list)
-    walls = defaultdict(list)
-    for deck in sorted(root.glob("*/**/run.sp")):
-        log = deck.with_name("run.log")
-        parts = deck.relative_to(root).parts
-        if not log.is_file() or "spec" not in parts:
+def timed(root, start_name, end_name):
+    """Times from each start file to the end file beside it, by configuration, stage and
+    bench, for the run folders of every bench run."""
+    found = defaultdict(list)
+    for start in sorted(root.glob(f"*/**/{start_name}")):
+        end = start.with_name(end_name)
+        parts = start.relative_to(root).parts
+        if not end.is_file() or "spec" not in parts:
             continue
         at = parts.index("spec")
         stage = "spec" if at == 1 else f"fault {parts[2]}"
-        decks[(parts[0], stage, parts[at + 1])].append(seconds(deck, log))
+        found[(parts[0], stage, parts[at + 1])].append(seconds(start, end))
+    return found
 
-    # Time a command bench from its command line to the end of its log.
-    for command in sorted(root.glob("*/**/command.log.cmd")):
-        log = command.with_name("command.log")
-        parts = command.relative_to(root).parts
-        if not log.is_file() or "spec" not in parts:
-            continue
-        at = parts.index("spec")
-        stage = "spec" if at == 1 else f"fault {parts[2]}"
-        walls[(parts[0], stage, parts[at + 1])].append(seconds(command, log))
-    return decks, walls
+
+def collect(root):
+    """Deck times, and the wall time of each command bench from its command line to the
+    end of its log."""
+    return timed(root, "run.sp", "run.log"), timed(root, "command.log.cmd", "command.log")
 
 
 def main():

@@ -20,7 +20,7 @@ class InputError(Exception):
     pass
 
 
-def read_points(path, columns, numbers):
+def read_rows(path, columns, numbers):
     """Rows of a CSV file whose header is exactly columns, each checked line by line.
 
     The names in numbers must be finite numbers, the others non-empty text."""
@@ -52,12 +52,19 @@ def read_points(path, columns, numbers):
                 raise InputError(f"{path}: line {number}: {name} is empty")
             else:
                 row[name] = field
-        if not 0 < row["freq_hz"] <= TOP_HZ:
-            raise InputError(f"{path}: line {number}: freq_hz {row['freq_hz']:g} lies outside "
-                             f"0 to {TOP_HZ:g} Hz, the range of the plot")
         rows.append(row)
     if not rows:
         raise InputError(f"{path}: no points after the header")
+    return rows
+
+
+def read_points(path, columns, numbers):
+    """Rows of read_rows inside the plot's band, one a frequency, sorted by frequency."""
+    rows = read_rows(path, columns, numbers)
+    for number, row in enumerate(rows, start=2):
+        if not 0 < row["freq_hz"] <= TOP_HZ:
+            raise InputError(f"{path}: line {number}: freq_hz {row['freq_hz']:g} lies outside "
+                             f"0 to {TOP_HZ:g} Hz, the range of the plot")
     frequencies = [row["freq_hz"] for row in rows]
     if len(set(frequencies)) != len(frequencies):
         raise InputError(f"{path}: a frequency appears twice")
