@@ -112,8 +112,11 @@ With the schematic of the core and its estimated wire loads the function
 bench gave 4.20 ns at ss_hot, which set t_valid at 4.5 ns (design notes,
 output valid time). The extracted well net carries 32 fF against the 100 fF
 estimate, so the chain is shorter with the extracted core. The held value at
-t_valid is within 0.0022 mV of the value 1 ns before clk rises at every corner
-(output_valid row, ``signoff run signoff/vanth.toml``, extracted core).
+t_valid is within 0.0022 mV of the value 1 ns before clk rises at every
+corner with the function bench's 1.25 MHz full-scale tone (output_valid row,
+``signoff run signoff/vanth.toml``, extracted core). The change grows with the
+input frequency, because the held node moves during hold with the input's
+slope.
 
 Operating conditions
 --------------------
@@ -123,12 +126,19 @@ Operating conditions
    :widths: 25, 60
 
    "supply", "1.71 to 1.89 V, 1.80 V typical"
+   "supply ramp", "0 V to the final vdd in 100 ns or longer"
    "temperature", "-40 to 125 C"
-   "clock", "20 MHz, 22 ns high (track) and 28 ns low (hold), CMOS levels"
+   "clock", "20 MHz, 22 ns high (track) and 28 ns low (hold), CMOS levels, running whenever vdd is up"
    "source impedance", "1 kOhm per side, with a 2 pF pad on each pin"
    "output load", "0.1 pF per output (the ADC's input)"
    "input common mode", "0.37 V"
    "input range", "1 Vpp differential full scale, each pin 0.5 Vpp around the common mode (0.12 to 0.62 V)"
+
+A faster ramp can leave the clock generator's trk_hf_mid node above vdd, so
+that XMF2 sees more than the specification's 1.98 V. A pause in hold lets
+leakage lift the held outputs toward vdd, and the first track window after
+the clock restarts forward-biases the switch's drain-to-well junction beyond
+the specification's 0.3 V.
 
 The benches drive clk from 0 V to vdd with 100 ps edges through 50 Ohm. The
 pad load is a linear 2 pF capacitor in every bench, with no ESD structure and

@@ -319,3 +319,10 @@ high-frequency mode.
        judges it at the locked limits.
      - ``mode_stress`` rows mode_change_voltage, mode_change_forward and
        mode_change_gate_floor at every corner
+   * - 33
+     - A vdd ramp under 100 ns, or a clock restart after a pause, breaks the
+       voltage or forward-bias row in whole-circuit runs. The output-valid
+       figure named no tone.
+     - moderate
+     - Operating conditions require both, and Timing names the tone.
+     - no bench
